@@ -1,0 +1,62 @@
+# Bulcom: build everything from source, run the sign-off.
+# Every target says whether its figures come from the model, the schematic
+# or an extracted layout.
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS     := $(basename $(notdir $(wildcard cells/*.cir)))
+SCH       := $(CELLS:%=xschem/%.sch)
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+export TMPDIR := /tmp
+
+.PHONY: all schematics netlists seq check-schematics unit test signoff func clean
+all: netlists seq
+
+# Leaf cells: the device table in cells/ is written out as an xschem sheet
+# (committed), which xschem then netlists headless (built, not committed).
+schematics: $(SCH)
+xschem/%.sch: cells/%.cir tools/mksch.py
+	python3 tools/mksch.py $< $@
+
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	cd $(@D) && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$< >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@echo "$@: schematic netlist of $*"
+
+# The committed sheets must be what the generator writes from cells/.
+check-schematics:
+	@mkdir -p build/sch && for c in $(CELLS); do python3 tools/mksch.py cells/$$c.cir build/sch/$$c.sch && \
+	  cmp -s build/sch/$$c.sch xschem/$$c.sch || { echo "xschem/$$c.sch is stale: make schematics"; exit 1; }; done
+	@echo "schematics: every sheet matches its device table"
+
+include syn/seq.mk
+
+# Own measurement code: known answers (python3 standard library only).
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# The main job: the function bench at typical (figures from the schematic).
+func: all
+	@echo "func_fast at tt: figures from the schematic (transistor-level slicer and sequencer)"
+	signoff sim signoff/bulcom.toml func_fast --corner tt
+
+# The sign-off: every configuration in signoff/, whole. Only SIGNOFF PASS is
+# signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
+signoff: all
+	@echo "sign-off: figures from the schematic netlists (no block is drawn yet)"
+	@rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) rc=1;; esac; done; \
+	echo "== signoff/pending (figures not yet met, parts not yet built)"; cat signoff/pending; exit $$rc
+
+# What .ci/run calls.
+test: check-schematics unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+* Common harness for the slicer-level benches (mc, bulk): the slicer without
+* its sequencer, whose one-hot phases, registered oc_en and speed come from
+* bench pulses through kit buffers, with the sequencer's timing.
+* The deck sets: T (clk4 period), spd (speed level), tset (wait after rst_n
+* release with the phases held in reset, for V_BP), nd (decisions), and the
+* oc_en waveform source voc (node oc0) and the differential input (node dp).
+* Decision k cancels from tc0 + 4kT, tracks from +T, latches from +2T, and
+* resets from +3T.
+.param trel=300n
+.param tc0={trel+tset}
+.param tend={tc0+4*nd*T}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+ib vdd ibias PWL(0 0 100n 10u)
+rib vdd ibias 10meg
+vcm vcm0 vss 0.7
+rcm vcm0 vicm 10k
+bp inps vss V=0.7+v(dp)/2
+bn inns vss V=0.7-v(dp)/2
+rp inps inp 1k
+rn inns inn 1k
+
+vrs rs0 vss PWL(0 0 {trel} 0 {trel+50p} {vdd})
+xbrs rst_n rs0 vdd vss sg13g2_buf_1
+vph_r r0 vss PULSE({vdd} 0 {tc0} 50p 50p {3*T-50p} {4*T})
+vph_c c0 vss PULSE(0 {vdd} {tc0} 50p 50p {T-50p} {4*T})
+vph_t t0 vss PULSE(0 {vdd} {tc0+T} 50p 50p {T-50p} {4*T})
+vph_l l0 vss PULSE(0 {vdd} {tc0+2*T} 50p 50p {T-50p} {4*T})
+xbr rst r0 vdd vss sg13g2_buf_1
+xbc can c0 vdd vss sg13g2_buf_1
+xbt trk t0 vdd vss sg13g2_buf_1
+xbl lat l0 vdd vss sg13g2_buf_1
+xbo oc oc0 vdd vss sg13g2_buf_1
+vsp sp0 vss {spd*vdd}
+xbs spd sp0 vdd vss sg13g2_buf_1
+
+xdut vdd vss inp inn vicm ibias rst_n rst can trk lat oc spd q qb slicer
+* power-up state of the hold capacitors (any state is cancelled in the first cancel phase)
+.ic v(xdut.xcore.h1)=0.6 v(xdut.xcore.h2)=0.6
+* q and qb each load a kit flip-flop, clocked by the start of reset
+xfq dq dqn rst q rst_n vdd vss sg13g2_dfrbp_1
+xfqb dqb dqbn rst qb rst_n vdd vss sg13g2_dfrbp_1
+
+.csparam T={T}
+.csparam tc0={tc0}
+.csparam nd={nd}
+.csparam tend={tend}
+.csparam vddv={vdd}
+.csparam tmax={T/25}

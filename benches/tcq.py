@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Clock-to-q of the whole slicer, from the delay_fast bench's waveforms.
+
+Reads delay_fast.txt (ngspice wrdata, one time column, names in the first
+line: time v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.lat))
+in $SIGNOFF_DIR (or the folder given as the first argument) and prints:
+
+  tcq_ns        the worst clock-to-q over the decisions that toggle q: from
+                clk4 rising through VDD/2 on the edge that starts latch (the
+                last clk4 rise before the sequencer's lat rises) to q crossing
+                VDD/2
+  seq_ns, regen_ns, sr_ns   that decision's segments: clk4 to lat, lat to
+                |outp - outn| = VDD/2, and that to q
+  timed         how many decisions were timed
+
+VDD/2 is half the highest clk4 level. It exits non-zero, printing why, when
+the file is missing or garbled, when no decision toggles q, or when q crosses
+VDD/2 more than once within one decision (a glitch).
+"""
+import os
+import sys
+
+
+def crossings(t, v, level, rising=None):
+    """Times where v crosses level, linearly interpolated; rising True/False
+    keeps only that direction."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if (a < 0 <= b and rising is not False) or (a >= 0 > b and rising is not True):
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return out
+
+
+def read(path):
+    with open(path) as f:
+        head = f.readline().split()
+        want = ["time", "v(clk4)", "v(q)", "v(xdut.xsl.outp)", "v(xdut.xsl.outn)", "v(xdut.xsl.lat)"]
+        if [h.lower() for h in head] != want:
+            raise ValueError(f"{path}: columns {head}, expected {want}")
+        cols = [[] for _ in want]
+        for n, line in enumerate(f, 2):
+            f_ = line.split()
+            if len(f_) != len(want):
+                raise ValueError(f"{path}:{n}: {len(f_)} fields, expected {len(want)}")
+            for c, x in zip(cols, f_):
+                c.append(float(x))
+    if len(cols[0]) < 2:
+        raise ValueError(f"{path}: no samples")
+    return cols
+
+
+def measure(t, clk, q, outp, outn, lat):
+    half = max(clk) / 2
+    clk_up = crossings(t, clk, half, rising=True)
+    lat_up = crossings(t, lat, half, rising=True)
+    od = [abs(a - b) for a, b in zip(outp, outn)]
+    rows = []
+    for i, tl in enumerate(lat_up):
+        before = [c for c in clk_up if c <= tl]
+        if not before:
+            continue
+        tc = before[-1]
+        end = lat_up[i + 1] if i + 1 < len(lat_up) else t[-1]
+        win = [c for c in crossings(t, q, half) if tc <= c < end]
+        if not win:
+            continue                      # q did not toggle: not timed
+        if len(win) > 1:
+            raise RuntimeError(f"q crosses VDD/2 {len(win)} times in the decision latched at {tl:.4e} s")
+        split = [c for c in crossings(t, od, half, rising=True) if tl <= c < end]
+        ts = split[0] if split else float("nan")
+        rows.append((win[0] - tc, tl - tc, ts - tl, win[0] - ts))
+    if not rows:
+        raise RuntimeError("no decision toggles q")
+    return max(rows), len(rows)
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        (tcq, seq, regen, sr), n = measure(*read(os.path.join(folder, "delay_fast.txt")))
+    except (OSError, ValueError, RuntimeError) as e:
+        print(f"tcq.py: {e}", file=sys.stderr)
+        return 1
+    print(f"tcq_ns = {tcq * 1e9:.4f}")
+    print(f"seq_ns = {seq * 1e9:.4f}")
+    print(f"regen_ns = {regen * 1e9:.4f}")
+    print(f"sr_ns = {sr * 1e9:.4f}")
+    print(f"timed = {n}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
