@@ -1,0 +1,40 @@
+* bias: bias nets of the core and replica from the 10 uA ibias pin, scaled by speed.
+* vbn: NMOS unit (2u/1u) gate line, 5 uA a unit in fast mode (speed 1) and 0.625 uA in slow mode (speed 0),
+* because the ibias diode is 2 units in fast mode and 16 units in slow mode.
+* vcas: cascode gate, two stacked diodes at 5 uA in both modes: about vicm + Vdsat (0.8 V) in both modes.
+* vsn, vsp: on-levels of the track switches Msn/Msp, taken from a replica of the core's output common mode
+* (node xo, the M5 replica diode at a unit current) so that g_sw follows gm5 over corners and modes.
+* Each output is decoupled by a cap_cmim of at least 100 times the gate it switches.
+.ports vdd vss ibias speed vbn vcas vsn vsp
+* ---- speed decode
+MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow mode
+MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
+* ---- ibias diode: 2 units always, 14 more in slow mode (ratio 8)
+M1 ibias vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; ibias diode (gate by M0), 2 units of 2u/1u: 5 uA a unit in fast mode
+M0 ibias vdd vbn vss sg13_lv_nmos w=0.3u l=0.13u ; always on, no DC current: closes the diode, isolates the vbn line
+M2 nsl vbn vss vss sg13_lv_nmos w=28u l=1u ng=14 ; 14 more units, joined in slow mode: 10 uA over 16 units
+MS1 nsl spdb ibias vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch n half (8.75 uA, mV drop)
+MS2 nsl speed ibias vdd sg13_lv_pmos w=2u l=0.13u ; slow-mode switch p half
+Cvbn vbn vss cap_cmim w=10u l=10u ; vbn decoupling, 150 fF: holds the tail gates against drain kick
+* ---- PMOS reference: one unit into a PMOS diode
+M3 pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast / 0.625 uA slow
+M4 pb pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS diode: pb drives the PMOS unit sources
+Cpb pb vdd cap_cmim w=8u l=8u ; pb decoupling to vdd, 100 fF
+* ---- cascode gate: two stacked diodes at 5 uA in both modes (the input pair's needs vary little with mode)
+M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source, 5 uA / 0.625 uA
+M5s ncs pb vdd vdd sg13_lv_pmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 8 x 0.625 = 5 uA
+MS3 ncs speed vcas vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch (on when speed = 0)
+M6 vcas vcas x1 vss sg13_lv_nmos w=2u l=1u ; upper diode (with body effect): Vgs about Vt, little Vov
+M7 x1 x1 vss vss sg13_lv_nmos w=2u l=1u ; lower diode
+Cvcas vcas vss cap_cmim w=10u l=10u ; vcas decoupling, 150 fF: cascode gates see the output swing through Cgd
+* ---- output common-mode replica xo: M5 of the core at one sixth of its current
+M8 xo xo vdd vdd sg13_lv_pmos w=0.66u l=0.3u ; replica of M5 (4u/0.3u at 30 uA) at 5 uA: xo = VDD - Vsg5
+M9 xo vbn vss vss sg13_lv_nmos w=2u l=1u ; xo sink, one unit: with I_n in and I_p out, M8 carries one unit
+* ---- vsn: xo plus the Vgs of an Msn replica diode
+M10 vsn pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source into the Msn replica (I_n)
+M11 vsn vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, same W/L as Msn
+Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
+* ---- vsp: xo minus the Vsg of an Msp replica diode
+M12 xo vsp vsp vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; Msp replica diode, same W/L as Msp (n-well at vdd)
+M13 vsp vbn vss vss sg13_lv_nmos w=2u l=1u ; NMOS unit sink (I_p)
+Cvsp vsp vss cap_cmim w=26u l=26u ; vsp decoupling, 1 pF: over 100 times Msp's gate (10 fF)
