@@ -25,7 +25,7 @@ M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source, 5 uA / 0.625 uA
 M5s ncs pb vdd vdd sg13_lv_pmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 8 x 0.625 = 5 uA
 MS3 ncs speed vcas vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch (on when speed = 0)
 M6 vcas vcas x1 vss sg13_lv_nmos w=2u l=1u ; upper diode (with body effect): Vgs about Vt, little Vov
-M7 x1 x1 vss vss sg13_lv_nmos w=2u l=1u ; lower diode
+M7 x1 x1 vss vss sg13_lv_nmos w=1u l=1u ; lower diode, narrower: lifts vcas to about 0.85 V at tt so the input pair keeps Vds near its Vdsat
 Cvcas vcas vss cap_cmim w=10u l=10u ; vcas decoupling, 150 fF: cascode gates see the output swing through Cgd
 * ---- output common-mode replica xo: M5 of the core at one sixth of its current
 M8 xo xo vdd vdd sg13_lv_pmos w=0.66u l=0.3u ; replica of M5 (4u/0.3u at 30 uA) at 5 uA: xo = VDD - Vsg5

@@ -14,10 +14,14 @@ M15 outn h1 t2 vss sg13_lv_nmos w=6u l=0.3u ng=3 ; feedback device, same finger 
 M16 outp h2 t2 vss sg13_lv_nmos w=6u l=0.3u ng=3 ; feedback device, matched to M15
 CH1 h1 vss cap_cmim w=5u l=5u ; hold capacitor, 38 fF typical (34 fF at the low cap corner), >= 33 fF
 CH2 h2 vss cap_cmim w=5u l=5u ; hold capacitor, matched to CH1
-M17 h1 fb outn vss sg13_lv_nmos w=0.5u l=0.13u ; S5: closes the loop in cancel; small for little charge
-M18 h2 fb outp vss sg13_lv_nmos w=0.5u l=0.13u ; S6, matched to S5
-M19 h1 fb_b h1 vss sg13_lv_nmos w=0.25u l=0.13u ; half-size dummy on S5's hold side: takes back half its channel charge
-M20 h2 fb_b h2 vss sg13_lv_nmos w=0.25u l=0.13u ; dummy for S6
+M17 h1 fb outn vss sg13_lv_nmos w=2u l=0.13u ; S5 n half: the hold node sits at the output CM, near Vt; R(S5) <= 1.3/gm15 keeps R*CH above the loop's crossover
+M17p h1 fb_b outn vdd sg13_lv_pmos w=4u l=0.13u ; S5 p half: conducts where the n half is weak (slow corner, slow mode); n and p charges partly cancel
+M18 h2 fb outp vss sg13_lv_nmos w=2u l=0.13u ; S6 n half, matched to S5
+M18p h2 fb_b outp vdd sg13_lv_pmos w=4u l=0.13u ; S6 p half, matched to S5
+M19 h1 fb_b h1 vss sg13_lv_nmos w=1u l=0.13u ; half-size dummy of S5's n half on the hold side: takes back half its channel charge
+M19p h1 fb h1 vdd sg13_lv_pmos w=2u l=0.13u ; half-size dummy of S5's p half
+M20 h2 fb_b h2 vss sg13_lv_nmos w=1u l=0.13u ; dummy for S6's n half
+M20p h2 fb h2 vdd sg13_lv_pmos w=2u l=0.13u ; dummy for S6's p half
 M21 h1 chr vicm vss sg13_lv_nmos w=0.3u l=0.13u ; CH to vicm with oc_en = 0 (n half)
 M22 h1 chr_b vicm vdd sg13_lv_pmos w=0.3u l=0.13u ; CH to vicm (p half)
 M23 h2 chr vicm vss sg13_lv_nmos w=0.3u l=0.13u ; CH2 to vicm (n half)
