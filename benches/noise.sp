@@ -22,7 +22,7 @@
 * noise. Its total differential variance is the integral of the .noise
 * density of v(h2,h1) in the cancel state (1 MHz .. 100 GHz). In track a
 * hold error v_h acts as g_m15 v_h against g_m1 v_in, so it reaches the
-* input times g_m15/g_m1 (architecture, Budgets), read here from the circuit:
+* input times g_m15/g_m1 (Bulcom architecture, Budgets), read here from the circuit:
 * in the track state, the differential output per volt at the hold nodes
 * over the output per volt at the input, at 1 kHz (G0 drops out of the
 * ratio):
@@ -36,6 +36,14 @@
 * operating point gives it (computed first, in this deck), as the charge on
 * CH would; against CH it matters only below 40 kHz. In the cancel runs it
 * is 1e15 Ohm, i.e. absent.
+*
+* Printed: vn_mv and its parts, vn_track_mv, vn_cancel_mv, vn_hold_mv (the
+* differential noise sampled on CH, kT/C_c and amplifier noise together) and
+* gm15_over_gm1. A failed check (unbalanced track point, no gain, a window
+* integral off by over 2%, a noise integral that is not a positive number)
+* prints an error and exits non-zero. Run with `signoff sim` at tt, slow and
+* fast on the schematic netlists (about 4 s a corner); not run: the 12.5 MS/s
+* mode, V_BP at its ends, mismatch samples, the extracted core.
 
 * ins = 1: insw passes the inputs (track), 0: gates to vicm (cancel)
 * ctrk = 1: core in track (S5/S6 open), 0: core in cancel (S5/S6 closed)
@@ -199,6 +207,13 @@ end
 
 * ---- 5. sum
 setplot const
+* both integrals must be positive numbers (a NaN fails every comparison)
+let okh = vh2 gt 0
+let okt = vt2 gt 0
+if okh = 0 | okt = 0
+  echo "noise error: a noise integral is not a positive number"
+  let const.nfail = nfail + 1
+end
 if nfail > 0
   echo "noise error: $&nfail check(s) failed"
   quit 1
@@ -208,6 +223,8 @@ let vn_cancel = kgm * sqrt(vh2) * 1e3
 let vn = sqrt(vn_track^2 + vn_cancel^2)
 echo "vn_track_mv = $&vn_track"
 echo "vn_cancel_mv = $&vn_cancel"
+let vn_hold = sqrt(vh2) * 1e3
+echo "vn_hold_mv = $&vn_hold"
 echo "gm15_over_gm1 = $&kgm"
 echo "vn_mv = $&vn"
 .endc

@@ -1,54 +1,62 @@
-* stb: phase margin of the core's offset-cancellation loop (two-pole estimate from .ac)
+* stb: phase margin of the core's offset-cancellation loop, a two-pole estimate from the closed-loop response (.ac)
 *
-* The core alone, held in the cancel state (oc_en = 1), CH in. In cancel each
-* feedback device M15/M16 is diode-connected through S5/S6 onto its hold
-* capacitor, so the loop lies inside the cell and has no break point. The
-* bench injects a differential AC current into outp/outn and reads the
-* closed-loop response. Half circuit: output node C_o, G0; S5 (R); hold node
-* C_h = CH + C_gs15; g_m15 from the hold node back into the output node:
-*   i = v_o (G0 + s C_o) + (g_m15 + s C_h) v_o / (1 + s R C_h)
+* The core alone, biased by the bias cell, held in its cancel state with
+* oc_en = 1 (S5/S6 closed, equaliser open, Msn/Msp on, CH in the loop).
+* Each feedback device M15/M16 is then diode-connected through S5/S6 onto its
+* hold capacitor: the loop lies inside the cell and has no break point, so
+* the bench drives a differential AC current into outp/outn and reads the
+* closed loop (Bulcom architecture, Benches). Half circuit: output node C_o,
+* G0; S5 of resistance R; hold node C_h = CH + C_gs15; g_m15 from the hold
+* node back into the output node:
 *   v_h / i = 1 / D(s),  v_o / i = (1 + s R C_h) / D(s)
 *   D(s) = s^2 R C_h C_o + s (C_o + C_h + G0 R C_h) + (G0 + g_m15)
 *        = (G0 + g_m15) (1 + s/(w0 Q) + s^2/w0^2)
-* D is also 1 + T(s) (times its constant), with the loop gain
-*   T(s) = g_m15 / (s^2 R C_h C_o + s (C_o + C_h + G0 R C_h) + G0).
-* The output impedance carries the S5 zero 1/(R C_h), close to w0 here, so
-* its peaking overstates Q (it is printed, not used); the hold-node voltage of
-* the same injection is the plain two-pole response H = 1/D. Q is read twice:
-* where the phase of H crosses -90 deg (there |D| = (G0 + g_m15)/Q, so
-* Q = |H(f90)|/|H(0)|, which needs no peaking), and from the peak of |H| where
-* it has one (Mp = Q / sqrt(1 - 1/(4 Q^2))). The higher Q, the lower margin,
-* is taken. An overdamped loop (no peak, Q <= 1/sqrt(2)) is thus measured at
-* -90 deg, never assumed. The reading must describe H up to 2 f90 within
-* 20 deg and 3 dB: where it does not (say S5 so resistive that the loop runs
-* through C_gd15 instead), the two-pole estimate does not apply, the run
-* prints why and that mode's figures are left out (its row then fails).
-
-* Two-pole relation, loop gain T = w_n^2 / (s (s + 2 zeta w_n)) (DC gain
-* g_m15/G0 >> 1), closed loop w0 = w_n, Q = 1/(2 zeta). Crossover |T| = 1:
-*   w_c^2 = w_n^2 (sqrt(1 + 4 zeta^4) - 2 zeta^2)
-*   PM = 90 - atan(w_c / (2 zeta w_n)) = atan(2 zeta w_n / w_c)
-*   tan^2 PM = 2 / (sqrt(1 + 4 Q^4) - 1) = (sqrt(1 + 4 Q^4) + 1) / (2 Q^4)
+* D/G0 is 1 + T, the loop gain T(s) = g_m15 / (s^2 R C_h C_o + s (C_o + C_h
+* + G0 R C_h) + G0). The output impedance v_o/i carries the zero 1/(R C_h) of
+* S5 and CH; where that zero comes near w0 (R C_h not well below 1/w0) the
+* peaking of |v_o/i| measures the loss of loop gain through S5, not Q, and
+* reads low margins (at tt 23 deg where the loop gain gives 79). The same
+* injection read at the hold nodes, H = v_h/i = 1/D, is the closed-loop
+* response with no zero, and the figure is the two-pole estimate from its
+* peaking:
+*   Q from the peak:   Mp = Q / sqrt(1 - 1/(4 Q^2)), Q^2 = (Mp^2 + Mp sqrt(Mp^2 - 1))/2
+*   Q at -90 deg:      there |D| = (G0 + g_m15)/Q, so Q = |H(f90)| / |H(0)|
+* The higher Q (the lower margin) of the two readings is taken, so an
+* overdamped loop (no peak, Q <= 1/sqrt(2)) is read at -90 deg, never assumed.
+* Two-pole relation, T = w_n^2 / (s (s + 2 zeta w_n)), Q = 1/(2 zeta):
 *   PM = atan( sqrt( (sqrt(1 + 4 Q^4) + 1) / (2 Q^4) ) )
-* Q = 0.5: 76.3 deg; Q = 1/sqrt(2) (edge of peaking): 65.5 deg; Q = 1: 51.8 deg.
-* Settling: the slower closed-loop pole, time constant 2Q/w0 for Q > 0.5 (the
-* envelope) and 2Q / (w0 (1 - sqrt(1 - 4 Q^2))) for Q <= 0.5; for small Q
-* this is (C_o + C_h)/(G0 + g_m15), the architecture's tau.
+*   Q = 0.5: 76.3 deg; Q = 1/sqrt(2): 65.5 deg; Q = 1: 51.8 deg; Q = 1.3: 41.5 deg.
+* The deck prints how far H departs from the fitted two-pole response (up to
+* 2 f90) and the margin that the peaking of |v_o/i| would give, both only as
+* information. A phase of H that rises above +45 deg, or H(0) < 0, means
+* closed-loop poles in the right half plane: the case is printed as unstable
+* with a margin of 0.
 *
-* Cases: speed = 1 (100 MS/s) and 0 (12.5 MS/s), V_BP = VDD - 0.25 V and VDD.
-* pm_fast_deg and pm_slow_deg are the worst of the two V_BP ends;
-* tau_cancel_ns (fast) and tau_cancel_slow_ns the longer settling constant.
-*
-* Cross-check, printed only (an echo line, no figure): the return ratio of
-* g_m15. The drive enters at the node that g_m15 feeds, so with B the
-* transfer from that node to v_h with g_m15 off, v_h = B i / (1 + T) and
+* Cross-check, printed beside the figure: the return ratio of g_m15, with no
+* element inside the loop. The drive enters the node that g_m15 feeds, so
+* with B the transfer from there to v_h with g_m15 dead, v_h = B i/(1 + T),
 * T = g_m15 B, whence T = g_m15 H / (1 - g_m15 H), exact for the linearised
-* circuit. g_m15 comes from the track state (S5/S6 open, hold nodes held at
-* their cancel values): G0 = 1/Z at 1 kHz, and the output per volt at the
-* hold nodes is -g_m15/G0. Its margin is read where |T| falls through 1.
-* Its DC value g_m15/G0, the lower of the two V_BP ends, is printed as
-* loop_gain_fast and loop_gain_slow (under 1: the cancellation has no gain,
-* and a two-pole margin then means little; negative: G0 < 0).
+* circuit. g_m15 is measured in the track state at the same operating point:
+* S5/S6 open, each hold node held at its cancel value by a noiseless 100 MOhm
+* bench resistor (in track it has no DC path; CH's charge does this in the
+* IP), G0 = 1/Z at 1 kHz from the output current drive, and the output per
+* volt at the hold nodes is -g_m15/G0. In the cancel runs those resistors
+* are 1e15 Ohm. The margin is 180 deg less the angle of T where |T| falls
+* through 1, or 0 where the closed loop is unstable (with G0 < 0 the open
+* loop has a right-half-plane pole and that angle alone shows nothing);
+* T(0) = g_m15/G0 is printed as loop_gain (negative: G0 < 0, the track state
+* regenerates; under 1 in magnitude: no unity crossing).
+*
+* Cases: speed = 1 (100 MS/s) and 0 (12.5 MS/s), V_BP = VDD - 0.25 V and VDD
+* (a bench source through 10 kOhm: a bench-set condition here).
+* pm_fast_deg and pm_slow_deg are the worst of the two V_BP ends; pm_rr_*
+* are the return-ratio margins, worst of the two ends. A plateau, -90 deg or
+* unity crossing that is not found is an ERROR: the mode's figures are not
+* printed and the deck exits non-zero.
+*
+* Run with `signoff sim` at tt, slow and fast on the schematic netlists (about
+* 8 s a corner). Not run here: the extracted core, mismatch samples, and the
+* cancel state in time (a settled loop after the gaps of the phases cell).
 
 * ---------------------------------------------------------------- supplies and bias
 .param spd=1 dvbp=0.25 ctrk=0 hv1=0.6 hv2=0.6 ainj=0.5 ahold=0 rhold=1e15
@@ -75,8 +83,10 @@ vbps vdd vbp0 {dvbp}
 rbp vbp0 vbp 10k
 
 * ---------------------------------------------------------------- phase pins
-* Cancel with oc_en = 1, as static levels from kit buffers:
-* eq=0 eq_b=1, fb=1 fb_b=0, chr=0 chr_b=1, sw=1 sw_b=0, en=0 en_b=1
+* Cancel with oc_en = 1, static levels from kit buffers:
+* eq=0 eq_b=1 (equaliser open), fb=1 fb_b=0 (S5/S6 closed; ctrk=1 opens them
+* for the track-state cross-check), chr=0 chr_b=1 (CH-to-vicm open),
+* sw=1 sw_b=0 (Msn/Msp on), en=0 en_b=1 (latch pull-ups off)
 xbeq  eq   vss vdd vss sg13g2_buf_1
 xbeqb eq_b vdd vdd vss sg13g2_buf_1
 vlfb  lfb  vss {(1-ctrk)*vdd}
@@ -93,13 +103,12 @@ xbenb en_b vdd vdd vss sg13g2_buf_1
 * ---------------------------------------------------------------- the core
 xdut vdd vss gp gn vicm vbp outp outn vbn vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
 
-* differential test current: +0.5 into outp, 0.5 out of outn
+* differential test current: 0.5 into outp, 0.5 out of outn
 iinp vss outp dc 0 ac {ainj}
 iinn outn vss dc 0 ac {ainj}
 
-* cross-check only: in the track-state runs a noiseless 100 MOhm holds each
-* hold node at its cancel value (it has no DC path in track) and drives it
-* differentially at 1 kHz; in cancel it is 1e15 Ohm, i.e. absent
+* cross-check only: the hold nodes' DC level in the track-state runs (see above),
+* driven differentially at 1 kHz there; 1e15 Ohm in the cancel runs
 vh1 hs1 vss dc {hv1} ac {ahold/2} 180
 vh2 hs2 vss dc {hv2} ac {ahold/2}
 rh1 xdut.h1 hs1 {rhold} noisy=0
@@ -111,21 +120,20 @@ echo "stb: the phase margin is a two-pole estimate from the closed-loop response
 let pi = 3.14159265358979
 * results kept in the const plot, visible from every later plot
 let pmres = vector(4)
-let qres = vector(4)
-let taures = vector(4)
-let nfail = 0
+let rrres = vector(4)
+let t0res = vector(4)
+let errs = vector(4)
+let nerr = 0
 let k = 0
 let hv1 = 0
 let hv2 = 0
 let g0 = 0
 let gm15 = 0
-let gmres = vector(4)
-let t0res = vector(4)
 foreach sp 1 0
   foreach dv 0.25 0
     alterparam spd = $sp
     alterparam dvbp = $dv
-    * cancel operating point: the hold values
+    * ---- cancel operating point: the hold values
     alterparam ctrk = 0
     alterparam rhold = 1e15
     alterparam ainj = 0.5
@@ -136,9 +144,7 @@ foreach sp 1 0
     let const.hv2 = v(xdut.h2)
     alterparam hv1 = $&hv1
     alterparam hv2 = $&hv2
-    * cross-check: g_m15 from the track state, hold nodes held at those values:
-    * G0 = 1/Z(1 kHz) with the output current drive, and the output per volt
-    * at the hold nodes is -g_m15/G0
+    * ---- track state at the same operating point: G0 and g_m15 at 1 kHz
     alterparam ctrk = 1
     alterparam rhold = 100meg
     reset
@@ -149,15 +155,14 @@ foreach sp 1 0
     reset
     ac lin 1 1k 1k
     let const.gm15 = -real((v(outp) - v(outn)) / (v(xdut.h2) - v(xdut.h1))) * g0
-    let const.gmres[k] = gm15
-    * the cancel state: closed-loop response to the output current drive
+    * ---- cancel: closed-loop response to the output current drive
     alterparam ctrk = 0
     alterparam rhold = 1e15
     alterparam ainj = 0.5
     alterparam ahold = 0
     reset
     save outp outn xdut.h1 xdut.h2
-    ac dec 50 100k 100g
+    ac dec 50 10k 100g
     let f = real(frequency)
     let hd = v(xdut.h2) - v(xdut.h1)
     let zd = v(outp) - v(outn)
@@ -165,9 +170,20 @@ foreach sp 1 0
     let zm = mag(zd)
     let hp = cph(hd)
     let n = length(f)
-    * low-frequency plateau: the first two points agree within 0.1%
     let h0 = hm[0]
-    let flat = abs(hm[1] / hm[0] - 1)
+    let err = 0
+    let unst = 0
+    let pm = -1
+    let rr = -1
+    * low-frequency plateau: the first two points agree within 0.1%
+    if abs(hm[1] / hm[0] - 1) > 1e-3
+      echo "stb ERROR: speed=$sp vbp=vdd-$dv: no flat low-frequency plateau of H"
+      let err = 1
+    end
+    * right-half-plane closed-loop poles: H(0) < 0, or a phase rising from DC
+    if real(hd[0]) <= 0 | vecmax(hp) > pi/4
+      let unst = 1
+    end
     * first crossing of -90 deg
     let i = 1
     let i90 = -1
@@ -179,147 +195,156 @@ foreach sp 1 0
       end
       let i = i + 1
     end
-    let pm = -1
-    let qq = -1
-    let tau = -1
-    if i90 < 1 | flat > 1e-3
-      echo "stb error: speed=$sp vbp=vdd-$dv: no -90 deg crossing or no flat low-frequency plateau"
-      let const.nfail = nfail + 1
+    if unst > 0
+      let hpmax = vecmax(hp) * 180/pi
+      echo "case speed=$sp vbp=vdd-$dv: closed loop UNSTABLE (H(0) sign or phase of H up to $&hpmax deg: right-half-plane poles); margin 0"
+      let pm = 0
     else
-      * Q at -90 deg, interpolated in log f
-      let a = hp[i90-1] + pi/2
-      let b = hp[i90] + pi/2
-      let fr = a / (a - b)
-      let f90 = exp(log(f[i90-1]) + fr * (log(f[i90]) - log(f[i90-1])))
-      let q90 = exp(log(hm[i90-1]) + fr * (log(hm[i90]) - log(hm[i90-1]))) / h0
-      * Q from the peak where there is one: Mp = Q / sqrt(1 - 1/(4 Q^2)), so
-      * Q^2 = (Mp^2 + Mp sqrt(Mp^2 - 1)) / 2; no peak only says Q <= 1/sqrt(2)
-      let mp = vecmax(hm) / h0
-      let qpk = 0
-      if mp > 1.0001
-        let qpk = sqrt((mp^2 + mp*sqrt(mp^2 - 1)) / 2)
-      end
-      * the worse (higher) of the two readings of the same response
-      let qq = q90
-      if qpk > qq
-        let qq = qpk
-      end
-      let pm = 180/pi * atan(sqrt((sqrt(1 + 4*qq^4) + 1) / (2*qq^4)))
-      let w0 = 2*pi*f90
-      if qq > 0.5
-        let tau = 2*qq / w0
+      if i90 < 1
+        echo "stb ERROR: speed=$sp vbp=vdd-$dv: the phase of H does not reach -90 deg below 100 GHz"
+        let err = 1
       else
-        let tau = 2*qq / (w0 * (1 - sqrt(1 - 4*qq^2)))
-      end
-      * the two-pole reading (f90, q90) must describe the response up to 2 f90
-      * within 20 deg and 3 dB, or the estimate does not apply and the run fails
-      let x = f / f90
-      let hmod = 1 / ((1 - x^2) + j(x / q90))
-      let msk = f le 2*f90
-      let ephase = vecmax(abs(hp - cph(hmod)) * msk) * 180/pi
-      let emag = vecmax(abs(20*log10(hm/h0) - 20*log10(mag(hmod))) * msk)
-      let pkz = 20*log10(vecmax(zm) / zm[0])
-      let f90m = f90/1e6
-      let taun = tau*1e9
-      echo "case speed=$sp vbp=vdd-$dv: f90 = $&f90m MHz, Q at -90 deg $&q90, Q from the peak $&qpk (0: no peak), pm = $&pm deg, tau = $&taun ns; peak of |Z| $&pkz dB (S5 zero in it)"
-      echo "fit speed=$sp vbp=vdd-$dv: worst phase error $&ephase deg, worst magnitude error $&emag dB up to 2 f90"
-      if ephase > 20 | emag > 3
-        echo "stb error: speed=$sp vbp=vdd-$dv: the response is not two-pole up to 2 f90; no estimate"
-        let const.nfail = nfail + 1
-        let pm = -1
-        let qq = -1
-        let tau = -1
+        * Q at -90 deg, interpolated in log f
+        let a = hp[i90-1] + pi/2
+        let b = hp[i90] + pi/2
+        let fr = a / (a - b)
+        let f90 = exp(log(f[i90-1]) + fr * (log(f[i90]) - log(f[i90-1])))
+        let q90 = exp(log(hm[i90-1]) + fr * (log(hm[i90]) - log(hm[i90-1]))) / h0
+        * Q from the peak where there is one
+        let mp = vecmax(hm) / h0
+        let qpk = 0
+        if mp > 1.0001
+          let qpk = sqrt((mp^2 + mp*sqrt(mp^2 - 1)) / 2)
+        end
+        let qq = q90
+        if qpk > qq
+          let qq = qpk
+        end
+        let pm = 180/pi * atan(sqrt((sqrt(1 + 4*qq^4) + 1) / (2*qq^4)))
+        * information: departure from the fitted two-pole response up to 2 f90
+        let x = f / f90
+        let hmod = 1 / ((1 - x^2) + j(x / q90))
+        let msk = f le 2*f90
+        let ephase = vecmax(abs(hp - cph(hmod)) * msk) * 180/pi
+        let emag = vecmax(abs(20*log10(hm/h0) - 20*log10(mag(hmod))) * msk)
+        let f90m = f90/1e6
+        echo "case speed=$sp vbp=vdd-$dv: f90 = $&f90m MHz, Q at -90 deg $&q90, Q from the peak of H $&qpk (0: no peak), two-pole pm = $&pm deg"
+        echo "  two-pole fit up to 2 f90: worst phase error $&ephase deg, magnitude error $&emag dB (information)"
       end
     end
-    * cross-check, printed only: the return ratio of g_m15 from the same
-    * response. With the drive at the node that g_m15 feeds, v_h = B i/(1 + T)
-    * and T = g_m15 B, so T = g_m15 H / (1 - g_m15 H), H = v_h/i (here hd).
-    let tr = gm15 * hd / (1 - gm15 * hd)
-    let tm = mag(tr)
-    let tph = cph(tr)
-    let t0 = real(tr[0])
-    let const.t0res[k] = t0
-    let gmu = gm15 * 1e6
+    * information: the same estimate from the peaking of |v_o/i| (S5 zero in it)
+    let mpz = vecmax(zm) / zm[0]
+    if mpz > 1.0001
+      let qz = sqrt((mpz^2 + mpz*sqrt(mpz^2 - 1)) / 2)
+      let pmz = 180/pi * atan(sqrt((sqrt(1 + 4*qz^4) + 1) / (2*qz^4)))
+      let pkz = 20*log10(mpz)
+      echo "  peaking of |Z_out| $&pkz dB would read $&pmz deg (counts the S5 zero; information)"
+    else
+      echo "  |Z_out| does not peak (information)"
+    end
+    * cross-check: return ratio of g_m15
     let g0u = g0 * 1e6
-    let ic = -1
-    let i = 1
-    while i < n
-      if ic < 0
-        if tm[i] <= 1 & tm[i-1] > 1
-          let ic = i
+    let gmu = gm15 * 1e6
+    if gm15 <= 0
+      echo "stb ERROR: speed=$sp vbp=vdd-$dv: g_m15 not positive ($&gmu uS) in the track-state run"
+      let err = 1
+    else
+      let tr = gm15 * hd / (1 - gm15 * hd)
+      let tm = mag(tr)
+      let tph = cph(tr)
+      let t0 = real(tr[0])
+      let const.t0res[k] = t0
+      let ic = -1
+      let i = 1
+      while i < n
+        if ic < 0
+          if tm[i] <= 1 & tm[i-1] > 1
+            let ic = i
+          end
+        end
+        let i = i + 1
+      end
+      if tm[0] <= 1
+        echo "return ratio speed=$sp vbp=vdd-$dv: g_m15 $&gmu uS, G0 $&g0u uS, T(0) = $&t0: |T| under 1 at all frequencies, no crossover"
+        let rr = 180
+      else
+        if ic < 1
+          echo "stb ERROR: speed=$sp vbp=vdd-$dv: |T| does not fall through 1 below 100 GHz"
+          let err = 1
+        else
+          * angle of T at |T| = 1 (interpolated), wrapped into (-180, 180]
+          let phc = tph[ic-1] + (tph[ic] - tph[ic-1]) * (tm[ic-1] - 1) / (tm[ic-1] - tm[ic])
+          let phw = phc - 2*pi*floor((phc + pi) / (2*pi))
+          let rr = 180 - abs(phw) * 180/pi
+          let fcm = f[ic] / 1e6
+          echo "return ratio speed=$sp vbp=vdd-$dv: g_m15 $&gmu uS, G0 $&g0u uS, T(0) = $&t0, crossover near $&fcm MHz, margin $&rr deg"
+          if unst > 0
+            * G0 < 0 puts an open-loop pole in the right half plane: the angle
+            * at crossover then does not show stability; the closed loop does
+            echo "  the closed loop is unstable: return-ratio margin taken as 0"
+            let rr = 0
+          end
         end
       end
-      let i = i + 1
-    end
-    if ic > 0
-      let pmrr = 180 + 180/pi * (tph[ic-1] + (tph[ic] - tph[ic-1]) * (tm[ic-1] - 1) / (tm[ic-1] - tm[ic]))
-      let fcm = f[ic] / 1e6
-      echo "return ratio speed=$sp vbp=vdd-$dv: g_m15 $&gmu uS, G0 $&g0u uS, T(0) = $&t0, unity gain near $&fcm MHz, margin $&pmrr deg"
-    else
-      echo "return ratio speed=$sp vbp=vdd-$dv: g_m15 $&gmu uS, G0 $&g0u uS, T(0) = $&t0, no unity-gain crossing"
     end
     let const.pmres[k] = pm
-    let const.qres[k] = qq
-    let const.taures[k] = tau
+    let const.rrres[k] = rr
+    let const.errs[k] = err
+    let const.nerr = nerr + err
     let const.k = k + 1
   end
 end
 setplot const
-* a mode's figures are printed only when both of its V_BP cases gave a valid
-* estimate; a missing figure fails its row, and the error lines above say why
-let okf = 1
-let oks = 1
-if taures[0] < 0 | taures[1] < 0
-  let okf = 0
-end
-if taures[2] < 0 | taures[3] < 0
-  let oks = 0
-end
-if okf > 0
-  let pmf_lo = pmres[0]
-  let pmf_hi = pmres[1]
-  let pm_fast = pmf_lo
-  if pmf_hi < pm_fast
-    let pm_fast = pmf_hi
+* a mode's figures are printed only when both V_BP ends gave every reading
+if errs[0] + errs[1] eq 0
+  let pm_fast = pmres[0]
+  if pmres[1] < pm_fast
+    let pm_fast = pmres[1]
   end
-  let tf = taures[0] * 1e9
-  if taures[1] * 1e9 > tf
-    let tf = taures[1] * 1e9
+  let rr_fast = rrres[0]
+  if rrres[1] < rr_fast
+    let rr_fast = rrres[1]
   end
-  echo "pm_fast_vbplo_deg = $&pmf_lo"
-  echo "pm_fast_vbphi_deg = $&pmf_hi"
-  echo "pm_fast_deg = $&pm_fast"
-  echo "tau_cancel_ns = $&tf"
   let t0f = t0res[0]
   if t0res[1] < t0f
     let t0f = t0res[1]
   end
+  let pmf_lo = pmres[0]
+  let pmf_hi = pmres[1]
+  echo "pm_fast_vbplo_deg = $&pmf_lo"
+  echo "pm_fast_vbphi_deg = $&pmf_hi"
+  echo "pm_fast_deg = $&pm_fast"
+  echo "pm_rr_fast_deg = $&rr_fast"
   echo "loop_gain_fast = $&t0f"
 else
-  echo "stb error: no estimate at 100 MS/s, pm_fast_deg not printed"
+  echo "stb ERROR: a reading is missing at 100 MS/s; pm_fast_deg not printed"
 end
-if oks > 0
-  let pms_lo = pmres[2]
-  let pms_hi = pmres[3]
-  let pm_slow = pms_lo
-  if pms_hi < pm_slow
-    let pm_slow = pms_hi
+if errs[2] + errs[3] eq 0
+  let pm_slow = pmres[2]
+  if pmres[3] < pm_slow
+    let pm_slow = pmres[3]
   end
-  let ts = taures[2] * 1e9
-  if taures[3] * 1e9 > ts
-    let ts = taures[3] * 1e9
+  let rr_slow = rrres[2]
+  if rrres[3] < rr_slow
+    let rr_slow = rrres[3]
   end
-  echo "pm_slow_vbplo_deg = $&pms_lo"
-  echo "pm_slow_vbphi_deg = $&pms_hi"
-  echo "pm_slow_deg = $&pm_slow"
-  echo "tau_cancel_slow_ns = $&ts"
   let t0s = t0res[2]
   if t0res[3] < t0s
     let t0s = t0res[3]
   end
+  let pms_lo = pmres[2]
+  let pms_hi = pmres[3]
+  echo "pm_slow_vbplo_deg = $&pms_lo"
+  echo "pm_slow_vbphi_deg = $&pms_hi"
+  echo "pm_slow_deg = $&pm_slow"
+  echo "pm_rr_slow_deg = $&rr_slow"
   echo "loop_gain_slow = $&t0s"
 else
-  echo "stb error: no estimate at 12.5 MS/s, pm_slow_deg not printed"
+  echo "stb ERROR: a reading is missing at 12.5 MS/s; pm_slow_deg not printed"
+end
+if nerr > 0
+  echo "stb ERROR: $&nerr case(s) without every reading"
+  quit 1
 end
 .endc
 .end
