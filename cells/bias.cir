@@ -35,6 +35,6 @@ M10 vsn pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source into the Msn replic
 M11 vsn vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, same W/L as Msn
 Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
 * ---- vsp: xo minus the Vsg of an Msp replica diode
-M12 xo vsp vsp vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; Msp replica diode, same W/L as Msp (n-well at vdd)
+M12 xo vsp vsp vdd sg13_lv_pmos w=6u l=0.3u ng=3 ; Msp replica diode, 1.5 times Msp: lower Vsg, so Msp carries less than gm5 needs and V_BP trims G0 near zero at tt (scan: G0 84 to 22 uS fast, 28 to -12 uS slow over V_BP)
 M13 vsp vbn vss vss sg13_lv_nmos w=2u l=1u ; NMOS unit sink (I_p)
 Cvsp vsp vss cap_cmim w=26u l=26u ; vsp decoupling, 1 pF: over 100 times Msp's gate (10 fF)
