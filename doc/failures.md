@@ -13,3 +13,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 6 | The phases bench's operating point failed at the slow corner | DC convergence of the kit's buffer and delay-cell chains | that bench starts its transient from zero (uic) with rst_n low |
 | 7 | With oc_en = 0 the gap from the equaliser opening to S3/S4 opening was 73 ps at typical (phases bench) | eq was decoded later than fb, so S3/S4 waited for fb only | S3/S4 open only once eq, chr and fb are all off (one nand3b) |
 | 8 | Gaps up to 760 ps at the slow corner, S1/S2 closing 2.4 ns after the clock (phases bench) | dlygate4sd1 cells on the gap paths | buf_1 where a delay is needed, the gates alone elsewhere |
+| 9 | Cancel-loop phase margin 32 deg at the slow corner (fast bias) and a closed loop unstable at the slow bias with V_BP = VDD (stb bench, slow corner; a scratch transient held a +-57 mV limit cycle) | S5/S6 were 0.5 um NMOS switches working near threshold: the hold node sits at the output common mode, so R(S5) reached about 1 MOhm in slow mode and R CH came near the loop's natural frequency | S5/S6 made transmission gates (NMOS 2u plus PMOS 4u, dummies resized): stb gives 61 deg or more at tt, slow and fast in both modes |
+| 10 | The input pair ran in triode at tt (Vds 42 mV against Vdsat 162 mV; noise bench gm15/gm1 = 3.2) | vcas from two wide diodes was only 0.78 V at tt | the lower vcas diode made narrower: vcas 0.85 V at tt fast (0.95 at the slow corner, 0.74 at the fast corner); noise at tt fell from 1.96 to 1.30 mV, still over the stretch row |
+| 11 | The core's track conductance G0 was 47 to 112 uS at tt in fast mode over the whole V_BP range (scratch .ac scan of the core in track), against g_m15 of about 250 uS: a residual near 20 to 30 % | the Msp on-level replica matched Msp's size, so vsp (0.08 V) turned Msp on harder than the latch's gm5 needs | the Msp replica diode made 1.5 times wider (vsp higher): G0 84 to 22 uS fast and 28 to -12 uS slow over V_BP at tt, so V_BP and the replica can trim it near zero; the fast-mode range still sits high at tt and ff, and at the slow corner in fast mode G0 is below zero over the whole V_BP range (open at the corners) |
+| 12 | The first stb draft never printed pm_slow_deg, and read 23 deg at tt where the loop gain gives 79 | it read the peaking of the output impedance, which carries the zero of S5 and CH, and refused responses with no peak | the two-pole estimate is read at the hold nodes (no zero), from the peak or the -90 deg point, with a return-ratio cross-check printed beside it |
