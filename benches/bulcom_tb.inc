@@ -2,7 +2,7 @@
 * The deck sets, before including this file:
 *   T     clk4 period (2.5n fast, 20n slow)     spd   speed pin level (1 or 0)
 *   oc    oc_en pin level (1 or 0)               tset  wait after rst_n release, clk4 held, for V_BP
-*   nd    decisions to run
+*   nd    decisions to run                     tmx   the time step cap (the settle window sets the run time)
 * and a differential source vdiff (node dp, volts) whose value for decision k
 * must hold from tk(k) to tk(k+1).
 *
@@ -59,4 +59,4 @@ xfqb dqb dqbn qclk qb rst_n vdd vss sg13g2_dfrbp_1
 .csparam nd={nd}
 .csparam tend={tend}
 .csparam vddv={vdd}
-.csparam tmax={T/25}
+.csparam tmax={tmx}

@@ -3,7 +3,7 @@ delay_fast: clock-to-output delay through the SR latch, whole slicer (bulcom), 1
 * decisions' waveforms; benches/tcq.py times them (see there): tcq from clk4 at
 * the pin crossing VDD/2 on the edge that starts latch to q crossing VDD/2,
 * with each segment (seq, regeneration, SR latch) printed.
-.param T=2.5n spd=1 oc=1 tset=4u nd=8
+.param T=2.5n spd=1 oc=1 tset=4u nd=8 tmx=0.1n
 vdiff dp vss PWL(0 10m {4*T-20p} 10m {4*T} -10m {8*T-20p} -10m {8*T} 10m) r=0 td={tk(0)}
 .include bulcom_tb.inc
 .include ../spice/bulcom.spice

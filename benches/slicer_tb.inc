@@ -1,7 +1,7 @@
 * Common harness for the slicer-level benches (mc, bulk): the slicer without
 * its sequencer, whose one-hot phases, registered oc_en and speed come from
 * bench pulses through kit buffers, with the sequencer's timing.
-* The deck sets: T (clk4 period), spd (speed level), tset (wait after rst_n
+* The deck sets: T (clk4 period), spd (speed level), tmx (time step cap), tset (wait after rst_n
 * release with the phases held in reset, for V_BP), nd (decisions), and the
 * oc_en waveform source voc (node oc0) and the differential input (node dp).
 * Decision k cancels from tc0 + 4kT, tracks from +T, latches from +2T, and
@@ -47,4 +47,4 @@ xfqb dqb dqbn rst qb rst_n vdd vss sg13g2_dfrbp_1
 .csparam nd={nd}
 .csparam tend={tend}
 .csparam vddv={vdd}
-.csparam tmax={T/25}
+.csparam tmax={tmx}

@@ -32,7 +32,7 @@ M8 xo xo vdd vdd sg13_lv_pmos w=0.66u l=0.3u ; replica of M5 (4u/0.3u at 30 uA) 
 M9 xo vbn vss vss sg13_lv_nmos w=2u l=1u ; xo sink, one unit: with I_n in and I_p out, M8 carries one unit
 * ---- vsn: xo plus the Vgs of an Msn replica diode
 M10 vsn pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source into the Msn replica (I_n)
-M11 vsn vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, same W/L as Msn
+M11 vsn vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode: the same L as Msn, the core's Msn is 0.58 of its width
 Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
 * ---- vsp: xo minus the Vsg of an Msp replica diode
 M12 xo vsp vsp vdd sg13_lv_pmos w=6u l=0.3u ng=3 ; Msp replica diode, 1.5 times Msp: lower Vsg, so Msp carries less than gm5 needs and V_BP trims G0 near zero at tt (scan: G0 84 to 22 uS fast, 28 to -12 uS slow over V_BP)

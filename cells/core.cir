@@ -38,7 +38,7 @@ M12 g8 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds M8 off outside latch
 M25 outp eq outn vss sg13_lv_nmos w=1u l=0.13u ; equaliser (n half): reset, and cancel with oc_en = 0
 M26 outp eq_b outn vdd sg13_lv_pmos w=1u l=0.13u ; equaliser (p half)
 * ---- track switches: G0 = 2 g_sw + g_out - gm5 is set just above zero
-Msn outp gsn outn vss sg13_lv_nmos w=1.2u l=0.5u ; track switch, on-level vsn from bias: g_ds tracks gm5 over corners and modes
+Msn outp gsn outn vss sg13_lv_nmos w=0.7u l=0.5u ; track switch, 0.58 of its on-level replica diode in bias: g_ds tracks gm5 over corners and modes; 0.7u puts the replica's lock near mid-range in both modes at tt (1.2u left G0 22 to 84 uS)
 Msp outp gsp outn vbp sg13_lv_pmos w=4u l=0.3u ng=2 ; track switch whose n-well is V_BP: the bulk loop trims g_sw through its Vt
 M27 gsn sw_b vsn vdd sg13_lv_pmos w=0.5u l=0.13u ; Msn gate driver high side: on-level vsn
 M28 gsn sw_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; Msn gate driver low side: off in latch

@@ -1,0 +1,62 @@
+Design review cases
+===================
+
+Cases found by a second reading of the Bulcom plan and specification, each
+kept here once it was found to hold for the plan. Each names what in the
+design answers it and the run that shows it. The first reading (DR1 to DR10)
+and the test or run answering each finding are in the review table
+(doc/review.md).
+
+1. The replica's own offset can stop the V_BP loop
+---------------------------------------------------
+
+The replica has no offset cancellation, so its raw offset (sigma 6 to
+10 mV) gives a static differential output of at least that size. In slow
+mode the amplitude reference is only about 20 mV, so a few samples in a
+hundred read as "amplitude above reference" to a DC-coupled detector with
+no oscillation at all; the pump then lowers V_BP, which damps the replica
+further, and nothing restarts it. The plan had no clamp at VDD - 0.25 V,
+and the bulk benches used nominal devices only.
+
+Answer: the detector regulates on the AC part of the replica's output; a
+separate DC comparison with a threshold well above three sigma of the
+replica's offset marks a latched replica and pushes V_BP toward oscillation;
+V_BP is clamped at VDD - 0.25 V. Runs: the bulk benches start once from
+their preset and once from a latched replica (.ic), in both modes, and
+mismatch samples of the bulk benches in both modes (see the review table
+for the figures and the sample count).
+
+2. With clk4 held, V_BP can settle for the wrong speed mode
+------------------------------------------------------------
+
+If the registered speed came only from a flop loaded at a decision boundary,
+its reset value would bias the replica and the bulk loop while clk4 is held
+after rst_n is released; the first boundary would then switch the bias
+mode, and V_BP would settle a second time while decisions are already
+being made.
+
+Answer, in the sequencer: while rst_n is low the speed pin passes through a
+latch to the analog blocks, and that value is held from the release to the
+first decision boundary, where the registered copy takes over. Run: the
+phases bench changes the pin in reset and again while clk4 is held after
+release, and counts spd_errors (0 at every corner). The sequencer's own
+bench (seq_tb, both pin values with clk4 held) is not built yet and is on
+the pending list.
+
+3. The SR latch must close before the core's outputs are equalised
+-------------------------------------------------------------------
+
+The SR latch's inputs are enabled by lat_sr, which rises late (once the
+outputs have split). A plain delay on lat_sr delays its fall too, so at the
+end of latch the equaliser could pull outp and outn together while the SR
+inputs still listen; a mismatched SR latch can then flip q, which stays
+wrong until the next decision, and a bench that reads q only at the end of
+latch would not see it.
+
+Answer, in the phases cell: only lat_sr's rising edge is delayed, its fall
+follows lat directly, and the equaliser closes only after lat_sr has
+fallen. Runs: the phases bench prints gap_latsr_eq_ps among the gaps it
+holds to at least 100 ps at every corner; the function and recovery benches
+read q both at the end of latch and just before the next latch; the mc
+bench counts q_flips, the decisions whose q changes between the end of
+latch and the next latch, on mismatched samples.
