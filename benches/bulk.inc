@@ -9,8 +9,9 @@
 * rst_n is released at trel; the phases are held in reset for tset (clk4
 * held), then nd decisions run at +-10 mV (oc_en = 1).
 * Figures (xdut):
-*   settle_us  from rst_n release to the last time V_BP leaves the band of
-*              +-5 mV around its final value (0 when it never does)
+*   settle_us  from rst_n release to the last time, before the decisions,
+*              that V_BP leaves the band of +-5 mV around its value just
+*              before the decisions (0 when it never does)
 *   drop_mv    VDD - V_BP at the end
 *   amp_mv     the replica's differential peak amplitude, (max - min)/2 of
 *              osc_p - osc_n over the last tamp before the decisions
@@ -98,8 +99,10 @@ let vhi = vfin + 5m
 let vlo = vfin - 5m
 let thi = -1
 let tlo = -1
-meas tran thi when v(xdut.vbp)=$&vhi cross=last
-meas tran tlo when v(xdut.vbp)=$&vlo cross=last
+* the last crossings of the band's edges between release and the decisions
+* (V_BP may never cross one of them: thi and tlo may find nothing)
+meas tran thi when v(xdut.vbp)=$&vhi cross=last from=$&trel to=$&tfin
+meas tran tlo when v(xdut.vbp)=$&vlo cross=last from=$&trel to=$&tfin
 let tlast = trel
 if thi gt tlast
   let tlast = thi

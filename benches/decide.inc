@@ -8,6 +8,8 @@
 * G0 > 0 (no regeneration in track).
 * p_uw: mean of VDD x I(vdd) over whole decisions (ibias included).
 * V_BP is printed at the first and last decision; vbp_step_mv is their difference.
+* Over 5 mV (or either not read) the run ends with ERROR and none of the
+* figures above (design review DR7: V_BP steady over the decisions).
 .control
 set num_threads=1
 save q qb qclk xdut.xsl.outp xdut.xsl.outn xdut.xsl.vbp dp vdd#branch
@@ -59,17 +61,23 @@ meas tran iavg avg vdd#branch from=$&ta to=$&tb
 let p_uw = -iavg * vddv * 1e6
 let tv1 = tc0 + 2*T
 let tv2 = tc0 + (4*nd)*T
+let vbp1 = -1
+let vbp2 = -1
 meas tran vbp1 find v(xdut.xsl.vbp) at=$&tv1
 meas tran vbp2 find v(xdut.xsl.vbp) at=$&tv2
 let vbp_step_mv = abs(vbp2 - vbp1) * 1000
+echo "vbp_first_v = $&vbp1"
+echo "vbp_last_v = $&vbp2"
+echo "vbp_step_mv = $&vbp_step_mv"
+if nsmall gt 0
+  echo "track_ratio = $&tratio"
+end
+if (vbp1 lt 0) or (vbp2 lt 0) or (vbp_step_mv gt 5)
+  echo "ERROR: V_BP over the decisions: not read, or moved over 5 mV (design review DR7): no figures"
+  quit 1
+end
 echo "errors = $&errors"
 echo "err2 = $&err2"
 echo "err1 = $&err1"
 echo "p_uw = $&p_uw"
-if nsmall gt 0
-  echo "track_ratio = $&tratio"
-end
-echo "vbp_first_v = $&vbp1"
-echo "vbp_last_v = $&vbp2"
-echo "vbp_step_mv = $&vbp_step_mv"
 .endc

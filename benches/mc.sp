@@ -16,7 +16,7 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * and the start of the next latch; it must be 0, and the deck prints ERROR
 * when it is not (the figures are still printed). q_swing_mv is the largest
 * excursion of q in those windows.
-.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n
+.param T=2.5n spd=1 tset=2u nraw=14 nd=28 s0=32m tmx=0.5n
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice

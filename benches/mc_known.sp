@@ -17,7 +17,7 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * known_err_pct = the larger error of the two runs in % of dvt; ERROR when
 * over 10. A measure that found nothing, a mode whose decisions all had one
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
-.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m
+.param T=2.5n spd=1 tset=2u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice

@@ -2,7 +2,7 @@
 """Clock-to-q of the whole slicer, from the delay_fast bench's waveforms.
 
 Reads delay_fast.txt (ngspice wrdata, one time column, names in the first
-line: time v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.lat))
+line: time v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.lat))
 in $SIGNOFF_DIR (or the folder given as the first argument) and prints:
 
   tcq_ns        the worst clock-to-q over the decisions that toggle q: from
@@ -35,7 +35,7 @@ def crossings(t, v, level, rising=None):
 def read(path):
     with open(path) as f:
         head = f.readline().split()
-        want = ["time", "v(clk4)", "v(q)", "v(xdut.xsl.outp)", "v(xdut.xsl.outn)", "v(xdut.xsl.lat)"]
+        want = ["time", "v(clk4)", "v(q)", "v(xdut.xsl.outp)", "v(xdut.xsl.outn)", "v(xdut.lat)"]
         if [h.lower() for h in head] != want:
             raise ValueError(f"{path}: columns {head}, expected {want}")
         cols = [[] for _ in want]

@@ -3,7 +3,9 @@
 * because the ibias diode is 2 units in fast mode and 16 units in slow mode.
 * vcas: cascode gate, two stacked diodes at 5 uA in both modes: about vicm + Vdsat (0.8 V) in both modes.
 * vsn, vsp: on-levels of the track switches Msn/Msp, taken from a replica of the core's output common mode
-* (node xo, the M5 replica diode at a unit current) so that g_sw follows gm5 over corners and modes.
+* (node xo, the M5 replica diode) so that g_sw follows gm5 over corners and modes. The clocked switch gates
+* draw charge from these lines every decision (design review DR7); the lines run at 4 (vsn) and 20 (vsp) units
+* so that clocking moves them by a few mV at most, and the static replica sees what the clocked core sees.
 * Each output is decoupled by a cap_cmim of at least 100 times the gate it switches.
 .ports vdd vss ibias speed vbn vcas vsn vsp
 * ---- speed decode
@@ -28,13 +30,13 @@ M6 vcas vcas x1 vss sg13_lv_nmos w=2u l=1u ; upper diode (with body effect): Vgs
 M7 x1 x1 vss vss sg13_lv_nmos w=1u l=1u ; lower diode, narrower: lifts vcas to about 0.85 V at tt so the input pair keeps Vds near its Vdsat
 Cvcas vcas vss cap_cmim w=10u l=10u ; vcas decoupling, 150 fF: cascode gates see the output swing through Cgd
 * ---- output common-mode replica xo: M5 of the core at one sixth of its current
-M8 xo xo vdd vdd sg13_lv_pmos w=0.66u l=0.3u ; replica of M5 (4u/0.3u at 30 uA) at 5 uA: xo = VDD - Vsg5
-M9 xo vbn vss vss sg13_lv_nmos w=2u l=1u ; xo sink, one unit: with I_n in and I_p out, M8 carries one unit
+M8 xo xo vdd vdd sg13_lv_pmos w=11.22u l=0.3u ng=17 ; replica of M5 (4u/0.3u at 30 uA) at 17 units (85 uA fast), M5's density: xo = VDD - Vsg5; it carries the vsp line, so the line's clocked load moves xo by 1/17 of what one unit would
+M9 xo vbn vss vss sg13_lv_nmos w=2u l=1u ; xo sink, one unit: with I_n (4 units) in and I_p (20 units) out, M8 carries 17 units
 * ---- vsn: xo plus the Vgs of an Msn replica diode
-M10 vsn pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source into the Msn replica (I_n)
-M11 vsn vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode: the same L as Msn, the core's Msn is 0.58 of its width
+M10 vsn pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; PMOS source into the Msn replica, I_n = 4 units (20 uA fast): Msn's gate draws about 0.3 uA from vsn at 100 MS/s
+M11 vsn vsn xo vss sg13_lv_nmos w=4.8u l=0.5u ng=4 ; Msn replica diode at 4 units: the same L as Msn and the density of a 1.2u device at one unit, of which the core's Msn is 0.58
 Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
 * ---- vsp: xo minus the Vsg of an Msp replica diode
-M12 xo vsp vsp vdd sg13_lv_pmos w=6u l=0.3u ng=3 ; Msp replica diode, 1.5 times Msp: lower Vsg, so Msp carries less than gm5 needs and V_BP trims G0 near zero at tt (scan: G0 84 to 22 uS fast, 28 to -12 uS slow over V_BP)
-M13 vsp vbn vss vss sg13_lv_nmos w=2u l=1u ; NMOS unit sink (I_p)
+M12 xo vsp vsp vdd sg13_lv_pmos w=120u l=0.3u ng=60 ; Msp replica diode at 20 units: the density of a 6u device (1.5 times Msp) at one unit, lower Vsg, so Msp carries less than gm5 needs and V_BP trims G0 near zero at tt; 20 units because Msp's gate dumps about 1.3 uA into vsp at 100 MS/s, which moved vsp 14.2 mV at one unit and 1.75 mV at 10
+M13 vsp vbn vss vss sg13_lv_nmos w=40u l=1u ng=20 ; NMOS sink, I_p = 20 units (100 uA fast, 12.5 uA slow): low impedance for the clocked load
 Cvsp vsp vss cap_cmim w=26u l=26u ; vsp decoupling, 1 pF: over 100 times Msp's gate (10 fF)

@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import tcq  # noqa: E402
 
-HEAD = "time v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.xsl.lat)\n"
+HEAD = "time v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.lat)\n"
 
 
 def ramp(t, t0, lo, hi, tr=20e-12):

@@ -17,3 +17,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 10 | The input pair ran in triode at tt (Vds 42 mV against Vdsat 162 mV; noise bench gm15/gm1 = 3.2) | vcas from two wide diodes was only 0.78 V at tt | the lower vcas diode made narrower: vcas 0.85 V at tt fast (0.95 at the slow corner, 0.74 at the fast corner); noise at tt fell from 1.96 to 1.30 mV, still over the stretch row |
 | 11 | The core's track conductance G0 was 47 to 112 uS at tt in fast mode over the whole V_BP range (scratch .ac scan of the core in track), against g_m15 of about 250 uS: a residual near 20 to 30 % | the Msp on-level replica matched Msp's size, so vsp (0.08 V) turned Msp on harder than the latch's gm5 needs | the Msp replica diode made 1.5 times wider (vsp higher): G0 84 to 22 uS fast and 28 to -12 uS slow over V_BP at tt, so V_BP and the replica can trim it near zero; the fast-mode range still sits high at tt and ff, and at the slow corner in fast mode G0 is below zero over the whole V_BP range (open at the corners) |
 | 12 | The first stb draft never printed pm_slow_deg, and read 23 deg at tt where the loop gain gives 79 | it read the peaking of the output impedance, which carries the zero of S5 and CH, and refused responses with no peak | the two-pole estimate is read at the hold nodes (no zero), from the peak or the -90 deg point, with a return-ratio cross-check printed beside it |
+| 13 | The replica's Msn was 0.3u/0.5u where the design asks half of the core's (then 1.2u/0.5u); found by reading the device tables side by side, not by a run | a sizing slip when the replica was drawn up: its g_sw(Msn) was a quarter of the core's, not half, so the replica's lock did not stand for half of the core's G0 | replica Msn made half of the core's (now 0.35u/0.5u against 0.7u/0.5u) |
+| 14 | The fast-mode lock sat outside V_BP's range at tt (G0 22 to 84 uS fast over the whole range, scratch .ac scan) | the core's Msn (1.2u) alone gave most of the needed g_sw, leaving V_BP little to trim | Msn 0.7u/0.5u (0.58 of its on-level diode): the replica locks at V_BP 1.065 V fast and 1.185 V slow at tt (scratch of bias, replica and bulk loop) |
+| 15 | V_BP took over 20 us to settle in slow mode at tt (scratch of bias, replica and bulk loop) | the pump's tail scaled with the bias (1/8 in slow mode), so the slow loop was both 8 times slower and 8 times weaker | MO5/MO6 join seven more tail units in slow mode: 0.5 uA in both modes; slow settle about 8 us at tt |
+| 16 | V_BP moved 13.6 mV over 24 decisions in both modes (func_fast, func_slow at tt), 37 mV over 50 decisions in bulk_fast and 18 mV in bulk_slow, against 5 mV (design review DR7) | the clocked gates of Msn and Msp draw charge from their on-level lines every decision: at one unit of bias current, clocking moved vsp 14.2 mV, xo 5.7 mV and vsn 1.5 mV (scratch of the whole slicer at tt, fast mode); the replica, which is static, sees the shifted lines too, so the bulk loop moved V_BP to follow, after the settle window | the vsp line and the xo diode run at 10 and 9 units, vsn at 2 (bias cell, 66 uW more in fast mode): func_fast at tt then moves V_BP by 2.5 mV over its decisions, p_uw 408 |

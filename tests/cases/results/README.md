@@ -1,0 +1,4 @@
+# Case README
+before
+@RESULTS@
+after
