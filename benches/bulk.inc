@@ -36,7 +36,7 @@ baref arefn vss V={aref}*(temper+273.15)/300.15
 .control
 set num_threads=1
 save q dp arefn xdut.vbp xdut.osc_p xdut.osc_n xdut2.vbp xdut2.osc_p xdut2.osc_n
-tran 10p $&tend 0 $&tmax
+tran 10p $&tend 0 $&tmax uic
 let fail = 0
 let od = v(xdut.osc_p) - v(xdut.osc_n)
 let od2 = v(xdut2.osc_p) - v(xdut2.osc_n)

@@ -8,12 +8,13 @@
 * G0 > 0 (no regeneration in track).
 * p_uw: mean of VDD x I(vdd) over whole decisions (ibias included).
 * V_BP is printed at the first and last decision; vbp_step_mv is their difference.
-* Over 5 mV (or either not read) the run ends with ERROR and none of the
-* figures above (design review DR7: V_BP steady over the decisions).
+* The configuration holds vbp_step_mv to 5 mV in rows of its own (design review
+* DR7: V_BP steady over the decisions); either read-out missing ends the run
+* with ERROR and no figures.
 .control
 set num_threads=1
 save q qb qclk xdut.xsl.outp xdut.xsl.outn xdut.xsl.vbp dp vdd#branch
-tran 10p $&tend 0 $&tmax
+tran 10p $&tend 0 $&tmax uic
 let errors = 0
 let err2 = 0
 let err1 = 0
@@ -72,8 +73,8 @@ echo "vbp_step_mv = $&vbp_step_mv"
 if nsmall gt 0
   echo "track_ratio = $&tratio"
 end
-if (vbp1 lt 0) or (vbp2 lt 0) or (vbp_step_mv gt 5)
-  echo "ERROR: V_BP over the decisions: not read, or moved over 5 mV (design review DR7): no figures"
+if (vbp1 lt 0) or (vbp2 lt 0)
+  echo "ERROR: V_BP over the decisions: not read: no figures"
   quit 1
 end
 echo "errors = $&errors"

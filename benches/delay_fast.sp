@@ -3,14 +3,14 @@ delay_fast: clock-to-output delay through the SR latch, whole slicer (bulcom), 1
 * decisions' waveforms; benches/tcq.py times them (see there): tcq from clk4 at
 * the pin crossing VDD/2 on the edge that starts latch to q crossing VDD/2,
 * with each segment (seq, regeneration, SR latch) printed.
-.param T=2.5n spd=1 oc=1 tset=2u nd=8 tmx=0.1n
+.param T=2.5n spd=1 oc=1 tset=4u nd=8 tmx=0.25n
 vdiff dp vss PWL(0 10m {4*T-20p} 10m {4*T} -10m {8*T-20p} -10m {8*T} 10m) r=0 td={tk(0)}
 .include bulcom_tb.inc
 .include ../spice/bulcom.spice
 .control
 set num_threads=1
 save clk4 q xdut.xsl.outp xdut.xsl.outn xdut.lat xdut.xsl.vbp
-tran 5p $&tend $&tc0 $&tmax
+tran 5p $&tend $&tc0 $&tmax uic
 * V_BP at the first and last decision (design review DR7): over 5 mV apart,
 * or not read, ends the run with ERROR
 let tv1 = tc0 + 2*T

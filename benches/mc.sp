@@ -16,14 +16,14 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * and the start of the next latch; it must be 0, and the deck prints ERROR
 * when it is not (the figures are still printed). q_swing_mv is the largest
 * excursion of q in those windows.
-.param T=2.5n spd=1 tset=2u nraw=14 nd=28 s0=32m tmx=0.5n
+.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice
 .control
 set num_threads=1
 save q dp sraw soc xdut.vbp
-tran 10p $&tend 0 $&tmax
+tran 10p $&tend 0 $&tmax uic
 let fail = 0
 * read-outs, 3.9T into the last decision of each mode (after its last step)
 let ta = tc0 + (4*nraw - 0.1)*T

@@ -14,10 +14,10 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * found is an ngspice error and voids the run.
 * Figures: known_raw_p_mv, known_raw_n_mv (raw_mv of the two runs),
 * known_off_p_mv, known_off_n_mv, known_gain = (raw_p - raw_n)/(2 dvt),
-* known_err_pct = the larger error of the two runs in % of dvt; ERROR when
-* over 10. A measure that found nothing, a mode whose decisions all had one
+* known_err_pct = the larger error of the two runs in % of dvt, held to
+* 10 % by the configuration's row known_offset. A measure that found nothing, a mode whose decisions all had one
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
-.param T=2.5n spd=1 tset=2u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m
+.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice
@@ -40,7 +40,7 @@ if (abs(d1 - dvt) gt 1e-9) or (abs(d2) gt 1e-9)
   echo "ERROR: run 1: delvto of M1, M2 reads $&d1, $&d2"
   quit 1
 end
-tran 10p $&tend 0 $&tmax
+tran 10p $&tend 0 $&tmax uic
 let r1raw = 1e9
 let r1oc = 1e9
 let r1vb1 = -1
@@ -93,7 +93,7 @@ if (abs(d1) gt 1e-9) or (abs(d2 - dvt) gt 1e-9)
   echo "ERROR: run 2: delvto of M1, M2 reads $&d1, $&d2"
   quit 1
 end
-tran 10p $&tend 0 $&tmax
+tran 10p $&tend 0 $&tmax uic
 let r2raw = 1e9
 let r2oc = 1e9
 let r2vb1 = -1
@@ -161,8 +161,5 @@ echo "known_off_p_mv = $&known_off_p_mv"
 echo "known_off_n_mv = $&known_off_n_mv"
 echo "known_gain = $&known_gain"
 echo "known_err_pct = $&known_err_pct"
-if known_err_pct gt 10
-  echo "ERROR: the known offset reads back $&known_err_pct % off (limit 10 %)"
-end
 .endc
 .end

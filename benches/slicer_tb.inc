@@ -38,6 +38,10 @@ xbs spd sp0 vdd vss sg13g2_buf_1
 xdut vdd vss inp inn vicm ibias rst_n rst can trk lat oc spd q qb slicer
 * power-up state of the hold capacitors (any state is cancelled in the first cancel phase)
 .ic v(xdut.xcore.h1)=0.6 v(xdut.xcore.h2)=0.6
+* The decks start their transient from this state (uic) with every other node
+* at 0 V: a power-up with rst_n low and ibias ramping. The operating point at
+* t = 0 failed at the slow corner (ss, -40 C) on every run, also with an
+* operating-point hint on the replica's outputs.
 * q and qb each load a kit flip-flop, clocked by the start of reset
 xfq dq dqn rst q rst_n vdd vss sg13g2_dfrbp_1
 xfqb dqb dqbn rst qb rst_n vdd vss sg13g2_dfrbp_1

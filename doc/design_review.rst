@@ -18,13 +18,20 @@ no oscillation at all; the pump then lowers V_BP, which damps the replica
 further, and nothing restarts it. The plan had no clamp at VDD - 0.25 V,
 and the bulk benches used nominal devices only.
 
-Answer: the detector regulates on the AC part of the replica's output; a
-separate DC comparison with a threshold well above three sigma of the
-replica's offset marks a latched replica and pushes V_BP toward oscillation;
-V_BP is clamped at VDD - 0.25 V. Runs: the bulk benches start once from
-their preset and once from a latched replica (.ic), in both modes, and
-mismatch samples of the bulk benches in both modes (see the review table
-for the figures and the sample count).
+Answer, in the bulk loop: the detector compares a soft minimum of the
+replica's outputs with the same of their lowpassed copies, so the replica's
+DC offset is on both sides and drops out, and the loop regulates on the AC
+amplitude; a separate DC comparison (MX1/MX2, turning on near 0.4 V of
+split, against about 30 mV for three sigma of the replica's offset) marks a
+latched replica and pulls V_BP to its floor, toward oscillation. V_BP is
+VDD less a steered 2 uA through 100 kOhm of poly, so it cannot leave
+VDD - 0.2 V to VDD (+-20 % with the poly), inside the specification's
+VDD - 0.25 V. Runs: the bulk benches start once from their preset and once
+from a latched replica (.ic), in both modes; at tt both starts end on the
+same V_BP within 0.12 mV, with amplitudes of 104.0 mV (fast) and 105.4 mV
+(slow) against A_ref = 95 mV (signoff sim of bulk_fast and bulk_slow at tt;
+the whole run's figures at every corner are in the review table). Mismatch samples of the bulk benches in both modes are not
+run yet: they stand on the pending list (bulk_mismatch).
 
 2. With clk4 held, V_BP can settle for the wrong speed mode
 ------------------------------------------------------------

@@ -21,3 +21,8 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 14 | The fast-mode lock sat outside V_BP's range at tt (G0 22 to 84 uS fast over the whole range, scratch .ac scan) | the core's Msn (1.2u) alone gave most of the needed g_sw, leaving V_BP little to trim | Msn 0.7u/0.5u (0.58 of its on-level diode): the replica locks at V_BP 1.065 V fast and 1.185 V slow at tt (scratch of bias, replica and bulk loop) |
 | 15 | V_BP took over 20 us to settle in slow mode at tt (scratch of bias, replica and bulk loop) | the pump's tail scaled with the bias (1/8 in slow mode), so the slow loop was both 8 times slower and 8 times weaker | MO5/MO6 join seven more tail units in slow mode: 0.5 uA in both modes; slow settle about 8 us at tt |
 | 16 | V_BP moved 13.6 mV over 24 decisions in both modes (func_fast, func_slow at tt), 37 mV over 50 decisions in bulk_fast and 18 mV in bulk_slow, against 5 mV (design review DR7) | the clocked gates of Msn and Msp draw charge from their on-level lines every decision: at one unit of bias current, clocking moved vsp 14.2 mV, xo 5.7 mV and vsn 1.5 mV (scratch of the whole slicer at tt, fast mode); the replica, which is static, sees the shifted lines too, so the bulk loop moved V_BP to follow, after the settle window | the vsp line and the xo diode run at 10 and 9 units, vsn at 2 (bias cell, 66 uW more in fast mode): func_fast at tt then moves V_BP by 2.5 mV over its decisions, p_uw 408 |
+| 17 | The core regenerates in track in both modes at the replica's lock (design review DR4): func_fast at tt reads track_ratio 2.8 (v(T)/v(T/2) over 2: G0 below zero, about -1.0 C_out/T), and func_slow at tt has the outputs at +-93 mV already at mid-track with +-3 mV in (track_ratio 1.0 because they are clamped, not because G0 > 0) | A_ref, 95 mV differential peak in both modes, is above the input pair's linear range (about 2 n U_T, 70 to 80 mV in weak inversion): the replica's small-signal G0_r at that amplitude lies well below -C/tau, by dG(A_ref), and the margin k = 0.25 does not make up for it; in slow mode, deeper in weak inversion, dG is larger still | open: A_ref near 0.3 of the linear range in each mode (a detector that resolves a 25 mV amplitude against its own offset) or a larger, mode-dependent k; on the pending list (track_regeneration) with these figures |
+| 18 | The V_BP range does not hold the replica's lock over corners (bulk_fast and mc at the slow corner, signoff sim; the first whole run at the fast corner): fast mode locks at VDD - 0.18 V at tt, sits on the floor VDD - 0.2 V at the slow corner with the replica at 267 mV (A_ref 74 mV there), and at the top at the fast corner with no oscillation at all | V_BP moves Msp's threshold by only some 40 mV over its range, so g_sw must already track g_m5 over corners; the on-levels from the output common-mode replica do not: g_sw falls short of g_m5 at ss and -40 C, and exceeds it at ff and 85 C | open (pending: vbp_range_corners and the settle, range, offset and function rows it voids) |
+| 19 | The operating point at t = 0 failed at the slow corner (ss, -40 C) in every slicer-level run, mismatched or not (first whole run: mc, bulk_fast, bulk_slow) | the replica, unbiased at t = 0 (ibias ramps from 0), has no well-conditioned DC point there; a run without the replica converged, and an operating-point hint on its outputs (.nodeset) was not enough for the nominal run | the transient benches start from uic (a power-up with every node at 0 V but the hold capacitors, rst_n low, ibias ramping) |
+| 20 | The planted fault (S5/S6 crossed) was not caught by function_fast_tt (first whole run) | decide.inc ended the run with ERROR when V_BP moved over 5 mV, so the faulty slicer gave no errors figure at all, and a run that gives no value is no catch | V_BP's step is held to 5 mV by rows of its own (vbp_steady_*), and the errors figure is always printed: the fault then gives 12 wrong decisions of 24 (signoff sim in a patched copy, tt) |
+| 21 | delay_fast stopped on a missing vector, xdut.xsl.lat (signoff sim at tt) | lat is a net of bulcom between seq and slicer, so its name is xdut.lat | the deck and benches/tcq.py read v(xdut.lat) |
