@@ -46,7 +46,9 @@ Answer, in the sequencer: while rst_n is low the speed pin passes through a
 latch to the analog blocks, and that value is held from the release to the
 first decision boundary, where the registered copy takes over. Run: the
 phases bench changes the pin in reset and again while clk4 is held after
-release, and counts spd_errors (0 at every corner). The sequencer's own
+release, and counts spd_errors, held to 0 at every corner by the row
+speed_pass_through (0 at tt, slow and fast in signoff sim runs of the
+phases bench; the whole run's figures are in the README). The sequencer's own
 bench (seq_tb, both pin values with clk4 held) is not built yet and is on
 the pending list.
 
@@ -62,8 +64,9 @@ latch would not see it.
 
 Answer, in the phases cell: only lat_sr's rising edge is delayed, its fall
 follows lat directly, and the equaliser closes only after lat_sr has
-fallen. Runs: the phases bench prints gap_latsr_eq_ps among the gaps it
-holds to at least 100 ps at every corner; the function and recovery benches
+fallen. Runs: the phases bench prints gap_latsr_eq_ps among its gaps, and
+the row phase_gaps holds their least to at least 100 ps at every corner (198,
+324 and 144 ps at tt, slow and fast in signoff sim runs); the function and recovery benches
 read q both at the end of latch and just before the next latch; the mc
 bench counts q_flips, the decisions whose q changes between the end of
 latch and the next latch, on mismatched samples.

@@ -26,3 +26,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 19 | The operating point at t = 0 failed at the slow corner (ss, -40 C) in every slicer-level run, mismatched or not (first whole run: mc, bulk_fast, bulk_slow) | the replica, unbiased at t = 0 (ibias ramps from 0), has no well-conditioned DC point there; a run without the replica converged, and an operating-point hint on its outputs (.nodeset) was not enough for the nominal run | the transient benches start from uic (a power-up with every node at 0 V but the hold capacitors, rst_n low, ibias ramping) |
 | 20 | The planted fault (S5/S6 crossed) was not caught by function_fast_tt (first whole run) | decide.inc ended the run with ERROR when V_BP moved over 5 mV, so the faulty slicer gave no errors figure at all, and a run that gives no value is no catch | V_BP's step is held to 5 mV by rows of its own (vbp_steady_*), and the errors figure is always printed: the fault then gives 12 wrong decisions of 24 (signoff sim in a patched copy, tt) |
 | 21 | delay_fast stopped on a missing vector, xdut.xsl.lat (signoff sim at tt) | lat is a net of bulcom between seq and slicer, so its name is xdut.lat | the deck and benches/tcq.py read v(xdut.lat) |
+| 22 | func_slow stopped with "timestep too small" at the slow and fast corners, a few decisions in, on a kit buffer's inner node or ibias (whole run on a clean clone, killed after the function benches) | a 2 ns step cap in slow mode, met by the 50 ps clock edges after microseconds of large steps; default trtol (7) stopped too, so the looser time-step control was not the cause | step cap 1 ns in the slow-mode benches (func_slow, rec_slow, bulk_slow): the same deck then ran to its end at the slow corner (scratch copy of the run) |
