@@ -30,6 +30,7 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata delay_fast.txt v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.lat)
-echo "tcq_period_ns = $&T"
+let tper_ns = T * 1e9
+echo "tcq_period_ns = $&tper_ns"
 .endc
 .end

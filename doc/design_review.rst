@@ -70,3 +70,9 @@ the row phase_gaps holds their least to at least 100 ps at every corner (198,
 read q both at the end of latch and just before the next latch; the mc
 bench counts q_flips, the decisions whose q changes between the end of
 latch and the next latch, on mismatched samples.
+
+Result: the phases bench holds the gap from lat_sr falling to the
+equaliser closing at 212, 340 and 145 ps (tt, slow, fast; clean-clone CI
+run), but in one mc sample of 20 at tt q still changed after latch
+(q_flips = 1). The case is not closed: it stands on the pending list
+(sr_latch_flip) until that sample is traced.

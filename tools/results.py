@@ -10,7 +10,7 @@ judges nothing itself: each figure is printed as the run printed it, with
 its bench (the figure's bench.name), its corner, its netlist (schematic or
 extracted) and signoff's status of the row.
 
-Usage: results.py RUN_DIR LIMITS README [--run "text naming the run"]
+Usage: results.py RUN_DIR LIMITS README [--run "text naming the run"] [--also CONFIG]
 The table replaces the part of README between the two marker lines. Any
 missing file, unread line or row without a status is an error (exit 1).
 """
@@ -108,7 +108,7 @@ def fmt(v):
 
 
 def table(rows, values, status):
-    out = ["| row | bench.figure | corner | value | limit | netlist | status |",
+    out = ["| row | bench.figure | corner | value | limit | netlist | the row's status (signoff) |",
            "|---|---|---|---|---|---|---|"]
     for r in rows:
         if r["about"] not in status:
@@ -124,9 +124,11 @@ def table(rows, values, status):
     return out
 
 
-def render(run_dir, limits, run_text):
+def render(run_dir, limits, run_text, also=()):
     spec = os.path.join(run_dir, "spec")
     rows = read_rows(limits)
+    for extra in also:
+        rows += read_rows(extra)
     values = read_values(os.path.join(spec, "values.csv"))
     status = read_status(os.path.join(spec, "table.md"))
     with open(os.path.join(run_dir, "report.json")) as f:
@@ -158,9 +160,10 @@ def main(argv=None):
     ap.add_argument("limits")
     ap.add_argument("readme")
     ap.add_argument("--run", default="a whole `signoff run signoff/bulcom.toml`")
+    ap.add_argument("--also", action="append", default=[], help="a configuration with rows of its own, after the limits file's")
     a = ap.parse_args(argv)
     try:
-        block = render(a.run_dir, a.limits, a.run)
+        block = render(a.run_dir, a.limits, a.run, a.also)
         with open(a.readme) as f:
             text = f.read()
         text = splice(text, block)
