@@ -41,6 +41,7 @@ class Results(unittest.TestCase):
         self.assertIn("verdict SIGNOFF OPEN", t)
         self.assertTrue(t.startswith("# Case README\nbefore\n"))
         self.assertTrue(t.endswith("after\n"))
+        self.assertNotIn("old table", t)
 
     def test_rewrite_is_stable(self):
         self.assertEqual(self.write(), 0)

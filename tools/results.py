@@ -147,11 +147,9 @@ def render(run_dir, limits, run_text, also=()):
 
 def splice(readme_text, block):
     pat = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.S)
-    if pat.search(readme_text):
-        return pat.sub(lambda m: block, readme_text, count=1)
-    if "@RESULTS@" in readme_text:
-        return readme_text.replace("@RESULTS@", block, 1)
-    raise ResultsError("README has neither the results markers nor @RESULTS@")
+    if not pat.search(readme_text):
+        raise ResultsError("README has no results markers")
+    return pat.sub(lambda m: block, readme_text, count=1)
 
 
 def main(argv=None):
