@@ -10,7 +10,7 @@ SCH       := $(CELLS:%=xschem/%.sch)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all schematics netlists seq check-schematics unit test signoff func clean
+.PHONY: all schematics netlists seq check-schematics unit test signoff func crossings clean
 all: netlists seq
 
 # Leaf cells: the device table in cells/ is written out as an xschem sheet
@@ -54,6 +54,18 @@ signoff: all
 	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) rc=1;; esac; done; \
 	echo "== signoff/pending (figures not yet met, parts not yet built)"; cat signoff/pending; exit $$rc
+
+# Outside CI: each block's shortest bench at the crossings of the corner
+# ranges, one run after another (they share one folder a bench). The log
+# is build/crossings.log; doc/crossings.md records what it gave.
+CROSSINGS := ss_cold ff_hot_low ss_hot_high ss_mos_bcs_rc ff_mos_wcs_rc
+CROSSING_BENCHES ?= g0 stb noise phases bulk_fast bulk_slow func_fast
+crossings: all
+	@echo "crossings: figures from the schematic netlists (no block is drawn yet)"
+	@rm -f build/crossings.log; for b in $(CROSSING_BENCHES); do for c in $(CROSSINGS); do \
+	  echo "== $$b at $$c" | tee -a build/crossings.log; \
+	  signoff sim crossings/bulcom.toml $$b --corner $$c 2>&1 | tee -a build/crossings.log | tail -n 3; \
+	done; done
 
 # What .ci/run calls.
 test: check-schematics unit signoff

@@ -39,8 +39,10 @@
 * circuit. g_m15 is measured in the track state at the same operating point:
 * S5/S6 open, each hold node held at its cancel value by a noiseless 100 MOhm
 * bench resistor (in track it has no DC path; CH's charge does this in the
-* IP), G0 = 1/Z at 1 kHz from the output current drive, and the output per
-* volt at the hold nodes is -g_m15/G0. In the cancel runs those resistors
+* IP), G0 = 1/Z at 1 kHz from the output current drive with a 10 kOhm
+* keeper across the outputs (its 2/R taken off; without it the op of a
+* core with G0 near zero or below need not be the symmetric one), and the
+* output per volt at the hold nodes is -g_m15/(G0 + 2/R). In the cancel runs those resistors
 * are 1e15 Ohm. The margin is 180 deg less the angle of T where |T| falls
 * through 1, or 0 where the closed loop is unstable (with G0 < 0 the open
 * loop has a right-half-plane pole and that angle alone shows nothing);
@@ -59,7 +61,7 @@
 * cancel state in time (a settled loop after the gaps of the phases cell).
 
 * ---------------------------------------------------------------- supplies and bias
-.param spd=1 dvbp=0.25 ctrk=0 hv1=0.6 hv2=0.6 ainj=0.5 ahold=0 rhold=1e15
+.param spd=1 dvbp=0.25 ctrk=0 hv1=0.6 hv2=0.6 ainj=0.5 ahold=0 rhold=1e15 rkeep=1e15
 vdd vdd 0 {vdd}
 vss vss 0 0
 * ibias: 10 uA sunk by the IP, 10 MOhm across the source
@@ -69,7 +71,7 @@ rib vdd ibias 10meg
 vspd sp0 vss {spd*vdd}
 xbsp speed sp0 vdd vss sg13g2_buf_1
 * bias nets from the bias cell
-xbias vdd vss ibias speed vbn vcas vsn vsp bias
+xbias vdd vss ibias speed vbn pb vcas vsn vsp bias
 
 * vicm 0.7 V through 10 kOhm; the gates held at vicm as the input switches
 * do in cancel (1 kOhm each for S3/S4)
@@ -101,7 +103,7 @@ xben  en   vss vdd vss sg13g2_buf_1
 xbenb en_b vdd vdd vss sg13g2_buf_1
 
 * ---------------------------------------------------------------- the core
-xdut vdd vss gp gn vicm vbp outp outn vbn vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
+xdut vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
 
 * differential test current: 0.5 into outp, 0.5 out of outn
 iinp vss outp dc 0 ac {ainj}
@@ -113,6 +115,9 @@ vh1 hs1 vss dc {hv1} ac {ahold/2} 180
 vh2 hs2 vss dc {hv2} ac {ahold/2}
 rh1 xdut.h1 hs1 {rhold} noisy=0
 rh2 xdut.h2 hs2 {rhold} noisy=0
+* cross-check only: keeps the track-state runs at the symmetric operating point
+* where G0 is near zero or below (10 kOhm, its 2/R taken off G0); 1e15 Ohm otherwise
+rkeep outp outn {rkeep} noisy=0
 
 .control
 set num_threads=1
@@ -128,6 +133,7 @@ let k = 0
 let hv1 = 0
 let hv2 = 0
 let g0 = 0
+let gk = 0
 let gm15 = 0
 foreach sp 1 0
   foreach dv 0.25 0
@@ -147,17 +153,20 @@ foreach sp 1 0
     * ---- track state at the same operating point: G0 and g_m15 at 1 kHz
     alterparam ctrk = 1
     alterparam rhold = 100meg
+    alterparam rkeep = 10k
     reset
     ac lin 1 1k 1k
-    let const.g0 = real(1 / (v(outp) - v(outn)))
+    let const.gk = real(1 / (v(outp) - v(outn)))
+    let const.g0 = gk - 2 / 10k
     alterparam ainj = 0
     alterparam ahold = 1
     reset
     ac lin 1 1k 1k
-    let const.gm15 = -real((v(outp) - v(outn)) / (v(xdut.h2) - v(xdut.h1))) * g0
+    let const.gm15 = -real((v(outp) - v(outn)) / (v(xdut.h2) - v(xdut.h1))) * gk
     * ---- cancel: closed-loop response to the output current drive
     alterparam ctrk = 0
     alterparam rhold = 1e15
+    alterparam rkeep = 1e15
     alterparam ainj = 0.5
     alterparam ahold = 0
     reset

@@ -7,7 +7,7 @@
 * draw charge from these lines every decision (design review DR7); the lines run at 4 (vsn) and 20 (vsp) units
 * so that clocking moves them by a few mV at most, and the static replica sees what the clocked core sees.
 * Each output is decoupled by a cap_cmim of at least 100 times the gate it switches.
-.ports vdd vss ibias speed vbn vcas vsn vsp
+.ports vdd vss ibias speed vbn pb vcas vsn vsp
 * ---- speed decode
 MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow mode
 MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
@@ -30,13 +30,19 @@ M6 vcas vcas x1 vss sg13_lv_nmos w=2u l=1u ; upper diode (with body effect): Vgs
 M7 x1 x1 vss vss sg13_lv_nmos w=1u l=1u ; lower diode, narrower: lifts vcas to about 0.85 V at tt so the input pair keeps Vds near its Vdsat
 Cvcas vcas vss cap_cmim w=10u l=10u ; vcas decoupling, 150 fF: cascode gates see the output swing through Cgd
 * ---- output common-mode replica xo: M5 of the core at one sixth of its current
-M8 xo xo vdd vdd sg13_lv_pmos w=11.22u l=0.3u ng=17 ; replica of M5 (4u/0.3u at 30 uA) at 17 units (85 uA fast), M5's density: xo = VDD - Vsg5; it carries the vsp line, so the line's clocked load moves xo by 1/17 of what one unit would
-M9 xo vbn vss vss sg13_lv_nmos w=2u l=1u ; xo sink, one unit: with I_n (4 units) in and I_p (20 units) out, M8 carries 17 units
+M8 xo xo vdd vdd sg13_lv_pmos w=12u l=0.3u ng=6 ; replica of M5 (8u/0.3u at 7 uA) at M5's density, 2 units (10 uA fast): xo = VDD - Vsg5, the output CM
+M9 xo vbn vss vss sg13_lv_nmos w=2u l=1u ; xo sink, one unit: with I_n (4 units) in and I_p (5 units) out, M8 carries 2 units
 * ---- vsn: xo plus the Vgs of an Msn replica diode
 M10 vsn pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; PMOS source into the Msn replica, I_n = 4 units (20 uA fast): Msn's gate draws about 0.3 uA from vsn at 100 MS/s
 M11 vsn vsn xo vss sg13_lv_nmos w=4.8u l=0.5u ng=4 ; Msn replica diode at 4 units: the same L as Msn and the density of a 1.2u device at one unit, of which the core's Msn is 0.58
 Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
 * ---- vsp: xo minus the Vsg of an Msp replica diode
-M12 xo vsp vsp vdd sg13_lv_pmos w=120u l=0.3u ng=60 ; Msp replica diode at 20 units: the density of a 6u device (1.5 times Msp) at one unit, lower Vsg, so Msp carries less than gm5 needs and V_BP trims G0 near zero at tt; 20 units because Msp's gate dumps about 1.3 uA into vsp at 100 MS/s, which moved vsp 14.2 mV at one unit and 1.75 mV at 10
-M13 vsp vbn vss vss sg13_lv_nmos w=40u l=1u ng=20 ; NMOS sink, I_p = 20 units (100 uA fast, 12.5 uA slow): low impedance for the clocked load
+M12 xo vsp vsp vwr sg13_lv_pmos w=240u l=0.3u ng=120 ; Msp replica diode, 5 units at 1/60 of Msp's density: deep in weak inversion, so vsp stays 0.1 V above VSS at 1.08 V and -40 C; its well at vwr gives it Msp's body bias at mid-range V_BP, so V_BP trims Msp against it
+M13 vsp vbn vss vss sg13_lv_nmos w=10u l=1u ng=5 ; NMOS sink, I_p = 5 units (25 uA fast, 3.1 uA slow)
 Cvsp vsp vss cap_cmim w=26u l=26u ; vsp decoupling, 1 pF: over 100 times Msp's gate (10 fF)
+* ---- vwr: VDD - 0.125 V, the well of Msp's replica diode (mid-range V_BP)
+MW1 vwr vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast
+MW2 nwr vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 5 uA in both modes
+MW3 nwr speed vwr vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch, PMOS: vwr sits near VDD
+RWR vwr vdd vss rppd w=0.5u l=48u b=0 ; 25 kOhm: 5 uA drops 0.125 V (+-20 % with the poly)
+Cwr vwr vdd cap_cmim w=8u l=8u ; holds vwr against the well's coupling to vsp and xo

@@ -1,50 +1,53 @@
 * replica: the core in its track state, made to oscillate; its amplitude tells the bulk loop where G0 sits.
-* Bulcom architecture, The two loops: the main core's track conductance is G0 = 2 g_sw + g_out - g_m5.
-* Here the same output node (half the core's widths and currents: half its G0) has its feedback pair
-* at a fixed gate bias (vicm, so g_m15 is not in it) and an RC from each output back to the crossed
-* input (outn to gp, outp to gn). C tau s^2 + (C + G0_r tau) s + (G0_r + g_m1) = 0: it oscillates once
-* G0_r < -C/tau, and the bulk loop holds it at the amplitude A_ref, i.e. at G0_r = -C/tau - dG(A_ref).
-* Msp here is the core's Msp halved and then divided by 1 + k (k = 0.25), so at that lock point the main
-* core sits at G0_main = 2 k g_sw(Msp) - C/tau - dG(A_ref) > 0 (positive, small).
-* tau_RC = R_f (C_g + C_gs1): about 10 ns in fast mode (speed 1), 8 times that in slow mode (speed 0),
-* where the extra capacitors switch in: C/tau stays a small part of G0 as g_m5 falls at 1/8 bias.
-* The RC is DC-coupled (strong negative feedback at DC: a static latch is not a stable state of the
-* loop while G0_r + g_m1 > 0); the input pair's gates sit at the output common mode, so M1/M2 are wide
-* (low Vgs, headroom at the slow corner) and the tail has the core's density.
-* Currents: 15 uA input pair + 15 uA feedback pair in fast mode, 1/8 in slow mode (vbn).
-.ports vdd vss vicm vbp speed osc_p osc_n vbn vcas vsn vsp
-* ---- speed decode for the slow-mode RC capacitors
+* Bulcom architecture, The two loops, and Bulcom headroom and trim authority. The output node is the
+* core's at half its widths and currents, with the input pair's gates at vicm and the feedback pair's
+* gates at the outputs' own common mode, as the core has them in track. The feedback pair closes an RC
+* lowpass from each output to its own gate (R_f, C_h): negative feedback at DC, so the replica's own
+* offset cannot latch it, and C tau s^2 + (C + C_h + G0_r tau) s + (G0_r + g_m15) = 0 at the output
+* node: it oscillates once G0_r < -(C + C_h)/tau, and the bulk loop holds it at the amplitude A_ref.
+* Msp here is half of the core's divided by 1 + k (k = 0.25), so at the lock the core's G0 sits that
+* much above the replica's, small and positive.
+* Every matched device is drawn with the core's finger width: the narrow-width shift of Vt differs
+* between corners, and 0.8u against 1.6u fingers of Msn and Msp moved the core's G0 at the replica's
+* onset from +17.5 uS at the slow corner to -1.5 uS at the fast corner.
+.ports vdd vss vicm vbp speed osc_p osc_n vbn pb vcas vsn vsp
+* ---- speed decode
 MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow mode
 MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
-* ---- input pair with cascodes (driven by the RC, not by the slicer's inputs)
+* ---- input pair with cascodes, gates at vicm as the core's are
 M13 t1 vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; input tail 15 uA: three 2u/1u units of the vbn line (half the core's six)
-M1 c1 gp t1 vss sg13_lv_nmos w=8u l=0.3u ng=4 ; input device, 7.5 uA; wide for a low Vgs: its gate sits at the output common mode (0.5 V at the slow corner)
-M2 c2 gn t1 vss sg13_lv_nmos w=8u l=0.3u ng=4 ; input device, matched to M1; its g_m sets only the frequency and the DC loop gain, not the lock point
-M3 osc_n vcas c1 vss sg13_lv_nmos w=2u l=0.13u ; cascode, half of the core's M3: same output conductance per unit current
+M1 c1 vicm t1 vss sg13_lv_nmos w=2u l=0.3u ; input device, half of the core's M1 (one of its two fingers)
+M2 c2 vicm t1 vss sg13_lv_nmos w=2u l=0.3u ; input device, matched to M1
+M3 osc_n vcas c1 vss sg13_lv_nmos w=2u l=0.13u ; cascode, half of the core's M3
 M4 osc_p vcas c2 vss sg13_lv_nmos w=2u l=0.13u ; cascode, matched to M3
-* ---- feedback pair at a fixed gate bias (as the core's is in track, with CH held)
+* ---- feedback pair, each gate on the RC from its own output
 M14 t2 vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; feedback tail 15 uA: half the core's
-M15 osc_n vicm t2 vss sg13_lv_nmos w=3u l=0.3u ; feedback device, half of the core's M15: its g_ds is part of g_out
-M16 osc_p vicm t2 vss sg13_lv_nmos w=3u l=0.3u ; feedback device, matched to M15
+M15 osc_n h1 t2 vss sg13_lv_nmos w=3u l=0.3u ; feedback device, one finger of the core's M15 (two of 3u)
+M16 osc_p h2 t2 vss sg13_lv_nmos w=3u l=0.3u ; feedback device, matched to M15
 * ---- latch loads and the devices the core's outputs carry in track
-M5 osc_n osc_p vdd vdd sg13_lv_pmos w=2u l=0.3u ; cross-coupled load, half of the core's M5 at half its current: same g_m5 per unit
-M6 osc_p osc_n vdd vdd sg13_lv_pmos w=2u l=0.3u ; cross-coupled load, matched to M5
+M5 osc_n osc_p vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; cross-coupled load, half of the core's M5 at half its current: same g_m5 per unit
+M6 osc_p osc_n vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; cross-coupled load, matched to M5
 M7 osc_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; cross-gated pull-up, off as in track (core's M7 halved): its leakage and capacitance
 M8 osc_p vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; as M7, for osc_p
 M25 osc_p vss osc_n vss sg13_lv_nmos w=0.5u l=0.13u ; equaliser n half, off as in track (core's M25 halved)
 M26 osc_p vdd osc_n vdd sg13_lv_pmos w=0.5u l=0.13u ; equaliser p half, off
+* ---- bleed sources, as in the core
+Mbl1 osc_n pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, half of the core's
+Mbl2 osc_p pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, matched to Mbl1
 * ---- track switches: on at the core's on-levels, Msp's n-well on V_BP
-Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.35u l=0.5u ; track switch, half of the core's Msn (0.7u/0.5u), gate at its on-level vsn
-Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ; track switch: the core's Msp (4u/0.3u ng=2) halved and divided by 1+k, k = 0.25; n-well on V_BP
-* ---- RC from each output to the crossed input: tau 10 ns fast, 80 ns slow
-R1 osc_n gp vss rppd w=0.5u l=48u b=11 ; R_f 300 kOhm (12 segments): loads the output by about 1/R_f at the oscillation, a part of the lock point
-R2 osc_p gn vss rppd w=0.5u l=48u b=11 ; R_f for the other side, matched to R1
-C1 gp vss cap_cmim w=3.6u l=3.6u ; C_g 20 fF; with C_gs of M1 (about 14 fF): tau_RC near 10 ns in fast mode
-C2 gn vss cap_cmim w=3.6u l=3.6u ; C_g, matched to C1
-C3 gp x1 cap_cmim w=13u l=13u ; slow-mode C_g, 250 fF: tau_RC 8 times the fast one
-C4 gn x2 cap_cmim w=13u l=13u ; slow-mode C_g, matched to C3
-M31 x1 spdb vss vss sg13_lv_nmos w=1u l=0.13u ; switches C3 in, slow mode only; on-resistance a few kOhm, far below R_f
-M32 x2 spdb vss vss sg13_lv_nmos w=1u l=0.13u ; switches C4 in, slow mode only
+Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn
+Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two fingers of the core's five (0.8u each), half of it divided by 1 + k, k = 0.25; n-well on V_BP
+* ---- RC from each output to its own feedback gate: tau 7.5 ns fast, 8 times that slow
+R1 osc_n r1 vss rppd w=0.5u l=48u b=11 ; R_f 300 kOhm in fast mode: loads the output by 1/R_f, a part of the onset
+R1b r1 h1 vss rhigh w=0.5u l=48u b=15 ; 2.1 MOhm more in slow mode: R_f scales with the mode, so (C + C_h)/tau falls by 8 as g_m5 does
+MS1n r1 speed h1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; shorts R1b in fast mode (n half)
+MS1p r1 spdb h1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; shorts R1b in fast mode (p half)
+R2 osc_p r2 vss rppd w=0.5u l=48u b=11 ; R_f for the other side, matched to R1
+R2b r2 h2 vss rhigh w=0.5u l=48u b=15 ; matched to R1b
+MS2n r2 speed h2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to MS1n
+MS2p r2 spdb h2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; matched to MS1p
+C1 h1 vss cap_cmim w=8u l=8u ; C_h 100 fF: large against the output node's C, so (C + C_h)/(R_f C_h) is near 1/R_f
+C2 h2 vss cap_cmim w=8u l=8u ; C_h, matched to C1
 * ---- estimated wire loads (schematic only)
 Cw1 osc_p vss 2f ; output wire, estimated
 Cw2 osc_n vss 2f ; output wire, estimated

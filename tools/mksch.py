@@ -13,7 +13,7 @@ symbols. Lines:
   Mname d g s b model w=.. l=.. ng=..   ; reason     (sg13_lv_nmos/pmos)
   Cname a b cap_cmim w=.. l=..          ; reason     (kit MIM capacitor)
   Cname a b VALUE                       ; reason     (estimated wire load)
-  Rname a b sub rppd w=.. l=.. b=..     ; reason     (kit poly resistor, body sub)
+  Rname a b sub rppd|rhigh w=.. l=.. b=.. ; reason   (kit poly resistor, body sub)
   Xname CELL PIN=net ...                ; reason     (kit standard cell)
 """
 import os, re, sys
@@ -64,7 +64,7 @@ def parse(path):
             attrs = dict(a.split("=", 1) for a in tok[4:])
             attrs.setdefault("m", "1")
             attrs.update(model="cap_cmim", spiceprefix="X")
-        elif kind == "R" and len(tok) >= 5 and tok[4] in ("rppd", "rsil"):
+        elif kind == "R" and len(tok) >= 5 and tok[4] in ("rppd", "rsil", "rhigh"):
             sym = "sg13g2_pr/%s.sym" % tok[4]
             nets = {"P": tok[1], "M": tok[2]}
             attrs = dict(a.split("=", 1) for a in tok[5:])
