@@ -1,4 +1,4 @@
-* Common whole-circuit harness for the bulcom benches (func, rec, delay).
+* Common whole-circuit harness for the bulcom benches (func_fast, func_slow).
 * The deck sets, before including this file:
 *   T     clk4 period (2.5n fast, 20n slow)     spd   speed pin level (1 or 0)
 *   oc    oc_en pin level (1 or 0)               tset  wait after rst_n release, clk4 held, for V_BP

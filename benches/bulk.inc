@@ -129,18 +129,11 @@ end
 * the decisions: V_BP steady, every decision right
 let tv1 = tc0 + 2*T
 let tv2 = tc0 + (4*nd - 2)*T
-let vbp1 = -1
-let vbp2 = -1
-meas tran vbp1 find v(xdut.vbp) at=$&tv1
-meas tran vbp2 find v(xdut.vbp) at=$&tv2
-let vbp_step_mv = abs(vbp2 - vbp1) * 1000
-echo "vbp_first_v = $&vbp1"
-echo "vbp_last_v = $&vbp2"
-echo "vbp_step_mv = $&vbp_step_mv"
-if (vbp1 lt 0) or (vbp2 lt 0) or (vbp_step_mv gt 5)
-  echo "ERROR: V_BP over the decisions: not read or moved over 5 mV"
-  let fail = 1
-end
+set vbpnet = xdut.vbp
+let vbp_gate = 1
+.endc
+.include vbp_step.inc
+.control
 let errors = 0
 let k = 0
 while k lt nd

@@ -92,22 +92,11 @@ end
 * V_BP at the first and the last decision
 let tv1 = tc0 + 2*T
 let tv2 = tc0 + (4*nd - 2)*T
-let vbp1 = -1
-let vbp2 = -1
-meas tran vbp1 find v(xdut.vbp) at=$&tv1
-meas tran vbp2 find v(xdut.vbp) at=$&tv2
-if (vbp1 lt 0) or (vbp2 lt 0)
-  echo "ERROR: V_BP read-out found nothing"
-  let fail = 1
-end
-let vbp_step_mv = abs(vbp2 - vbp1) * 1000
-echo "vbp_first_v = $&vbp1"
-echo "vbp_last_v = $&vbp2"
-echo "vbp_step_mv = $&vbp_step_mv"
-if vbp_step_mv gt 5
-  echo "ERROR: V_BP moved $&vbp_step_mv mV over the decisions (limit 5): not settled"
-  let fail = 1
-end
+set vbpnet = xdut.vbp
+let vbp_gate = 1
+.endc
+.include vbp_step.inc
+.control
 let q_swing_mv = q_swing * 1000
 echo "q_flips = $&q_flips"
 echo "q_swing_mv = $&q_swing_mv"

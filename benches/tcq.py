@@ -1,21 +1,25 @@
 #!/usr/bin/env python3
-"""Clock-to-q of the whole slicer, from the delay_fast bench's waveforms.
+"""Clock-to-q of the whole slicer, from the func_fast bench's waveforms.
 
-Reads delay_fast.txt (ngspice wrdata, one time column, names in the first
-line: time v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.lat))
-in $SIGNOFF_DIR (or the folder given as the first argument) and prints:
+Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
+  tcq_waves.txt   ngspice wrdata, one time column, names in the first line:
+                  time v(clk4) v(q) v(xdut.xsl.outp) v(xdut.xsl.outn) v(xdut.lat)
+  tcq_window.txt  one line, two times in seconds: the window of the 10 mV
+                  decisions (only decisions whose lat rises in it are timed)
+and prints:
 
-  tcq_ns        the worst clock-to-q over the decisions that toggle q: from
-                clk4 rising through VDD/2 on the edge that starts latch (the
-                last clk4 rise before the sequencer's lat rises) to q crossing
-                VDD/2
+  tcq_ns        the worst clock-to-q over the window's decisions that toggle
+                q: from clk4 rising through VDD/2 on the edge that starts latch
+                (the last clk4 rise before the sequencer's lat rises) to q
+                crossing VDD/2
   seq_ns, regen_ns, sr_ns   that decision's segments: clk4 to lat, lat to
                 |outp - outn| = VDD/2, and that to q
   timed         how many decisions were timed
 
 VDD/2 is half the highest clk4 level. It exits non-zero, printing why, when
-the file is missing or garbled, when no decision toggles q, or when q crosses
-VDD/2 more than once within one decision (a glitch).
+a file is missing or garbled, when no decision in the window toggles q, or
+when q crosses VDD/2 more than once within one decision of the window (a
+glitch).
 """
 import os
 import sys
@@ -50,13 +54,26 @@ def read(path):
     return cols
 
 
-def measure(t, clk, q, outp, outn, lat):
+def read_window(path):
+    with open(path) as f:
+        fields = f.read().split()
+    if len(fields) != 2:
+        raise ValueError(f"{path}: {len(fields)} fields, expected two times")
+    t0, t1 = (float(x) for x in fields)
+    if not t0 < t1:
+        raise ValueError(f"{path}: window {t0:.4e} to {t1:.4e} s is empty")
+    return t0, t1
+
+
+def measure(t, clk, q, outp, outn, lat, window):
     half = max(clk) / 2
     clk_up = crossings(t, clk, half, rising=True)
     lat_up = crossings(t, lat, half, rising=True)
     od = [abs(a - b) for a, b in zip(outp, outn)]
     rows = []
     for i, tl in enumerate(lat_up):
+        if not window[0] <= tl < window[1]:
+            continue                      # not a delay decision
         before = [c for c in clk_up if c <= tl]
         if not before:
             continue
@@ -71,14 +88,15 @@ def measure(t, clk, q, outp, outn, lat):
         ts = split[0] if split else float("nan")
         rows.append((win[0] - tc, tl - tc, ts - tl, win[0] - ts))
     if not rows:
-        raise RuntimeError("no decision toggles q")
+        raise RuntimeError("no decision in the window toggles q")
     return max(rows), len(rows)
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        (tcq, seq, regen, sr), n = measure(*read(os.path.join(folder, "delay_fast.txt")))
+        window = read_window(os.path.join(folder, "tcq_window.txt"))
+        (tcq, seq, regen, sr), n = measure(*read(os.path.join(folder, "tcq_waves.txt")), window)
     except (OSError, ValueError, RuntimeError) as e:
         print(f"tcq.py: {e}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Known answers for benches/tcq.py (clock-to-q of the delay bench)."""
+"""Known answers for benches/tcq.py (clock-to-q of the func_fast bench)."""
 import os
 import subprocess
 import sys
@@ -49,12 +49,24 @@ def waves(decisions, vdd=1.2, period=10e-9, glitch=False, dt=5e-12):
     return HEAD + "".join(rows)
 
 
+PERIOD = 10e-9                                   # a decision in waves()
+ALL = "0 1\n"                                    # a window over every decision
+
+
+def window(first, last):
+    """The window of decisions first to last (inclusive) of waves()."""
+    return f"{first * PERIOD:.6e} {(last + 1) * PERIOD:.6e}\n"
+
+
 class Tcq(unittest.TestCase):
-    def run_on(self, text):
+    def run_on(self, text, win=ALL):
         d = tempfile.mkdtemp()
         if text is not None:
-            with open(os.path.join(d, "delay_fast.txt"), "w") as f:
+            with open(os.path.join(d, "tcq_waves.txt"), "w") as f:
                 f.write(text)
+        if win is not None:
+            with open(os.path.join(d, "tcq_window.txt"), "w") as f:
+                f.write(win)
         r = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "tcq.py"), d],
                            capture_output=True, text=True)
         figs = {}
@@ -91,6 +103,39 @@ class Tcq(unittest.TestCase):
         rc, _ = self.run_on(HEAD + "0 1 2\n")
         self.assertNotEqual(rc, 0)
         rc, _ = self.run_on("time v(q)\n0 0\n1e-9 1\n")
+        self.assertNotEqual(rc, 0)
+
+    def test_window_only(self):
+        # the slow first decision lies outside the window: 0.5 + 0.3 + 0.2 ns
+        slow, mid, fast = (0.4e-9, 0.9e-9, 0.2e-9), (0.2e-9, 0.2e-9, 0.1e-9), (0.5e-9, 0.3e-9, 0.2e-9)
+        rc, f = self.run_on(waves([slow, mid, fast, mid]), window(1, 3))
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(f["tcq_ns"], 1.0, delta=0.02)
+        self.assertEqual(f["timed"], 3)
+        # and the other way round: only the slow one in the window
+        rc, f = self.run_on(waves([fast, slow, mid, mid]), window(1, 1))
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(f["tcq_ns"], 1.5, delta=0.03)
+        self.assertEqual(f["timed"], 1)
+
+    def test_glitch_outside_window_not_timed(self):
+        # the glitch is in decision 1; a window over decision 2 alone passes
+        a = (0.4e-9, 0.3e-9, 0.2e-9)
+        rc, f = self.run_on(waves([a] * 3, glitch=True), window(2, 2))
+        self.assertEqual(rc, 0)
+        self.assertEqual(f["timed"], 1)
+        rc, _ = self.run_on(waves([a] * 3, glitch=True), window(1, 2))
+        self.assertNotEqual(rc, 0)
+
+    def test_window_missing_or_garbled_fails(self):
+        text = waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 2)
+        for win in (None, "", "1e-9\n", "1e-9 2e-9 3e-9\n", "a b\n", "2e-9 1e-9\n", "nan 1\n"):
+            rc, _ = self.run_on(text, win)
+            self.assertNotEqual(rc, 0, win)
+
+    def test_empty_window_fails(self):
+        # a window with no latch in it times nothing
+        rc, _ = self.run_on(waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 2), "1e-3 2e-3\n")
         self.assertNotEqual(rc, 0)
 
     def test_no_toggle_fails(self):
