@@ -43,12 +43,8 @@ end
 tran 10p $&tend 0 $&tmax uic
 let r1raw = 1e9
 let r1oc = 1e9
-let r1vb1 = -1
-let r1vb2 = -1
 meas tran r1raw find v(sraw) at=$&ta
 meas tran r1oc find v(soc) at=$&tb
-meas tran r1vb1 find v(xdut.vbp) at=$&tv1
-meas tran r1vb2 find v(xdut.vbp) at=$&tv2
 let nq_raw = 0
 let nq_off = 0
 let k = 0
@@ -71,14 +67,18 @@ if (nq_raw eq 0) or (nq_raw eq nraw) or (nq_off eq 0) or (nq_off eq nraw)
   echo "ERROR: run 1: a mode's decisions all had one sign ($&nq_raw, $&nq_off of $&nraw): beyond the search"
   set fail = 1
 end
-if (abs(r1raw) gt 1) or (abs(r1oc) gt 1) or (r1vb1 lt 0) or (r1vb2 lt 0)
+if (abs(r1raw) gt 1) or (abs(r1oc) gt 1)
   echo "ERROR: run 1: a read-out found nothing"
   set fail = 1
 end
-let vbs = abs(r1vb2 - r1vb1) * 1000
-echo "run 1: V_BP $&r1vb1 V to $&r1vb2 V"
-if vbs gt 5
-  echo "ERROR: run 1: V_BP moved $&vbs mV over the decisions (limit 5)"
+* V_BP at the first and the last decision (the include's flag is a vector)
+let fail = 0
+set vbpnet = xdut.vbp
+let vbp_gate = 1
+.endc
+.include vbp_step.inc
+.control
+if fail gt 0
   set fail = 1
 end
 set rawp = "$&r1raw"
@@ -96,12 +96,8 @@ end
 tran 10p $&tend 0 $&tmax uic
 let r2raw = 1e9
 let r2oc = 1e9
-let r2vb1 = -1
-let r2vb2 = -1
 meas tran r2raw find v(sraw) at=$&ta
 meas tran r2oc find v(soc) at=$&tb
-meas tran r2vb1 find v(xdut.vbp) at=$&tv1
-meas tran r2vb2 find v(xdut.vbp) at=$&tv2
 let nq_raw = 0
 let nq_off = 0
 let k = 0
@@ -124,14 +120,18 @@ if (nq_raw eq 0) or (nq_raw eq nraw) or (nq_off eq 0) or (nq_off eq nraw)
   echo "ERROR: run 2: a mode's decisions all had one sign ($&nq_raw, $&nq_off of $&nraw): beyond the search"
   set fail = 1
 end
-if (abs(r2raw) gt 1) or (abs(r2oc) gt 1) or (r2vb1 lt 0) or (r2vb2 lt 0)
+if (abs(r2raw) gt 1) or (abs(r2oc) gt 1)
   echo "ERROR: run 2: a read-out found nothing"
   set fail = 1
 end
-let vbs = abs(r2vb2 - r2vb1) * 1000
-echo "run 2: V_BP $&r2vb1 V to $&r2vb2 V"
-if vbs gt 5
-  echo "ERROR: run 2: V_BP moved $&vbs mV over the decisions (limit 5)"
+* V_BP at the first and the last decision (the include's flag is a vector)
+let fail = 0
+set vbpnet = xdut.vbp
+let vbp_gate = 1
+.endc
+.include vbp_step.inc
+.control
+if fail gt 0
   set fail = 1
 end
 
