@@ -16,10 +16,15 @@ and prints:
                 |outp - outn| = VDD/2, and that to q
   timed         how many decisions were timed
 
+  q_glitches    decisions of the window in which q crosses VDD/2 more than
+                once (held to 0 by a row of the configuration)
+
 VDD/2 is half the highest clk4 level. It exits non-zero, printing why, when
-a file is missing or garbled, when no decision in the window toggles q, or
-when q crosses VDD/2 more than once within one decision of the window (a
-glitch).
+a file is missing or garbled, or when no latch starts in the window. When no
+decision of the window toggles q, or q crosses VDD/2 more than once in one
+(a glitch), it prints why and withholds tcq_ns and its segments, so the
+delay row fails as not measured while the deck's other figures (the
+function rows) stand: a wrong slicer must still read as wrong decisions.
 """
 import os
 import sys
@@ -66,11 +71,16 @@ def read_window(path):
 
 
 def measure(t, clk, q, outp, outn, lat, window):
+    """Times the window's decisions. Returns the worst (tcq, seq, regen, sr)
+    or None, the count timed and the count with q crossing more than once."""
     half = max(clk) / 2
     clk_up = crossings(t, clk, half, rising=True)
     lat_up = crossings(t, lat, half, rising=True)
+    if not any(window[0] <= tl < window[1] for tl in lat_up):
+        raise ValueError(f"no latch starts in the window {window[0]:.4e} to {window[1]:.4e} s")
     od = [abs(a - b) for a, b in zip(outp, outn)]
     rows = []
+    glitches = 0
     for i, tl in enumerate(lat_up):
         if not window[0] <= tl < window[1]:
             continue                      # not a delay decision
@@ -83,28 +93,36 @@ def measure(t, clk, q, outp, outn, lat, window):
         if not win:
             continue                      # q did not toggle: not timed
         if len(win) > 1:
-            raise RuntimeError(f"q crosses VDD/2 {len(win)} times in the decision latched at {tl:.4e} s")
+            print(f"q crosses VDD/2 {len(win)} times in the decision latched at {tl:.4e} s")
+            glitches += 1
+            continue
         split = [c for c in crossings(t, od, half, rising=True) if tl <= c < end]
         ts = split[0] if split else float("nan")
         rows.append((win[0] - tc, tl - tc, ts - tl, win[0] - ts))
-    if not rows:
-        raise RuntimeError("no decision in the window toggles q")
-    return max(rows), len(rows)
+    return (max(rows) if rows else None), len(rows), glitches
 
 
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         window = read_window(os.path.join(folder, "tcq_window.txt"))
-        (tcq, seq, regen, sr), n = measure(*read(os.path.join(folder, "tcq_waves.txt")), window)
-    except (OSError, ValueError, RuntimeError) as e:
+        worst, n, glitches = measure(*read(os.path.join(folder, "tcq_waves.txt")), window)
+    except (OSError, ValueError) as e:
         print(f"tcq.py: {e}", file=sys.stderr)
         return 1
+    print(f"q_glitches = {glitches}")
+    print(f"timed = {n}")
+    if glitches:
+        print("tcq.py: q crossed VDD/2 more than once in a decision: no delay figures")
+        return 0
+    if worst is None:
+        print("tcq.py: no decision in the window toggles q: no delay figures")
+        return 0
+    tcq, seq, regen, sr = worst
     print(f"tcq_ns = {tcq * 1e9:.4f}")
     print(f"seq_ns = {seq * 1e9:.4f}")
     print(f"regen_ns = {regen * 1e9:.4f}")
     print(f"sr_ns = {sr * 1e9:.4f}")
-    print(f"timed = {n}")
     return 0
 
 

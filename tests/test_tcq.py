@@ -21,9 +21,10 @@ def ramp(t, t0, lo, hi, tr=20e-12):
     return lo + (hi - lo) * (t - (t0 - tr / 2)) / tr
 
 
-def waves(decisions, vdd=1.2, period=10e-9, glitch=False, dt=5e-12):
+def waves(decisions, vdd=1.2, period=10e-9, glitch=False, dt=5e-12, toggle=True):
     """Synthetic bench output. decisions: (clk-to-lat, lat-to-split,
-    split-to-q) in seconds per decision; q toggles each decision."""
+    split-to-q) in seconds per decision; q toggles each decision, or stays
+    low (toggle False)."""
     rows = []
     n = len(decisions)
     tend = period * (n + 1)
@@ -42,6 +43,8 @@ def waves(decisions, vdd=1.2, period=10e-9, glitch=False, dt=5e-12):
         old = 0 if k % 2 == 0 else vdd           # q toggles every decision
         new = vdd - old
         q = ramp(t, split + q_, old, new) if t >= k * period else old
+        if not toggle:
+            q = 0.0
         if glitch and k == 1 and split + q_ + 0.3e-9 < t < split + q_ + 0.4e-9:
             q = old
         rows.append(f"{t:.6e} {clk:.6e} {q:.6e} {outp:.6e} {outn:.6e} {lat:.6e}\n")
@@ -71,8 +74,9 @@ class Tcq(unittest.TestCase):
                            capture_output=True, text=True)
         figs = {}
         for line in r.stdout.splitlines():
-            k, _, v = line.partition(" = ")
-            figs[k] = float(v)
+            k, eq, v = line.partition(" = ")
+            if eq:                                # figures only, not the reasons
+                figs[k] = float(v)
         return r.returncode, figs
 
     def test_known_delay(self):
@@ -92,8 +96,14 @@ class Tcq(unittest.TestCase):
             self.assertAlmostEqual(f["tcq_ns"], 1.5, delta=0.03)
 
     def test_double_crossing_fails(self):
-        rc, _ = self.run_on(waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 3, glitch=True))
-        self.assertNotEqual(rc, 0)
+        # a glitch withholds the delay figures (the delay row then fails)
+        rc, f = self.run_on(waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 3, glitch=True))
+        self.assertEqual(rc, 0)
+        self.assertEqual(f["q_glitches"], 1)
+        self.assertNotIn("tcq_ns", f)
+        rc, f = self.run_on(waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 3))
+        self.assertEqual(f["q_glitches"], 0)
+        self.assertIn("tcq_ns", f)
 
     def test_missing_file_fails(self):
         rc, _ = self.run_on(None)
@@ -118,14 +128,18 @@ class Tcq(unittest.TestCase):
         self.assertAlmostEqual(f["tcq_ns"], 1.5, delta=0.03)
         self.assertEqual(f["timed"], 1)
 
-    def test_glitch_outside_window_not_timed(self):
+    def test_glitch_outside_window_not_counted(self):
         # the glitch is in decision 1; a window over decision 2 alone passes
         a = (0.4e-9, 0.3e-9, 0.2e-9)
         rc, f = self.run_on(waves([a] * 3, glitch=True), window(2, 2))
         self.assertEqual(rc, 0)
         self.assertEqual(f["timed"], 1)
-        rc, _ = self.run_on(waves([a] * 3, glitch=True), window(1, 2))
-        self.assertNotEqual(rc, 0)
+        self.assertEqual(f["q_glitches"], 0)
+        self.assertIn("tcq_ns", f)
+        rc, f = self.run_on(waves([a] * 3, glitch=True), window(1, 2))
+        self.assertEqual(rc, 0)
+        self.assertEqual(f["q_glitches"], 1)
+        self.assertNotIn("tcq_ns", f)
 
     def test_window_missing_or_garbled_fails(self):
         text = waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 2)
@@ -138,10 +152,17 @@ class Tcq(unittest.TestCase):
         rc, _ = self.run_on(waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 2), "1e-3 2e-3\n")
         self.assertNotEqual(rc, 0)
 
-    def test_no_toggle_fails(self):
+    def test_no_latch_fails(self):
         text = HEAD + "".join(f"{i*1e-11:.3e} 0 0 0.6 0.6 0\n" for i in range(100))
         rc, _ = self.run_on(text)
         self.assertNotEqual(rc, 0)
+
+    def test_no_toggle_withholds(self):
+        # latched decisions whose q never moves: no delay figures, none timed
+        rc, f = self.run_on(waves([(0.4e-9, 0.3e-9, 0.2e-9)] * 3, toggle=False))
+        self.assertEqual(rc, 0)
+        self.assertEqual(f["timed"], 0)
+        self.assertNotIn("tcq_ns", f)
 
 
 if __name__ == "__main__":

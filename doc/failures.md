@@ -27,3 +27,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 20 | The planted fault (S5/S6 crossed) was not caught by function_fast_tt (first whole run) | decide.inc ended the run with ERROR when V_BP moved over 5 mV, so the faulty slicer gave no errors figure at all, and a run that gives no value is no catch | V_BP's step is held to 5 mV by rows of its own (vbp_steady_*), and the errors figure is always printed: the fault then gives 12 wrong decisions of 24 (signoff sim in a patched copy, tt) |
 | 21 | delay_fast stopped on a missing vector, xdut.xsl.lat (signoff sim at tt) | lat is a net of bulcom between seq and slicer, so its name is xdut.lat | the deck and benches/tcq.py read v(xdut.lat) |
 | 22 | func_slow stopped with "timestep too small" at the slow and fast corners, a few decisions in, on a kit buffer's inner node or ibias (whole run on a clean clone, killed after the function benches) | a 2 ns step cap in slow mode, met by the 50 ps clock edges after microseconds of large steps; default trtol (7) stopped too, so the looser time-step control was not the cause | step cap 1 ns in the slow-mode benches (func_slow, rec_slow, bulk_slow): the same deck then ran to its end at the slow corner (scratch copy of the run) |
+| 23 | With the delay decisions merged into func_fast, the planted fault (S5/S6 crossed) gave no value for function_fast_tt (signoff sim at tt on a patched copy) | q stuck at 1, so no decision of the delay window toggled q; tcq.py exited 1, and a post that fails voids every figure of its run, the 8 wrong decisions included | tcq.py exits 1 only when its files are missing or garbled or no latch starts in its window; when no decision there toggles q, or q crosses VDD/2 twice (q_glitches, row delay_single_crossing), it withholds tcq_ns, so the delay row fails alone: the fault then reads errors = 8 (function_fast_tt missed) and delay not measured |
