@@ -1,78 +1,186 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases found by a second reading of the Bulcom plan and specification, each
-kept here once it was found to hold for the plan. Each names what in the
-design answers it and the run that shows it. The first reading (DR1 to DR10)
-and the test or run answering each finding are in the review table
-(doc/review.md).
+Every failing case that a review of the Bulcom plan or of the landed design
+found, with its severity, the fix (or the reason for none), and the test or
+run that covers it. The plan was reviewed three times by reviewers who had
+no part in it and got only the specification and the plan: the first
+reading (DR1 to DR10), the second round on the revised plan (DR11 to DR15
+and its cases S1 to S3), and the review of the headroom change (H1 to H4,
+Bulcom headroom and trim authority). W1 to W5 are what a reading and a run
+of the landed first cut found. Unless a line says otherwise, a result is
+from the clean-clone CI run that the README's results table names
+(schematic netlists; no block is drawn yet).
 
-1. The replica's own offset can stop the V_BP loop
----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 20 20
 
-The replica has no offset cancellation, so its raw offset (sigma 6 to
-10 mV) gives a static differential output of at least that size. In slow
-mode the amplitude reference is only about 20 mV, so a few samples in a
-hundred read as "amplitude above reference" to a DC-coupled detector with
-no oscillation at all; the pump then lowers V_BP, which damps the replica
-further, and nothing restarts it. The plan had no clamp at VDD - 0.25 V,
-and the bulk benches used nominal devices only.
-
-Answer, in the bulk loop: the detector compares a soft minimum of the
-replica's outputs with the same of their lowpassed copies, so the replica's
-DC offset is on both sides and drops out, and the loop regulates on the AC
-amplitude; a separate DC comparison (MX1/MX2, turning on near 0.4 V of
-split, against about 30 mV for three sigma of the replica's offset) marks a
-latched replica and pulls V_BP to its floor, toward oscillation. V_BP is
-VDD less a steered 2 uA through 100 kOhm of poly, so it cannot leave
-VDD - 0.2 V to VDD (+-20 % with the poly), inside the specification's
-VDD - 0.25 V. Runs: the bulk benches start once from their preset and once
-from a latched replica (.ic), in both modes; at tt both starts end on the
-same V_BP within 0.12 mV, with amplitudes of 104.0 mV (fast) and 105.4 mV
-(slow) against A_ref = 95 mV (signoff sim of bulk_fast and bulk_slow at tt;
-the whole run's figures at every corner are in the review table). Mismatch samples of the bulk benches in both modes are not
-run yet: they stand on the pending list (bulk_mismatch).
-
-2. With clk4 held, V_BP can settle for the wrong speed mode
-------------------------------------------------------------
-
-If the registered speed came only from a flop loaded at a decision boundary,
-its reset value would bias the replica and the bulk loop while clk4 is held
-after rst_n is released; the first boundary would then switch the bias
-mode, and V_BP would settle a second time while decisions are already
-being made.
-
-Answer, in the sequencer: while rst_n is low the speed pin passes through a
-latch to the analog blocks, and that value is held from the release to the
-first decision boundary, where the registered copy takes over. Run: the
-phases bench changes the pin in reset and again while clk4 is held after
-release, and counts spd_errors, held to 0 at every corner by the row
-speed_pass_through (0 at tt, slow and fast in signoff sim runs of the
-phases bench; the whole run's figures are in the README). The sequencer's own
-bench (seq_tb, both pin values with clk4 held) is not built yet and is on
-the pending list.
-
-3. The SR latch must close before the core's outputs are equalised
--------------------------------------------------------------------
-
-The SR latch's inputs are enabled by lat_sr, which rises late (once the
-outputs have split). A plain delay on lat_sr delays its fall too, so at the
-end of latch the equaliser could pull outp and outn together while the SR
-inputs still listen; a mismatched SR latch can then flip q, which stays
-wrong until the next decision, and a bench that reads q only at the end of
-latch would not see it.
-
-Answer, in the phases cell: only lat_sr's rising edge is delayed, its fall
-follows lat directly, and the equaliser closes only after lat_sr has
-fallen. Runs: the phases bench prints gap_latsr_eq_ps among its gaps, and
-the row phase_gaps holds their least to at least 100 ps at every corner (198,
-324 and 144 ps at tt, slow and fast in signoff sim runs); the function and recovery benches
-read q both at the end of latch and just before the next latch; the mc
-bench counts q_flips, the decisions whose q changes between the end of
-latch and the next latch, on mismatched samples.
-
-Result: the phases bench holds the gap from lat_sr falling to the
-equaliser closing at 212, 340 and 145 ps (tt, slow, fast; clean-clone CI
-run), but in one mc sample of 20 at tt q still changed after latch
-(q_flips = 1). The case is not closed: it stands on the pending list
-(sr_latch_flip) until that sample is traced.
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - DR1
+     - oc_en = 0 with the equaliser open in cancel counts the raw offset twice, so a 2x reduction passes the 4x goal
+     - high
+     - with oc_en = 0 the equaliser stays on through cancel, S5/S6 stay open and CH goes to vicm; oc_en is registered at a decision boundary
+     - mc_known (row known_offset): a 10 mV threshold shift on M1, then M2, reads back as raw_mv within 10 %
+     - @DR1@
+   * - DR2
+     - the cancel time constant left out CH and C_gs15, so cancel settled to 25 % and carried the last decision
+     - high
+     - tau = (C_out + CH + C_gs15)/(G0 + g_m15); S5/S6 as transmission gates, widened so that R(S5) CH stays above the crossover at the new output common mode
+     - stb (rows stability_fast, stability_slow, V_BP at both ends); func_fast and func_slow recovery decisions (err2, err1)
+     - @DR2@
+   * - DR3
+     - residual budget in the wrong regime: a = 5, x = 0.5 leaves 23 %
+     - high
+     - a >= 12 and x <= 0.5 on a +3 sigma sample; raw target 6 to 10 mV
+     - mc (offset rows, reduction goals); track_ratio printed by func_fast and func_slow
+     - @DR3@
+   * - DR4
+     - the replica locks below zero by terms that grow in slow mode; the main core regenerates in track
+     - high
+     - the headroom change (Msp trims a G0 window that crosses zero at every corner), R_f of the replica scaled by 8 with the mode, A_ref lowered
+     - g0 bench (G0 against V_BP, both modes); track_ratio in func_fast and func_slow
+     - @DR4@
+   * - DR5
+     - a stuck bulk loop (replica not oscillating or latched) passes both bulk rows
+     - high
+     - the bulk benches fail unless the amplitude is within 20 % of A_ref, and start a second slicer from a latched replica
+     - bulk_fast, bulk_slow
+     - @DR5@
+   * - DR6
+     - a bang-bang pump cannot meet settle and ripple together
+     - medium
+     - a proportional pump into C_INT with a zero, scaled with the mode
+     - bulk_fast, bulk_slow (settle_us, ripple over two loop time constants)
+     - @DR6@
+   * - DR7
+     - decisions start before V_BP settles; clocking moves g_sw unseen
+     - medium
+     - V_BP read at the first and last decision of every whole-circuit bench, in one include (benches/vbp_step.inc)
+     - rows vbp_steady_func_fast, vbp_steady_func_slow; mc and bulk end with ERROR beyond 5 mV
+     - @DR7@
+   * - DR8
+     - the core's outputs rest at the SR latch's threshold and glitch q before the decision
+     - medium
+     - SR inputs clocked by lat_sr, no DC path
+     - func_fast times only decisions that toggle q (benches/tcq.py); row delay_single_crossing; p_uw in both modes
+     - @DR8@
+   * - DR9
+     - the delay budget gave the sequencer half what kit cells take
+     - medium
+     - seq 0.7, regeneration 0.6, SR 0.3 ns; the latch-start edge passes one flop and one driver
+     - func_fast prints each segment beside tcq_ns (row delay)
+     - @DR9@
+   * - DR10
+     - the mismatch bench alone could exceed CI's time
+     - medium
+     - binary search with the step halved every decision; mc and bulk run the slicer with bench phases; settle windows cut to the bulk benches' settling
+     - doc/runtimes.md, bench by bench, and the whole CI run
+     - @DR10@
+   * - DR11
+     - the replica's DC offset reads as amplitude and parks V_BP
+     - high
+     - the detector regulates on the AC amplitude; a separate DC detect handles a latched replica; the replica's own RC feedback holds it at DC
+     - bulk runs at the slow corner in each mode with a 3-sigma offset planted on the replica; each mc sample's replica amplitude and V_BP
+     - @DR11@
+   * - DR12
+     - switched gate charge steps the on-levels, worth the whole G0 window
+     - medium
+     - on-level lines decoupled and sunk at a current that recovers them before track
+     - func_fast and func_slow print vsp_track_mv and vsn_track_mv (rows vsp_track_*, vsn_track_*, at most 1 mV)
+     - @DR12@
+   * - DR13
+     - the extracted rows could be judged on schematics
+     - medium
+     - a drawn block's layout key makes every bench of the configuration simulate its extraction
+     - the README's netlist column once the core is drawn
+     - not drawn yet (pending: layout_core_replica)
+   * - DR14
+     - the replica loop's own stability was not shown
+     - medium
+     - locked rows loop_stability_fast and loop_stability_slow from V_BP's step response at lock
+     - bulk_fast, bulk_slow (pm_deg)
+     - @DR14@
+   * - DR15
+     - a change of the speed pin lands on the other mode's lock
+     - medium
+     - the g0 bench prints where G0 crosses zero in each mode and their difference; re-lock time measured outside CI
+     - g0 (zero_diff_mv); make target for the speed toggle
+     - @DR15@
+   * - S1
+     - in slow mode a DC-coupled detector reads the replica's offset as amplitude and stops the loop
+     - high
+     - as DR11
+     - as DR11
+     - @S1@
+   * - S2
+     - with clk4 held, V_BP can settle for the wrong speed mode
+     - medium
+     - the speed pin passes through while rst_n is low and is held to the first boundary
+     - phases bench (row speed_pass_through)
+     - @S2@
+   * - S3
+     - the SR latch can listen while the equaliser closes and flip q after latch
+     - medium
+     - lat_sr falls with lat and before the equaliser closes; the SR latch no longer loads the core with a state-dependent input
+     - phases bench (row phase_gaps); q read at the end of latch and before the next in func and mc
+     - @S3@
+   * - W1
+     - at the slow corner Msp has 0.43 V of gate drive against a threshold near 0.55 V: V_BP's whole range moves G0 by 0.6 uS where 25 uS is needed; at the fast corner the window sits 20 uS the other way
+     - high
+     - bleed sources, low-density M5/M6, the Msp on-level diode in weak inversion with its well at mid-range V_BP, Msn carrying most of g_sw (Bulcom headroom and trim authority)
+     - g0 bench at every corner and crossing
+     - @W1@
+   * - W2
+     - track regeneration at the lock (track_ratio 2.66 at tt): the replica locked at 208 mV peak to peak, above the pair's linear range
+     - high
+     - A_ref lowered; k kept on Msp with matched fingers
+     - track_ratio in func_fast and func_slow
+     - @W2@
+   * - W3
+     - start-up ran to VDD first and took 2.5 us to come back: every bench paid that settle window
+     - medium
+     - preset and pump so that V_BP falls monotonically to its lock
+     - bulk_fast, bulk_slow (settle_us)
+     - @W3@
+   * - W4
+     - the hold nodes move with the output (3.1 mV in track at 300 mV in); what the next cancel leaves is a memory of the last decision
+     - medium
+     - traced in the mc bench; each search step's result checked against the memory figure
+     - mc (memory figure and row)
+     - @W4@
+   * - W5
+     - known_offset read 1.42 of a known offset; one SR latch flip; three mc samples without a figure; stability_slow 40.1 deg
+     - medium
+     - see DR1, S3, DR2
+     - mc, mc_known, stb
+     - @W5@
+   * - H1
+     - slow mode at the slow corner leaves about 2 uS of margin, and C/tau_RC was not scaled with the mode
+     - high
+     - R_f of the replica scaled by 8 with the mode (rhigh segment shorted in fast mode); k on Msp with the core's finger width
+     - g0 and bulk_slow at the slow corner
+     - @H1@
+   * - H2
+     - mismatch between replica and core exceeds the margin: the bleed subtraction multiplies current mismatch, and a small Msn in weak inversion is worth 2.2 uS sigma
+     - high
+     - not yet: larger Msn and bleed devices, one mirror bank for bleeds and tails are open; mc samples print V_BP and the replica's amplitude
+     - mc (20 samples a corner); bulk runs on mismatch samples
+     - @H2@
+   * - H3
+     - at power-up and after a speed change V_BP can sit where the core's G0 is negative until the loop relocks
+     - medium
+     - the preset puts V_BP where the loop starts from a known side; the speed-toggle run measures the relock
+     - bulk benches from the preset; make target for the speed toggle
+     - @H3@
+   * - H4
+     - vwr is R times I in absolute terms, so a poly corner shifts it by 25 mV
+     - medium
+     - none needed: vwr (25 kOhm rppd, 5 uA of vbn units) and the bulk loop's V_BP range (rppd, vbn units) move together with the poly and the bias, so vwr stays at the same point of V_BP's range
+     - crossings with passives against transistors (make crossings)
+     - @H4@
