@@ -11,9 +11,16 @@
 * on the inp-side input device (M1 of the core) reads +d.
 * The servo is bench-side behaviour (an ideal integrator), outside the IP; it
 * feeds the slicer only through slicer_tb.inc's 1 kOhm input resistors.
-* The deck sets T, spd, tset and s0; nraw is the architecture's 14.
+* Memory check (Bulcom architecture, "Benches": no decision may depend on the
+* one before), after the two searches, oc_en = 1: two more searches around
+* the cancelled trip point x_oc, interleaved decision by decision. Each test
+* decision of the first (integrator sup) follows a decision forced to q = 1
+* at x_oc + pm, each of the second (sdn) one forced to q = 0 at x_oc - pm:
+* nmem steps each, from sm halving (they reach +-2 sm, to sm 2^-(nmem-1)).
+* Their trip points differ by the slicer's memory of its last decision.
+* The deck sets T, spd, tset, s0, nmem, sm and pm; nraw is the architecture's 14.
 .param nraw=14
-.param nd={2*nraw}
+.param nd={2*nraw+4*nmem}
 * oc_en: 0 for the first nraw decisions, then 1, switched in the middle of
 * the reset phase of decision nraw-1 (registered at a decision boundary in
 * the sequencer)
@@ -30,11 +37,25 @@ cs2 soc vss 1p
 rs1 sraw vss 1T
 rs2 soc vss 1T
 bs1 vss sraw I=({1p*s0/(0.5*T)}) * pow(2, -v(kd)) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (v(kd) < ({nraw-0.5}))
-bs2 vss soc I=({1p*s0/(0.5*T)}) * pow(2, -(v(kd)-({nraw}))) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (v(kd) > ({nraw-0.5}))
-* the differential input: the raw integrator, then the cancelled one (the
-* change falls at the start of cancel, when the inputs are off the core)
-bd dp vss V=(v(kd) < ({nraw-0.5})) ? v(sraw) : v(soc)
-.ic v(sraw)=0 v(soc)=0
+bs2 vss soc I=({1p*s0/(0.5*T)}) * pow(2, -(v(kd)-({nraw}))) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (v(kd) > ({nraw-0.5})) * (v(kd) < ({2*nraw-0.5}))
+* memory block: decision 2 nraw + 4 i + p, p = 0 forced 1, 1 test (sup),
+* 2 forced 0, 3 test (sdn); node jm = i, node pm4 = p
+bj jm vss V=(v(kd) > ({2*nraw-0.5})) ? floor((v(kd)-({2*nraw}))/4) : -1
+bp4 pm4 vss V=(v(kd) > ({2*nraw-0.5})) ? v(kd)-({2*nraw})-4*v(jm) : -1
+cs3 sup vss 1p
+cs4 sdn vss 1p
+rs3 sup vss 1T
+rs4 sdn vss 1T
+bs3 vss sup I=({1p*sm/(0.5*T)}) * pow(2, -v(jm)) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (abs(v(pm4)-1) < 0.5)
+bs4 vss sdn I=({1p*sm/(0.5*T)}) * pow(2, -v(jm)) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (abs(v(pm4)-3) < 0.5)
+* the differential input: the raw integrator, then the cancelled one, then
+* the memory block (the change falls at the start of cancel, when the inputs
+* are off the core)
+bd dp vss V=(v(kd) < ({nraw-0.5})) ? v(sraw) : (v(kd) < ({2*nraw-0.5})) ? v(soc) : (abs(v(pm4)) < 0.5) ? v(soc)+({pm}) : (abs(v(pm4)-1) < 0.5) ? v(soc)+v(sup) : (abs(v(pm4)-2) < 0.5) ? v(soc)-({pm}) : v(soc)+v(sdn)
+.ic v(sraw)=0 v(soc)=0 v(sup)=0 v(sdn)=0
 
 .csparam nraw={nraw}
 .csparam s0={s0}
+.csparam nmem={nmem}
+.csparam sm={sm}
+.csparam pm={pm}

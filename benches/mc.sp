@@ -16,15 +16,29 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * and the start of the next latch; it must be 0, and the deck prints ERROR
 * when it is not (the figures are still printed). q_swing_mv is the largest
 * excursion of q in those windows.
-.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n
+* Memory (mc.inc, 4 nmem = 24 decisions after the searches, oc_en = 1):
+* memory_mv, the trip point after a decision forced to 0 less the trip point
+* after one forced to 1, each found by a search of nmem steps from sm =
+* 0.5 mV (+-1 mV around off_mv, to 16 uV); positive when the slicer favours
+* its last decision. It is withheld, with ERROR, when a forced decision came
+* out wrong or a search's decisions all had one sign.
+* The replica and V_BP over the last tamp of the settle window, before the
+* decisions: amp_mv, the replica's differential peak amplitude ((max - min)/2
+* of osc_p - osc_n, as the bulk benches read it), amp_ratio = amp_mv over
+* A_ref (aref at 27 C, scaled with absolute temperature as U_T is), and
+* vbp_drop_mv = VDD - V_BP at the first decision.
+.param T=2.5n spd=1 tset=4u nraw=14 nd=52 s0=32m tmx=0.5n nmem=6 sm=0.5m pm=4m tamp=0.5u aref=0.095
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice
+baref arefn vss V={aref}*(temper+273.15)/300.15
+.csparam tamp={tamp}
 .control
 set num_threads=1
-save q dp sraw soc xdut.vbp
+save q dp sraw soc sup sdn arefn xdut.vbp xdut.osc_p xdut.osc_n
 tran 10p $&tend 0 $&tmax uic
 let fail = 0
+let failm = 0
 * read-outs, 3.9T into the last decision of each mode (after its last step)
 let ta = tc0 + (4*nraw - 0.1)*T
 let tb = tc0 + (8*nraw - 0.1)*T
@@ -40,6 +54,9 @@ end
 * q from the end of latch to the start of the next latch
 let nq_raw = 0
 let nq_off = 0
+let nq_up = 0
+let nq_dn = 0
+let nforced = 0
 let q_flips = 0
 let q_swing = 0
 let k = 0
@@ -66,8 +83,22 @@ while k lt nd
   let bit = qk gt vddv/2
   if k lt nraw
     let nq_raw = nq_raw + bit
-  else
+  end
+  if (k ge nraw) and (k lt 2*nraw)
     let nq_off = nq_off + bit
+  end
+  if k ge 2*nraw
+    let pk = k - 2*nraw - 4*floor((k - 2*nraw)/4)
+    if ((pk eq 0) and (bit eq 0)) or ((pk eq 2) and (bit eq 1))
+      let nforced = nforced + 1
+      echo "ERROR: decision $&k: a forced decision came out wrong"
+    end
+    if pk eq 1
+      let nq_up = nq_up + bit
+    end
+    if pk eq 3
+      let nq_dn = nq_dn + bit
+    end
   end
   let sw = qhi - qlo
   if sw gt q_swing
@@ -89,6 +120,43 @@ if (nq_off eq 0) or (nq_off eq nraw)
   echo "ERROR: oc_en = 1: all $&nraw decisions had one sign; the offset is beyond the search"
   let fail = 1
 end
+* memory: the two trip points, 3.9T into the last decision
+let tm = tc0 + (4*nd - 0.1)*T
+let vup = 1e9
+let vdn = 1e9
+meas tran vup find v(sup) at=$&tm
+meas tran vdn find v(sdn) at=$&tm
+if (abs(vup) gt 1) or (abs(vdn) gt 1) or (nforced gt 0)
+  echo "ERROR: memory: a read-out found nothing or a forced decision came out wrong"
+  let failm = 1
+end
+if (nq_up eq 0) or (nq_up eq nmem) or (nq_dn eq 0) or (nq_dn eq nmem)
+  echo "ERROR: memory: a search's $&nmem decisions all had one sign ($&nq_up, $&nq_dn): beyond +-2 sm"
+  let failm = 1
+end
+* the replica and V_BP over the last tamp before the decisions
+let tr0 = tc0 - tamp
+let od = v(xdut.osc_p) - v(xdut.osc_n)
+let omax = -9
+let omin = 9
+let aref = -1
+let vbpa = -1
+meas tran omax max od from=$&tr0 to=$&tc0
+meas tran omin min od from=$&tr0 to=$&tc0
+meas tran aref find v(arefn) at=$&tc0
+meas tran vbpa find v(xdut.vbp) at=$&tc0
+if (omax lt -8) or (omin gt 8) or (aref lt 0) or (vbpa lt 0)
+  echo "ERROR: a measure of the replica or of V_BP found nothing"
+  let fail = 1
+end
+let amp_mv = 1000 * (omax - omin) / 2
+let aref_mv = 1000 * aref
+let amp_ratio = amp_mv / aref_mv
+let vbp_drop_mv = 1000 * (vddv - vbpa)
+echo "amp_mv = $&amp_mv"
+echo "aref_mv = $&aref_mv"
+echo "amp_ratio = $&amp_ratio"
+echo "vbp_drop_mv = $&vbp_drop_mv"
 * V_BP at the first and the last decision
 let tv1 = tc0 + 2*T
 let tv2 = tc0 + (4*nd - 2)*T
@@ -119,6 +187,16 @@ if fail eq 0
   let off_mv = 1000 * voc
   echo "raw_mv = $&raw_mv"
   echo "off_mv = $&off_mv"
+  if failm eq 0
+    let trip_up_mv = 1000 * (voc + vup)
+    let trip_dn_mv = 1000 * (voc + vdn)
+    let memory_mv = 1000 * (vdn - vup)
+    echo "trip_after_1_mv = $&trip_up_mv"
+    echo "trip_after_0_mv = $&trip_dn_mv"
+    echo "memory_mv = $&memory_mv"
+  else
+    echo "ERROR: mc: no memory figure (see above)"
+  end
 else
   echo "ERROR: mc: no figures (see above)"
   quit 1

@@ -17,7 +17,8 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * known_err_pct = the larger error of the two runs in % of dvt, held to
 * 10 % by the configuration's row known_offset. A measure that found nothing, a mode whose decisions all had one
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
-.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m
+* No memory block here (nmem = 0: mc.inc's two searches only).
+.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m nmem=0 sm=0.5m pm=4m
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice

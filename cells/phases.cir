@@ -3,8 +3,10 @@
 * Decoded levels come from an SR latch (X1, X2: set by rst, reset by trk), so no output moves on an edge it does not own.
 * A break-before-make edge waits for the opposing OUTPUT itself (taken at the later side of its pair, through a
 * buf_1 where the gates alone are too short), so each gap holds whatever the drivers' loads are. Gaps:
-*   cancel start  eq off -> fb on;  track start  fb, eq, chr off -> s_vcm off -> s_in on;
+*   cancel start  eq off -> fb on;  track start  fb, chr off -> s_vcm off -> s_in on (-> eq off with oc = 0);
 *   reset start   lat_sr off -> eq on, s_in off -> s_vcm on.
+* With oc = 0 the equaliser opens only once S1/S2 have closed and the gates have settled: the input-device offset
+* and the input then integrate over the same window, so the raw offset reads as it is (Bulcom design review, DR1).
 * The gaps are about 140 ps at the fast corner (at least 100 ps is needed) and 330 ps at the slow one.
 * The edge into latch passes one driver cell (sw, sw_b, en, en_b); lat_sr rises about 0.4 ns later (typical).
 .ports vdd vss rst can trk lat oc s_vcm s_vcm_b s_in s_in_b eq eq_b fb fb_b chr chr_b sw sw_b en en_b lat_sr
@@ -13,8 +15,8 @@ X1 sg13g2_nor2_1 A=rst B=x Y=xb VDD=vdd VSS=vss ; SR latch, set side: xb = 0 fro
 X2 sg13g2_nor2_1 A=trk B=xb Y=x VDD=vdd VSS=vss ; SR latch, reset side: x = rst|can, held through can and lat with no glitch
 X3 sg13g2_inv_1 A=oc Y=ocb VDD=vdd VSS=vss ; oc low selects the CH-to-vicm and equaliser-in-cancel paths
 
-X4 sg13g2_nand3b_1 A_N=eq B=chr_b C=fb_b Y=lon VDD=vdd VSS=vss ; 1 while eq, chr or fb is on, each pair at its later side (eq, chr_b, fb_b)
-X5 sg13g2_nor2_1 A=x B=lon Y=xoff VDD=vdd VSS=vss ; s_vcm off request: trk|lat, once fb, eq and chr are off (gap: X4, X5, X6 and the driver)
+X4 sg13g2_nand2_1 A=chr_b B=fb_b Y=lon VDD=vdd VSS=vss ; 1 while chr or fb is on, each pair at its later side (chr_b, fb_b); not eq, which opens after S1/S2 with oc = 0
+X5 sg13g2_nor2_1 A=x B=lon Y=xoff VDD=vdd VSS=vss ; s_vcm off request: trk|lat, once fb and chr are off (gap: X4, X5, X6 and the driver)
 X6 sg13g2_nor2_1 A=xoff B=s_ind Y=pv VDD=vdd VSS=vss ; s_vcm: on only once s_in (delayed) is off
 X7 sg13g2_nor2_1 A=x B=s_vcmd Y=pi VDD=vdd VSS=vss ; s_in: on only once s_vcm (delayed) is off
 X8 sg13g2_buf_1 A=s_vcm X=s_vcmd VDD=vdd VSS=vss ; gap s_vcm off -> s_in on, taken at the later of the pair (buffer side)
@@ -24,7 +26,8 @@ X11 sg13g2_inv_2 A=pv Y=s_vcm_b VDD=vdd VSS=vss ; S3/S4 p gates
 X12 sg13g2_buf_2 A=pi X=s_in VDD=vdd VSS=vss ; S1/S2 n gates
 X13 sg13g2_inv_2 A=pi Y=s_in_b VDD=vdd VSS=vss ; S1/S2 p gates
 
-X14 sg13g2_a21oi_1 A1=ocb A2=x B1=rst Y=eqrn VDD=vdd VSS=vss ; eq level, inverted: rst | (can & !oc); x covers rst with no gap at rst->can
+X32 sg13g2_inv_1 A=s_ind Y=sinr VDD=vdd VSS=vss ; sinr = 1 until S1/S2 have been closed a buffer delay (the gates' settling)
+X14 sg13g2_a21oi_1 A1=ocb A2=sinr B1=rst Y=eqrn VDD=vdd VSS=vss ; eq level, inverted: rst | (!oc & S1/S2 not yet closed), so with oc = 0 from reset start to track start plus the S1/S2 gap
 X15 sg13g2_buf_1 A=lat_sr X=lsd VDD=vdd VSS=vss ; gap lat_sr off -> eq on at reset start
 X16 sg13g2_nor2_1 A=eqrn B=lsd Y=pe VDD=vdd VSS=vss ; eq: on only once lat_sr (delayed) is off; off promptly
 X17 sg13g2_buf_2 A=pe X=eq VDD=vdd VSS=vss ; equaliser n gates
