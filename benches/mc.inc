@@ -2,10 +2,14 @@
 * Binary search, no noise in a transient: decision k of a mode applies the
 * input x_k, then in the following reset phase the input steps by
 * s0 2^-k against q (down when q = 1, up when q = 0). nraw decisions with
-* oc_en = 0 (integrator sraw), then nraw with oc_en = 1 from zero again
-* (integrator soc). After its last step a mode's input sits within
-* s0 2^-(nraw-1) of the trip point (3.9 uV for s0 = 32 mV, nraw = 14); the
-* search reaches +-2 s0.
+* oc_en = 0 (integrator sraw); then nw decisions with oc_en = 1 at zero input
+* that only let the hold capacitors settle from their oc_en = 0 state (vicm);
+* then nraw with oc_en = 1 from zero again (integrator soc). A first
+* cancelled decision taken with the hold capacitors still at vicm came out
+* wrong (mismatch sample 4 at tt: q = 1 at 0 mV against a trip point above
+* +0.25 mV), and a binary search does not climb back from a wrong early step.
+* After its last step a mode's input sits within s0 2^-(nraw-1) of the trip
+* point (16 uV for s0 = 32 mV, nraw = 12); the search reaches +-2 s0.
 * The offset figure is that trip point, in mV with its sign: the
 * differential input at which the slicer balances. A threshold raised by d
 * on the inp-side input device (M1 of the core) reads +d.
@@ -18,9 +22,14 @@
 * at x_oc + pm, each of the second (sdn) one forced to q = 0 at x_oc - pm:
 * nmem steps each, from sm halving (they reach +-2 sm, to sm 2^-(nmem-1)).
 * Their trip points differ by the slicer's memory of its last decision.
-* The deck sets T, spd, tset, s0, nmem, sm and pm; nraw is the architecture's 14.
-.param nraw=14
-.param nd={2*nraw+4*nmem}
+* The deck sets T, spd, tset, s0, nw, nmem, sm and pm. nraw = 12 decisions a
+* mode, against the 14 of design review DR10: every decision lengthens the
+* window over which V_BP must hold within 5 mV, and the memory check needs
+* twelve more; 16 uV is still far below any offset figure's resolution.
+* koff is the first decision of the cancelled search.
+.param nraw=12
+.param koff={nraw+nw}
+.param nd={koff+nraw+4*nmem}
 * oc_en: 0 for the first nraw decisions, then 1, switched in the middle of
 * the reset phase of decision nraw-1 (registered at a decision boundary in
 * the sequencer)
@@ -37,11 +46,11 @@ cs2 soc vss 1p
 rs1 sraw vss 1T
 rs2 soc vss 1T
 bs1 vss sraw I=({1p*s0/(0.5*T)}) * pow(2, -v(kd)) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (v(kd) < ({nraw-0.5}))
-bs2 vss soc I=({1p*s0/(0.5*T)}) * pow(2, -(v(kd)-({nraw}))) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (v(kd) > ({nraw-0.5})) * (v(kd) < ({2*nraw-0.5}))
-* memory block: decision 2 nraw + 4 i + p, p = 0 forced 1, 1 test (sup),
-* 2 forced 0, 3 test (sdn); node jm = i, node pm4 = p
-bj jm vss V=(v(kd) > ({2*nraw-0.5})) ? floor((v(kd)-({2*nraw}))/4) : -1
-bp4 pm4 vss V=(v(kd) > ({2*nraw-0.5})) ? v(kd)-({2*nraw})-4*v(jm) : -1
+bs2 vss soc I=({1p*s0/(0.5*T)}) * pow(2, -(v(kd)-({koff}))) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (v(kd) > ({koff-0.5})) * (v(kd) < ({koff+nraw-0.5}))
+* memory block: decision koff + nraw + 4 i + p, p = 0 forced 1, 1 test
+* (sup), 2 forced 0, 3 test (sdn); node jm = i, node pm4 = p
+bj jm vss V=(v(kd) > ({koff+nraw-0.5})) ? floor((v(kd)-({koff+nraw}))/4) : -1
+bp4 pm4 vss V=(v(kd) > ({koff+nraw-0.5})) ? v(kd)-({koff+nraw})-4*v(jm) : -1
 cs3 sup vss 1p
 cs4 sdn vss 1p
 rs3 sup vss 1T
@@ -51,11 +60,12 @@ bs4 vss sdn I=({1p*sm/(0.5*T)}) * pow(2, -v(jm)) * ((v(q) > ({vdd/2})) ? -1 : 1)
 * the differential input: the raw integrator, then the cancelled one, then
 * the memory block (the change falls at the start of cancel, when the inputs
 * are off the core)
-bd dp vss V=(v(kd) < ({nraw-0.5})) ? v(sraw) : (v(kd) < ({2*nraw-0.5})) ? v(soc) : (abs(v(pm4)) < 0.5) ? v(soc)+({pm}) : (abs(v(pm4)-1) < 0.5) ? v(soc)+v(sup) : (abs(v(pm4)-2) < 0.5) ? v(soc)-({pm}) : v(soc)+v(sdn)
+bd dp vss V=(v(kd) < ({nraw-0.5})) ? v(sraw) : (v(kd) < ({koff+nraw-0.5})) ? v(soc) : (abs(v(pm4)) < 0.5) ? v(soc)+({pm}) : (abs(v(pm4)-1) < 0.5) ? v(soc)+v(sup) : (abs(v(pm4)-2) < 0.5) ? v(soc)-({pm}) : v(soc)+v(sdn)
 .ic v(sraw)=0 v(soc)=0 v(sup)=0 v(sdn)=0
 
 .csparam nraw={nraw}
 .csparam s0={s0}
 .csparam nmem={nmem}
+.csparam koff={koff}
 .csparam sm={sm}
 .csparam pm={pm}

@@ -3,8 +3,9 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * DR1, DR3, DR10). The slicer with bench phase pulses through kit buffers
 * into its phases cell (slicer_tb.inc); after rst_n, the phases are held in
 * reset for tset while V_BP settles. A servo (mc.inc) finds the trip point by
-* binary search: 14 decisions with oc_en = 0 (raw_mv), then 14 with
-* oc_en = 1 (off_mv), the step halved every decision from s0 = 32 mV.
+* binary search: 12 decisions with oc_en = 0 (raw_mv), then nw = 1 with
+* oc_en = 1 that lets the hold capacitors settle, then 12 with oc_en = 1
+* (off_mv), the step halved every decision from s0 = 32 mV (to 16 uV).
 * Figures, in mV with their sign: raw_mv and off_mv, the differential input
 * at which the slicer balances (a threshold raised by d on the inp-side
 * input device reads +d).
@@ -16,18 +17,25 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * and the start of the next latch; it must be 0, and the deck prints ERROR
 * when it is not (the figures are still printed). q_swing_mv is the largest
 * excursion of q in those windows.
-* Memory (mc.inc, 4 nmem = 24 decisions after the searches, oc_en = 1):
-* memory_mv, the trip point after a decision forced to 0 less the trip point
-* after one forced to 1, each found by a search of nmem steps from sm =
-* 0.5 mV (+-1 mV around off_mv, to 16 uV); positive when the slicer favours
-* its last decision. It is withheld, with ERROR, when a forced decision came
-* out wrong or a search's decisions all had one sign.
+* Memory (mc.inc, 4 nmem = 12 decisions after the searches, oc_en = 1):
+* memory_mv, the trip point after a decision forced to 0 (at off_mv - 4 mV)
+* less the trip point after one forced to 1 (at off_mv + 4 mV), each found
+* by a search of nmem steps from sm = 62.5 uV (+-0.125 mV around off_mv, to
+* 16 uV); positive when the slicer favours its last decision. The off search
+* ends inside the band that the memory spans, so a memory under 0.125 mV
+* stays inside the searches' reach; a search that ends outside it also shows
+* an off search that went wrong. Every decision lengthens the window over
+* which V_BP must stay within 5 mV (two samples of 20 at tt moved 5.5 and
+* 5.1 mV over 42 decisions and lost all their figures), so the whole run is
+* kept at 37 decisions. memory_mv is withheld, with ERROR, when a
+* forced decision came out wrong or a search's decisions all had one sign
+* (a memory beyond the reach); the other figures are still printed.
 * The replica and V_BP over the last tamp of the settle window, before the
 * decisions: amp_mv, the replica's differential peak amplitude ((max - min)/2
 * of osc_p - osc_n, as the bulk benches read it), amp_ratio = amp_mv over
 * A_ref (aref at 27 C, scaled with absolute temperature as U_T is), and
 * vbp_drop_mv = VDD - V_BP at the first decision.
-.param T=2.5n spd=1 tset=4u nraw=14 nd=52 s0=32m tmx=0.5n nmem=6 sm=0.5m pm=4m tamp=0.5u aref=0.095
+.param T=2.5n spd=1 tset=4u nraw=12 nw=1 nd=37 s0=32m tmx=0.5n nmem=3 sm=0.0625m pm=4m tamp=0.5u aref=0.095
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice
@@ -41,7 +49,7 @@ let fail = 0
 let failm = 0
 * read-outs, 3.9T into the last decision of each mode (after its last step)
 let ta = tc0 + (4*nraw - 0.1)*T
-let tb = tc0 + (8*nraw - 0.1)*T
+let tb = tc0 + (4*(koff + nraw) - 0.1)*T
 let vraw = 1e9
 let voc = 1e9
 meas tran vraw find v(sraw) at=$&ta
@@ -84,11 +92,11 @@ while k lt nd
   if k lt nraw
     let nq_raw = nq_raw + bit
   end
-  if (k ge nraw) and (k lt 2*nraw)
+  if (k ge koff) and (k lt koff + nraw)
     let nq_off = nq_off + bit
   end
-  if k ge 2*nraw
-    let pk = k - 2*nraw - 4*floor((k - 2*nraw)/4)
+  if k ge koff + nraw
+    let pk = k - koff - nraw - 4*floor((k - koff - nraw)/4)
     if ((pk eq 0) and (bit eq 0)) or ((pk eq 2) and (bit eq 1))
       let nforced = nforced + 1
       echo "ERROR: decision $&k: a forced decision came out wrong"

@@ -18,7 +18,7 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * 10 % by the configuration's row known_offset. A measure that found nothing, a mode whose decisions all had one
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
 * No memory block here (nmem = 0: mc.inc's two searches only).
-.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m nmem=0 sm=0.5m pm=4m
+.param T=2.5n spd=1 tset=4u nraw=12 nw=1 nd=25 s0=32m tmx=0.5n dvt=10m nmem=0 sm=0.125m pm=4m
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice
@@ -27,7 +27,7 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 set num_threads=1
 save q sraw soc xdut.vbp
 let ta = tc0 + (4*nraw - 0.1)*T
-let tb = tc0 + (8*nraw - 0.1)*T
+let tb = tc0 + (4*(koff + nraw) - 0.1)*T
 let tv1 = tc0 + 2*T
 let tv2 = tc0 + (4*nd - 2)*T
 set fail = 0
@@ -63,7 +63,8 @@ while k lt nd
   end
   if k lt nraw
     let nq_raw = nq_raw + (qk gt vddv/2)
-  else
+  end
+  if k ge koff
     let nq_off = nq_off + (qk gt vddv/2)
   end
   let k = k + 1
@@ -116,7 +117,8 @@ while k lt nd
   end
   if k lt nraw
     let nq_raw = nq_raw + (qk gt vddv/2)
-  else
+  end
+  if k ge koff
     let nq_off = nq_off + (qk gt vddv/2)
   end
   let k = k + 1

@@ -241,7 +241,8 @@ let gap_svcm_sin_ps = 1e12*(mn(b_sin_r, b_sinb_f) - mx(b_svcm_f, b_svcmb_r))
 let gap_latsr_eq_ps = 1e12*(mn(d_eq_r, d_eqb_f) - d_latsr_f)
 let gap_sin_svcm_ps = 1e12*(mn(d_svcm_r, d_svcmb_f) - mx(d_sin_f, d_sinb_r))
 let gap_fb_chr_ps = 1e12*(mn(d_chr_r, d_chrb_f) - mx(b_fb_f, b_fbb_r))
-let gap_eq_svcm0_ps = 1e12*(mn(f_svcm_f, f_svcmb_r) - mx(f_eq_f, f_eqb_r))
+* with oc = 0 the equaliser opens last, once S1/S2 have closed and the gates have settled (design review DR1)
+let gap_sin_eq0_ps = 1e12*(mn(f_eq_f, f_eqb_r) - mx(f_sin_r, f_sinb_f))
 let gap_chr_svcm0_ps = 1e12*(mn(f_svcm_f, f_svcmb_r) - mx(f_chr_f, f_chrb_r))
 let gap_svcm_sin0_ps = 1e12*(mn(f_sin_r, f_sinb_f) - mx(f_svcm_f, f_svcmb_r))
 let gap_latsr_eq0_ps = 1e12*(mn(h_eq_r, h_eqb_f) - h_latsr_f)
@@ -253,7 +254,7 @@ foreach g gap_eq_fb_ps gap_fb_svcm_ps gap_svcm_sin_ps gap_latsr_eq_ps gap_sin_sv
   let gap_min_ps = mn(gap_min_ps, tmp)
   echo "$g = $&tmp"
 end
-foreach g gap_eq_svcm0_ps gap_chr_svcm0_ps gap_svcm_sin0_ps gap_latsr_eq0_ps gap_sin_svcm0_ps gap_chr_fb_ps
+foreach g gap_sin_eq0_ps gap_chr_svcm0_ps gap_svcm_sin0_ps gap_latsr_eq0_ps gap_sin_svcm0_ps gap_chr_fb_ps
   let tmp = $g
   let gap_min_ps = mn(gap_min_ps, tmp)
   echo "$g = $&tmp"

@@ -27,3 +27,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 20 | The planted fault (S5/S6 crossed) was not caught by function_fast_tt (first whole run) | decide.inc ended the run with ERROR when V_BP moved over 5 mV, so the faulty slicer gave no errors figure at all, and a run that gives no value is no catch | V_BP's step is held to 5 mV by rows of its own (vbp_steady_*), and the errors figure is always printed: the fault then gives 12 wrong decisions of 24 (signoff sim in a patched copy, tt) |
 | 21 | delay_fast stopped on a missing vector, xdut.xsl.lat (signoff sim at tt) | lat is a net of bulcom between seq and slicer, so its name is xdut.lat | the deck and benches/tcq.py read v(xdut.lat) |
 | 22 | func_slow stopped with "timestep too small" at the slow and fast corners, a few decisions in, on a kit buffer's inner node or ibias (whole run on a clean clone, killed after the function benches) | a 2 ns step cap in slow mode, met by the 50 ps clock edges after microseconds of large steps; default trtol (7) stopped too, so the looser time-step control was not the cause | step cap 1 ns in the slow-mode benches (func_slow, rec_slow, bulk_slow): the same deck then ran to its end at the slow corner (scratch copy of the run) |
+| 23 | The mc bench read a 10 mV threshold shift of M1 as raw_mv = +14.0 mV and of M2 as -14.5 mV at tt (mc_known, clean-clone CI run; a scratch copy with V_BP held at 1.02 V read +14.0 mV too) | with oc_en = 0 the equaliser opened at track start, 0.56 ns before S1/S2 closed: the outputs integrated the input device's offset from the equaliser's release (and started from its residual across the equaliser, -5.3 mV), the input only once the gates had settled, so the offset counted 1.4 times | phases: with oc_en = 0 the equaliser opens only once S1/S2 have closed and a buffer delay has passed (0.33 ns at tt), and S3/S4 no longer wait for it: mc_known then read +10.54 and -10.89 mV (8.9 %, signoff sim at tt); the rest of the error is not traced |
+| 24 | The mc searches ended within microvolts of points tested before; a memory check (trip point after a decision forced to 0 less that after one forced to 1) read +0.47 mV at tt (scratch copy of mc, V_BP held at 1.02 V) | the SR latch loaded the core's outputs by its stored state: the input device under the high side of the latch was near cut-off and the other fully on, and their gate loads on outp, outn differed; with the inputs at the foot of the stacks the latch's high node kicked the input device's drain when lat_sr rose (-0.59 mV), and a NAND latch straight on precharged sense nodes still left -0.28 mV through its own state-dependent gate load | SR latch: a precharged sense stage (outside latch sp = sn = VDD) through two inverters into a NOR latch, so the core meets the same load at every latch start: memory +0.03 mV (same scratch copy) |
+| 25 | With the memory check in place, mismatch sample 4 at tt read off_mv = +0.0006 mV while both memory searches found every decision 0 up to +0.22 mV above it (scratch copy of mc with the project's seeds) | the first decision with oc_en = 1 came straight after the oc_en = 0 decisions, with the hold capacitors still at vicm from them; one cancel phase did not bring them to the cancelled state, that decision came out wrong (q = 1 at 0 mV) and the binary search, whose later steps add up to less than its first, could not climb back | mc bench: two decisions with oc_en = 1 at zero input before the cancelled search (nw = 2) |
+| 26 | In mismatch sample 16 at tt (first whole run, and a scratch copy of that run with the project's seed) q changed after the end of latch in decision 12 (q_flips = 1) | the search's input sat within microvolts of the trip point and the core stayed metastable through the whole latch phase (outputs 0.66 V, a few mV apart, until 2.3 ns after latch start); lat_sr rose 0.4 ns after lat with both outputs above the input devices' threshold, so both stacks of the SR latch pulled down and left it half set (a 0.30 V, b 0.22 V when lat_sr fell), and its keepers resolved it the other way after lat_sr had fallen | SR latch redrawn (failure 24): outside latch no path from the core reaches the stored state; the half-set case remains in principle (both sense nodes can discharge when the core is still metastable at lat_sr), so the searches' last step is 16 uV instead of 4 uV (nraw = 12); no flip in 20 samples at tt with both changes (scratch copies) |

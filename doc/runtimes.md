@@ -26,3 +26,12 @@ deck (settle window tset, decisions nd, step cap tmx).
 The whole CI run (sheets, unit tests, netlists, the sequencer's synthesis,
 then `signoff run`): 58 minutes (14:51:24 to 15:49:32 UTC), of which the spec check took 3078 s and the faults check 406 s; the simulations add up to 22671 core-seconds (6.3 core-hours). Design review DR10 and the architecture aim
 at 45 minutes on 8 cores: missed. The mismatch bench alone is 11121 core-seconds (49 % of the total) at a 4 us settle window, which the slow corner needs (at 2 us V_BP was still moving 52 mV over the decisions there); cutting it further by counts is not open while V_BP settles so slowly at the slow corner, and fewer corners or samples are not an option. CI stays under its 120-minute limit.
+
+The mc bench after its memory check, at tt (one ngspice thread, this
+machine shared with other runs): the bench of the table above, with 28
+decisions, took 93 s for the nominal run; with 37 decisions (12 raw, one
+settling decision with oc_en = 1, 12 cancelled, 12 for the memory check) and
+the redrawn SR latch the nominal run took 96 s (signoff sim) and the 20
+mismatch samples took 96 s each on average (scratch copies with the
+project's seeds). Each decision costs about 1.1 s of a run, the 4 us settle
+window most of the rest. mc_known (two runs of 25 decisions): 154 s.
