@@ -31,3 +31,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 24 | The mc searches ended within microvolts of points tested before; a memory check (trip point after a decision forced to 0 less that after one forced to 1) read +0.47 mV at tt (scratch copy of mc, V_BP held at 1.02 V) | the SR latch loaded the core's outputs by its stored state: the input device under the high side of the latch was near cut-off and the other fully on, and their gate loads on outp, outn differed; with the inputs at the foot of the stacks the latch's high node kicked the input device's drain when lat_sr rose (-0.59 mV), and a NAND latch straight on precharged sense nodes still left -0.28 mV through its own state-dependent gate load | SR latch: a precharged sense stage (outside latch sp = sn = VDD) through two inverters into a NOR latch, so the core meets the same load at every latch start: memory +0.03 mV (same scratch copy) |
 | 25 | With the memory check in place, mismatch sample 4 at tt read off_mv = +0.0006 mV while both memory searches found every decision 0 up to +0.22 mV above it (scratch copy of mc with the project's seeds) | the first decision with oc_en = 1 came straight after the oc_en = 0 decisions, with the hold capacitors still at vicm from them; one cancel phase did not bring them to the cancelled state, that decision came out wrong (q = 1 at 0 mV) and the binary search, whose later steps add up to less than its first, could not climb back | mc bench: two decisions with oc_en = 1 at zero input before the cancelled search (nw = 2) |
 | 26 | In mismatch sample 16 at tt (first whole run, and a scratch copy of that run with the project's seed) q changed after the end of latch in decision 12 (q_flips = 1) | the search's input sat within microvolts of the trip point and the core stayed metastable through the whole latch phase (outputs 0.66 V, a few mV apart, until 2.3 ns after latch start); lat_sr rose 0.4 ns after lat with both outputs above the input devices' threshold, so both stacks of the SR latch pulled down and left it half set (a 0.30 V, b 0.22 V when lat_sr fell), and its keepers resolved it the other way after lat_sr had fallen | SR latch redrawn (failure 24): outside latch no path from the core reaches the stored state; the half-set case remains in principle (both sense nodes can discharge when the core is still metastable at lat_sr), so the searches' last step is 16 uV instead of 4 uV (nraw = 12); no flip in 20 samples at tt with both changes (scratch copies) |
+| 27 | Mismatch sample 5 at tt stopped with 'timestep too small', ngspice naming node ibias, 4.547 us in (scratch copy of mc with the project's seed; the first whole run had two such stops on ibias) | the configuration's trtol = 40 (a loose time-step control chosen for run time): the step had grown to 0.1 to 0.27 ns while the core was still splitting 1.7 ns into a latch, and Newton then failed at every smaller step; ibias itself sat still (0.36274 V); 1 pF on ibias did not help (the run stopped earlier, at 4.357 us, again in a latch) | mc and mc_known set trtol = 15 in the deck: sample 5 runs to its end and reads off_mv = 1.5775 mV, against 1.5772 mV at ngspice's default 7; sample 1 reads off_mv -1.109 mV against -1.080 mV at 40; a run takes about 25 % longer |

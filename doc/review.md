@@ -15,6 +15,6 @@ review's cases are in doc/design_review.rst.
 | DR5: a stuck bulk loop passes both bulk rows | bulk_fast, bulk_slow: ERROR unless the amplitude is within 20 % of A_ref, and a second slicer started from a latched replica (.ic) must end within 5 mV of the first | at tt met in both modes: amplitude 104.0 mV (fast) and 105.3 mV (slow) against A_ref 95 mV, latched start within 0.02 mV of the other; at the fast corner the replica does not oscillate (V_BP at its top) and at the slow corner it oscillates at 267 mV with V_BP on its floor: the bench fails there, as it should, rather than pass a stuck loop (pending: vbp_range_corners) |
 | DR6: a bang-bang pump cannot meet settle and ripple | bulk_fast, bulk_slow (proportional pump: transconductor into C_INT, cells/bulkloop.cir; rows settle_*, vbp_range_*) | at tt: settle_us 2.09 (fast) and 5.97 (slow), under the 3 and 10 us targets, V_BP 3.5 and 2.0 mV steady over 50 clocked decisions; at the slow and fast corners no figure (DR5) |
 | DR7: decisions before V_BP settles; clocking unseen | every whole-circuit bench prints V_BP at its first and last decision: rows vbp_steady_func_*, vbp_steady_rec_* (at most 5 mV); mc, bulk and delay end with ERROR beyond 5 mV; bulk benches end with 50 clocked decisions | at tt: 1.6 (func_fast), 1.8 (func_slow), 1.3 (rec_fast), 1.5 (rec_slow) mV, after the on-level lines were made stiffer (doc/failures.md 16); at the slow corner in slow mode 25.5 (func_slow) and 18.6 mV (rec_slow): missed there (pending: vbp_steady_*_slow); mc: no sample over 5 mV at tt in this run (3 of 20 in the first whole run, at a 2 us settle window) |
-| DR8: core outputs rest at the SR latch's threshold | srlatch inputs clocked by lat_sr, through a sense stage precharged outside latch (cells/srlatch.cir); delay_fast times only decisions that toggle q and fails on a double crossing (benches/tcq.py, known-answer tests in tests/test_tcq.py); p_uw in both modes | delay_fast timed 8 or 9 toggling decisions at each corner with no double crossing; p_uw at tt 460.9 uW fast and 89.4 uW slow (power rows met) |
+| DR8: core outputs rest at the SR latch's threshold | srlatch inputs clocked by lat_sr, through a sense stage precharged outside latch (cells/srlatch.cir); delay_fast times only decisions that toggle q and fails on a double crossing (benches/tcq.py, known-answer tests in tests/test_tcq.py); p_uw in both modes | delay_fast timed 8 or 9 toggling decisions at each corner with no double crossing; p_uw at tt 460.9 uW fast and 89.4 uW slow (power rows met); with the SR latch's sense stage, tcq_ns 0.918 at tt and 1.412 at the slow corner (signoff sim; the fast corner not rerun) |
 | DR9: delay budget too small for kit cells | delay_fast prints each segment (seq_ns, regen_ns, sr_ns) beside tcq_ns; the phases bench prints clk4 to the latch drivers | tcq_ns 1.06 (tt), 1.53 (slow), 1.41 (fast), each under 2.0 ns; segments seq/regeneration/SR: 0.29/0.79/-0.01 ns at tt, 0.47/0.65/0.41 at the slow corner, 0.20/1.06/0.16 at the fast corner (the SR segment runs from the outputs' split to q and can be slightly negative); clk4 to the latch drivers 434, 715 and 291 ps in the phases bench |
 | DR10: the mismatch bench alone could exceed CI's time | doc/runtimes.md: each bench's time at one corner and the whole CI run | missed: the whole CI run took 58 minutes on 8 cores against the 45-minute aim, the mc bench 49 % of its simulation time (doc/runtimes.md); the servo halves its step every decision (14 a mode) and mc and bulk run the slicer with bench phases, as planned |

@@ -34,4 +34,10 @@ settling decision with oc_en = 1, 12 cancelled, 12 for the memory check) and
 the redrawn SR latch the nominal run took 96 s (signoff sim) and the 20
 mismatch samples took 96 s each on average (scratch copies with the
 project's seeds). Each decision costs about 1.1 s of a run, the 4 us settle
-window most of the rest. mc_known (two runs of 25 decisions): 154 s.
+window most of the rest. mc_known (two runs of 25 decisions): 154 s. Both
+decks then set trtol = 15 against the configuration's 40 (a sample stopped
+with 'timestep too small' at 40; doc/failures.md, 27): one sample took 121 s
+against 96 s at 40 (scratch copies), about 25 % more, and the nominal run
+121 s (signoff sim); at 60 runs a CI run
+that adds some 1500 core-seconds to the mismatch bench; mc_known took 185 s
+(signoff sim at tt).
