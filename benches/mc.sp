@@ -3,8 +3,9 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * DR1, DR3, DR10). The slicer with bench phase pulses through kit buffers
 * into its phases cell (slicer_tb.inc); after rst_n, the phases are held in
 * reset for tset while V_BP settles. A servo (mc.inc) finds the trip point by
-* binary search: 14 decisions with oc_en = 0 (raw_mv), then 14 with
-* oc_en = 1 (off_mv), the step halved every decision from s0 = 32 mV.
+* binary search: 12 decisions with oc_en = 0 (raw_mv), then nw = 1 with
+* oc_en = 1 that lets the hold capacitors settle, then 12 with oc_en = 1
+* (off_mv), the step halved every decision from s0 = 32 mV (to 16 uV).
 * Figures, in mV with their sign: raw_mv and off_mv, the differential input
 * at which the slicer balances (a threshold raised by d on the inp-side
 * input device reads +d).
@@ -16,18 +17,45 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * and the start of the next latch; it must be 0, and the deck prints ERROR
 * when it is not (the figures are still printed). q_swing_mv is the largest
 * excursion of q in those windows.
-.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n
+* Memory (mc.inc, 4 nmem = 12 decisions after the searches, oc_en = 1):
+* memory_mv, the trip point after a decision forced to 0 (at off_mv - 4 mV)
+* less the trip point after one forced to 1 (at off_mv + 4 mV), each found
+* by a search of nmem steps from sm = 62.5 uV (+-0.125 mV around off_mv, to
+* 16 uV); positive when the slicer favours its last decision. The off search
+* ends inside the band that the memory spans, so a memory under 0.125 mV
+* stays inside the searches' reach; a search that ends outside it also shows
+* an off search that went wrong. Every decision lengthens the window over
+* which V_BP must stay within 5 mV (two samples of 20 at tt moved 5.5 and
+* 5.1 mV over 42 decisions and lost all their figures), so the whole run is
+* kept at 37 decisions. memory_mv is withheld, with ERROR, when a
+* forced decision came out wrong or a search's decisions all had one sign
+* (a memory beyond the reach); the other figures are still printed.
+* The replica and V_BP over the last tamp of the settle window, before the
+* decisions: amp_mv, the replica's differential peak amplitude ((max - min)/2
+* of osc_p - osc_n, as the bulk benches read it), amp_ratio = amp_mv over
+* A_ref (aref at 27 C, scaled with absolute temperature as U_T is), and
+* vbp_drop_mv = VDD - V_BP at the first decision.
+.param T=2.5n spd=1 tset=4u nraw=12 nw=1 nd=37 s0=32m tmx=0.5n nmem=3 sm=0.0625m pm=4m tamp=0.5u aref=0.095
+* Time-step control tighter than the configuration's trtol = 40: at 40,
+* mismatch sample 5 at tt stopped with 'timestep too small' (ngspice named
+* node ibias) while the core was still splitting 1.7 ns into a latch; at 15
+* it runs to its end and reads off_mv within 0.3 uV of a run at ngspice's
+* default 7 (scratch copies), for about 25 % more run time.
+.option trtol=15
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice
+baref arefn vss V={aref}*(temper+273.15)/300.15
+.csparam tamp={tamp}
 .control
 set num_threads=1
-save q dp sraw soc xdut.vbp
+save q dp sraw soc sup sdn arefn xdut.vbp xdut.osc_p xdut.osc_n
 tran 10p $&tend 0 $&tmax uic
 let fail = 0
+let failm = 0
 * read-outs, 3.9T into the last decision of each mode (after its last step)
 let ta = tc0 + (4*nraw - 0.1)*T
-let tb = tc0 + (8*nraw - 0.1)*T
+let tb = tc0 + (4*(koff + nraw) - 0.1)*T
 let vraw = 1e9
 let voc = 1e9
 meas tran vraw find v(sraw) at=$&ta
@@ -40,6 +68,9 @@ end
 * q from the end of latch to the start of the next latch
 let nq_raw = 0
 let nq_off = 0
+let nq_up = 0
+let nq_dn = 0
+let nforced = 0
 let q_flips = 0
 let q_swing = 0
 let k = 0
@@ -66,8 +97,22 @@ while k lt nd
   let bit = qk gt vddv/2
   if k lt nraw
     let nq_raw = nq_raw + bit
-  else
+  end
+  if (k ge koff) and (k lt koff + nraw)
     let nq_off = nq_off + bit
+  end
+  if k ge koff + nraw
+    let pk = k - koff - nraw - 4*floor((k - koff - nraw)/4)
+    if ((pk eq 0) and (bit eq 0)) or ((pk eq 2) and (bit eq 1))
+      let nforced = nforced + 1
+      echo "ERROR: decision $&k: a forced decision came out wrong"
+    end
+    if pk eq 1
+      let nq_up = nq_up + bit
+    end
+    if pk eq 3
+      let nq_dn = nq_dn + bit
+    end
   end
   let sw = qhi - qlo
   if sw gt q_swing
@@ -89,6 +134,43 @@ if (nq_off eq 0) or (nq_off eq nraw)
   echo "ERROR: oc_en = 1: all $&nraw decisions had one sign; the offset is beyond the search"
   let fail = 1
 end
+* memory: the two trip points, 3.9T into the last decision
+let tm = tc0 + (4*nd - 0.1)*T
+let vup = 1e9
+let vdn = 1e9
+meas tran vup find v(sup) at=$&tm
+meas tran vdn find v(sdn) at=$&tm
+if (abs(vup) gt 1) or (abs(vdn) gt 1) or (nforced gt 0)
+  echo "ERROR: memory: a read-out found nothing or a forced decision came out wrong"
+  let failm = 1
+end
+if (nq_up eq 0) or (nq_up eq nmem) or (nq_dn eq 0) or (nq_dn eq nmem)
+  echo "ERROR: memory: a search's $&nmem decisions all had one sign ($&nq_up, $&nq_dn): beyond +-2 sm"
+  let failm = 1
+end
+* the replica and V_BP over the last tamp before the decisions
+let tr0 = tc0 - tamp
+let od = v(xdut.osc_p) - v(xdut.osc_n)
+let omax = -9
+let omin = 9
+let aref = -1
+let vbpa = -1
+meas tran omax max od from=$&tr0 to=$&tc0
+meas tran omin min od from=$&tr0 to=$&tc0
+meas tran aref find v(arefn) at=$&tc0
+meas tran vbpa find v(xdut.vbp) at=$&tc0
+if (omax lt -8) or (omin gt 8) or (aref lt 0) or (vbpa lt 0)
+  echo "ERROR: a measure of the replica or of V_BP found nothing"
+  let fail = 1
+end
+let amp_mv = 1000 * (omax - omin) / 2
+let aref_mv = 1000 * aref
+let amp_ratio = amp_mv / aref_mv
+let vbp_drop_mv = 1000 * (vddv - vbpa)
+echo "amp_mv = $&amp_mv"
+echo "aref_mv = $&aref_mv"
+echo "amp_ratio = $&amp_ratio"
+echo "vbp_drop_mv = $&vbp_drop_mv"
 * V_BP at the first and the last decision
 let tv1 = tc0 + 2*T
 let tv2 = tc0 + (4*nd - 2)*T
@@ -108,6 +190,16 @@ if fail eq 0
   let off_mv = 1000 * voc
   echo "raw_mv = $&raw_mv"
   echo "off_mv = $&off_mv"
+  if failm eq 0
+    let trip_up_mv = 1000 * (voc + vup)
+    let trip_dn_mv = 1000 * (voc + vdn)
+    let memory_mv = 1000 * (vdn - vup)
+    echo "trip_after_1_mv = $&trip_up_mv"
+    echo "trip_after_0_mv = $&trip_dn_mv"
+    echo "memory_mv = $&memory_mv"
+  else
+    echo "ERROR: mc: no memory figure (see above)"
+  end
 else
   echo "ERROR: mc: no figures (see above)"
   quit 1

@@ -17,7 +17,14 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * known_err_pct = the larger error of the two runs in % of dvt, held to
 * 10 % by the configuration's row known_offset. A measure that found nothing, a mode whose decisions all had one
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
-.param T=2.5n spd=1 tset=4u nraw=14 nd=28 s0=32m tmx=0.5n dvt=10m
+* No memory block here (nmem = 0: mc.inc's two searches only).
+.param T=2.5n spd=1 tset=4u nraw=12 nw=1 nd=25 s0=32m tmx=0.5n dvt=10m nmem=0 sm=0.125m pm=4m
+* Time-step control tighter than the configuration's trtol = 40: at 40,
+* mismatch sample 5 at tt stopped with 'timestep too small' (ngspice named
+* node ibias) while the core was still splitting 1.7 ns into a latch; at 15
+* it runs to its end and reads off_mv within 0.3 uV of a run at ngspice's
+* default 7 (scratch copies), for about 25 % more run time.
+.option trtol=15
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice
@@ -26,7 +33,7 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 set num_threads=1
 save q sraw soc xdut.vbp
 let ta = tc0 + (4*nraw - 0.1)*T
-let tb = tc0 + (8*nraw - 0.1)*T
+let tb = tc0 + (4*(koff + nraw) - 0.1)*T
 let tv1 = tc0 + 2*T
 let tv2 = tc0 + (4*nd - 2)*T
 set fail = 0
@@ -58,7 +65,8 @@ while k lt nd
   end
   if k lt nraw
     let nq_raw = nq_raw + (qk gt vddv/2)
-  else
+  end
+  if k ge koff
     let nq_off = nq_off + (qk gt vddv/2)
   end
   let k = k + 1
@@ -111,7 +119,8 @@ while k lt nd
   end
   if k lt nraw
     let nq_raw = nq_raw + (qk gt vddv/2)
-  else
+  end
+  if k ge koff
     let nq_off = nq_off + (qk gt vddv/2)
   end
   let k = k + 1
