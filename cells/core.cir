@@ -37,7 +37,8 @@ M11 g7 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds M7 off outside latch
 M12 g8 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds M8 off outside latch
 M31 outn outp xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, on in latch only: the falling output is not left to the tails' current less the bleed's
 M32 outp outn xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, matched to M31
-M33 xl en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; foot of M31/M32, on in latch: off in track, so they are not in G0
+M34 xl xl xd vss sg13_lv_nmos w=4u l=0.13u ng=2 ; diode under M31/M32: the falling output stops a V_GS above VSS, above the tail nodes, so the input and feedback pairs do not conduct backwards from the high output (203 uA in latch without it)
+M33 xd en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; foot of M31/M32, on in latch: off in track, so they are not in G0
 M25 outp eq outn vss sg13_lv_nmos w=1u l=0.13u ; equaliser (n half): reset, and cancel with oc_en = 0
 M26 outp eq_b outn vdd sg13_lv_pmos w=1u l=0.13u ; equaliser (p half)
 * ---- bleed sources (Bulcom architecture, Headroom and trim authority)

@@ -31,7 +31,8 @@ M7 osc_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; cross-gated pull-up, off as in 
 M8 osc_p vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; as M7, for osc_p
 M31 osc_n osc_p xl vss sg13_lv_nmos w=1u l=0.13u ; cross-coupled pull-down, off as in track (core's M31 halved)
 M32 osc_p osc_n xl vss sg13_lv_nmos w=1u l=0.13u ; as M31, for osc_p
-M33 xl vss vss vss sg13_lv_nmos w=2u l=0.13u ; their foot, off (core's M33 halved)
+M34 xl xl xd vss sg13_lv_nmos w=2u l=0.13u ; their diode (core's M34 halved)
+M33 xd vss vss vss sg13_lv_nmos w=2u l=0.13u ; their foot, off (core's M33 halved)
 M25 osc_p vss osc_n vss sg13_lv_nmos w=0.5u l=0.13u ; equaliser n half, off as in track (core's M25 halved)
 M26 osc_p vdd osc_n vdd sg13_lv_pmos w=0.5u l=0.13u ; equaliser p half, off
 * ---- bleed sources, as in the core
