@@ -20,7 +20,8 @@ MS2 nsl speed ibias vdd sg13_lv_pmos w=2u l=0.13u ; slow-mode switch p half
 Cvbn vbn vss cap_cmim w=10u l=10u ; vbn decoupling, 150 fF: holds the tail gates against drain kick
 * ---- PMOS reference: one unit into a PMOS diode
 M3 pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast / 0.625 uA slow
-M4 pb pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS diode: pb drives the PMOS unit sources
+M4 pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode: pb drives the PMOS unit sources
+M4s sp4 vss vdd vdd sg13_lv_pmos w=1u l=0.13u ; always on: the drop of the core's bleed switches at the same current density, so the bleeds copy pb
 Cpb pb vdd cap_cmim w=8u l=8u ; pb decoupling to vdd, 100 fF
 * ---- cascode gate: two stacked diodes at 5 uA in both modes (the input pair's needs vary little with mode)
 M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source, 5 uA / 0.625 uA

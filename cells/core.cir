@@ -35,15 +35,13 @@ M9 g7 en_b outp vdd sg13_lv_pmos w=0.5u l=0.13u ; enables M7 in latch: its gate 
 M10 g8 en_b outn vdd sg13_lv_pmos w=0.5u l=0.13u ; enables M8 in latch
 M11 g7 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds M7 off outside latch
 M12 g8 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds M8 off outside latch
-M31 outn outp xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, on in latch only: the falling output is not left to the tails' current less the bleed's
-M32 outp outn xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, matched to M31
-M34 xl xl xd vss sg13_lv_nmos w=4u l=0.13u ng=2 ; diode under M31/M32: the falling output stops a V_GS above VSS, above the tail nodes, so the input and feedback pairs do not conduct backwards from the high output (203 uA in latch without it)
-M33 xd en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; foot of M31/M32, on in latch: off in track, so they are not in G0
 M25 outp eq outn vss sg13_lv_nmos w=1u l=0.13u ; equaliser (n half): reset, and cancel with oc_en = 0
 M26 outp eq_b outn vdd sg13_lv_pmos w=1u l=0.13u ; equaliser (p half)
 * ---- bleed sources (Bulcom architecture, Headroom and trim authority)
-Mbl1 outn pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; bleed source, 4 pb units (20 uA fast): carries most of the output's DC current past M5
-Mbl2 outp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ; bleed source, matched to Mbl1
+Mbl1 outn pb sb1 vdd sg13_lv_pmos w=8u l=1u ng=4 ; bleed source, 4 pb units (20 uA fast): carries most of the output's DC current past M5
+Mbs1 sb1 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; bleed switch at the supply side, off in latch: the falling output then has the tails' whole current (with the bleed on it had 10 uA and tcq was 3 ns); full gate drive, so its drop is small and copied in the pb diode
+Mbl2 outp pb sb2 vdd sg13_lv_pmos w=8u l=1u ng=4 ; bleed source, matched to Mbl1
+Mbs2 sb2 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; bleed switch, matched to Mbs1
 * ---- track switches: G0 = 2 g_sw + g_out - g_m5 is set just above zero at the replica's lock
 Msn outp gsn outn vss sg13_lv_nmos w=1.6u l=0.5u ng=2 ; track switch, two 0.8u fingers (the replica has one): g_sn follows g_m5 within 15 % over the corners and carries most of g_sw
 Msp outp gsp outn vbp sg13_lv_pmos w=4u l=0.3u ng=5 ; track switch whose n-well is V_BP: five 0.8u fingers (the replica has two); V_BP trims g_sw through its Vt

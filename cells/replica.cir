@@ -29,15 +29,13 @@ M5 osc_n osc_p vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; cross-coupled load, half 
 M6 osc_p osc_n vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; cross-coupled load, matched to M5
 M7 osc_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; cross-gated pull-up, off as in track (core's M7 halved): its leakage and capacitance
 M8 osc_p vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; as M7, for osc_p
-M31 osc_n osc_p xl vss sg13_lv_nmos w=1u l=0.13u ; cross-coupled pull-down, off as in track (core's M31 halved)
-M32 osc_p osc_n xl vss sg13_lv_nmos w=1u l=0.13u ; as M31, for osc_p
-M34 xl xl xd vss sg13_lv_nmos w=2u l=0.13u ; their diode (core's M34 halved)
-M33 xd vss vss vss sg13_lv_nmos w=2u l=0.13u ; their foot, off (core's M33 halved)
 M25 osc_p vss osc_n vss sg13_lv_nmos w=0.5u l=0.13u ; equaliser n half, off as in track (core's M25 halved)
 M26 osc_p vdd osc_n vdd sg13_lv_pmos w=0.5u l=0.13u ; equaliser p half, off
 * ---- bleed sources, as in the core
-Mbl1 osc_n pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, half of the core's
-Mbl2 osc_p pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, matched to Mbl1
+Mbl1 osc_n pb sb1 vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, half of the core's
+Mbs1 sb1 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, half of the core's, on as in track
+Mbl2 osc_p pb sb2 vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, matched to Mbl1
+Mbs2 sb2 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, matched to Mbs1
 * ---- track switches: on at the core's on-levels, Msp's n-well on V_BP
 Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn
 Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two fingers of the core's five (0.8u each), half of it divided by 1 + k, k = 0.25; n-well on V_BP
