@@ -17,12 +17,33 @@
 *              osc_p - osc_n over the last tamp before the decisions
 *   vbp_step_mv  V_BP at the last decision minus at the first (limit 5)
 *   latched_dvbp_mv  V_BP of xdut2 minus that of xdut at the end (limit 5)
+*   amp_err_pct  |amp_mv - A_ref| / A_ref in % (limit 20)
 * ERROR and exit 1 (no figures) when: a measure found nothing; the final
 * amplitude is not within 20 % of A_ref; either replica is not oscillating
 * at the end; V_BP moved over 5 mV over the decisions; the latched start
-* ends more than 5 mV from the other; a decision is wrong.
+* ends more than 5 mV from the other; a decision is wrong; V_BP's step
+* response is under 2 mV or shorter than four loop time constants.
 * A_ref is the bulk loop's design amplitude, aref at 27 C (cells/bulkloop.cir
 * gives its reading), scaled with absolute temperature as U_T is (node arefn).
+* Loop margin (design review DR14), on xdut2, locked and still clocked: at the
+* end of the decisions (tend) a current step ipm enters its pump's integrator
+* node vint, and the run goes on for tpm. A current d into vint is balanced by
+* the pump only once the amplitude has moved by d / g_mp: V_BP moves by
+* d / (g_mp k_d K_r) with the closed loop's shape T(s), as for a step of the
+* loop's reference. Figures:
+*   pm_deg       phase margin, a second-order estimate from the overshoot Mp of
+*                V_BP's step response (V_BP averaged over each decision, so
+*                the clock's ripple is not read as overshoot):
+*                zeta = -ln Mp / sqrt(pi^2 + ln^2 Mp),
+*                PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)); with
+*                no overshoot it prints the estimate's value at zeta = 1
+*                (76.3 deg), a lower bound for a response without overshoot
+*   loop_tau_us  time from the step to 63 % of V_BP's move (the loop's time
+*                constant, about 1/w_c)
+*   vbp_pp_mv    V_BP of xdut, max - min over the last two loop time
+*                constants of the run (locked, clocked throughout)
+* Replica offset (design review DR11): roff is planted as delvto on the
+* replica's M1 in both slicers by alter (0 in the bulk benches).
 voc oc0 vss {vdd}
 vdiff dp vss PULSE(10m -10m {tc0} 20p 20p {4*T-20p} {8*T})
 ib2 vdd ibias2 10u
@@ -30,13 +51,28 @@ rib2 vdd ibias2 10meg
 xdut2 vdd vss inp inn vicm ibias2 rst_n rst can trk lat oc spd q2 qb2 slicer
 .ic v(xdut2.xcore.h1)=0.6 v(xdut2.xcore.h2)=0.6
 .ic v(xdut2.osc_p)={vdd} v(xdut2.osc_n)=0
+* the margin step: ipm into xdut2's pump integrator node (a flattened node name)
+ipm vss xdut2.xloop.vint PWL(0 0 {tend} 0 {tend+1n} {ipm})
 .csparam trel={trel}
 .csparam tamp={tamp}
+.csparam tend2={tend+tpm}
+.csparam tpm={tpm}
+.csparam roff={roff}
 baref arefn vss V={aref}*(temper+273.15)/300.15
 .control
 set num_threads=1
-save q dp arefn xdut.vbp xdut.osc_p xdut.osc_n xdut2.vbp xdut2.osc_p xdut2.osc_n
-tran 10p $&tend 0 $&tmax uic
+save q dp arefn xdut.vbp xdut.osc_p xdut.osc_n xdut2.vbp xdut2.osc_p xdut2.osc_n xdut.vsp xdut.vsn
+alter @n.xdut.xrep.xm1.nsg13_lv_nmos[delvto] = $&roff
+alter @n.xdut2.xrep.xm1.nsg13_lv_nmos[delvto] = $&roff
+let roff1 = @n.xdut.xrep.xm1.nsg13_lv_nmos[delvto]
+let roff2 = @n.xdut2.xrep.xm1.nsg13_lv_nmos[delvto]
+if (abs(roff1 - roff) gt 1e-9) or (abs(roff2 - roff) gt 1e-9)
+  echo "ERROR: delvto of the replicas' M1 reads $&roff1, $&roff2, not $&roff"
+  quit 1
+end
+let roff_mv = 1000 * roff
+echo "replica_offset_mv = $&roff_mv"
+tran 10p $&tend2 0 $&tmax uic
 let fail = 0
 let od = v(xdut.osc_p) - v(xdut.osc_n)
 let od2 = v(xdut2.osc_p) - v(xdut2.osc_n)
@@ -165,9 +201,111 @@ if errors gt 0
   let fail = 1
   echo "ERROR: $&errors wrong decisions at +-10 mV"
 end
+* ---- loop margin from xdut2's step response (its ibias steps at tend)
+let tpe = tend2 - 1n
+let tpa = tend2 - tpm/5
+let tp0 = tend - 8*T
+let vp0 = -1
+meas tran vp0 avg v(xdut2.vbp) from=$&tp0 to=$&tend
+let vpe = -1
+meas tran vpe avg v(xdut2.vbp) from=$&tpa to=$&tpe
+if (vp0 lt 0) or (vpe lt 0)
+  echo "ERROR: a step-response measure found nothing"
+  let fail = 1
+end
+let dstep = vpe - vp0
+let dstep_mv = 1000 * dstep
+echo "step_dvbp_mv = $&dstep_mv"
+if abs(dstep_mv) lt 2
+  echo "ERROR: V_BP's step response is $&dstep_mv mV, too small to read an overshoot"
+  let fail = 1
+  let dstep = 1
+end
+* V_BP averaged over each decision (4 T), so that the clock's ripple on it is
+* not read as overshoot: the peak of these averages past the final value,
+* and the first average past 63 % of the move (time at the window's middle)
+let nw = floor(tpm / (4*T))
+let kw = 0
+let peak = 0
+let t63 = -1
+while kw lt nw
+  let tw0 = tend + kw*4*T
+  let tw9 = tw0 + 4*T
+  let vw = -9
+  meas tran vw avg v(xdut2.vbp) from=$&tw0 to=$&tw9
+  if vw lt -8
+    echo "ERROR: window $&kw of the step response found nothing"
+    let fail = 1
+  end
+  let rel = (vw - vp0) / dstep
+  if rel - 1 gt peak
+    let peak = rel - 1
+  end
+  if (t63 lt 0) and (rel ge 0.632)
+    let t63 = tw0 + 2*T
+  end
+  let kw = kw + 1
+end
+let mp = peak
+let over_pct = 100 * mp
+echo "step_overshoot_pct = $&over_pct"
+if mp gt 1e-3
+  let lmp = ln(mp)
+  let zeta = -lmp / sqrt(pi*pi + lmp*lmp)
+else
+  let zeta = 1
+  echo "no overshoot: pm_deg is the second-order estimate at zeta = 1, a lower bound"
+end
+let pm_deg = 180 / pi * atan(2*zeta / sqrt(sqrt(1 + 4*zeta*zeta*zeta*zeta) - 2*zeta*zeta))
+echo "pm: a second-order estimate from the overshoot of V_BP's step response (design review DR14)"
+if t63 lt 0
+  echo "ERROR: V_BP's step response never reaches 63 % of its move"
+  let fail = 1
+end
+let ltau = t63 - tend
+let loop_tau_us = 1e6 * ltau
+echo "loop_tau_us = $&loop_tau_us"
+* four time constants leave under 2 % of the move for the final value's window
+if tpm lt 4*ltau
+  echo "ERROR: the step window tpm is under four loop time constants"
+  let fail = 1
+end
+* V_BP ripple of xdut over the last two loop time constants of the run (locked, clocked)
+let tw1 = tpe - 2*ltau
+let vwmax = -1
+let vwmin = -1
+meas tran vwmax max v(xdut.vbp) from=$&tw1 to=$&tpe
+meas tran vwmin min v(xdut.vbp) from=$&tw1 to=$&tpe
+if (vwmax lt 0) or (vwmin lt 0)
+  echo "ERROR: the V_BP ripple window found nothing"
+  let fail = 1
+end
+let vbp_pp_mv = 1000 * (vwmax - vwmin)
+* on-levels clocked against held (design review DR12): the mean over the
+* last two decisions minus the mean over the last 8 T before them
+let th0 = tc0 - 8*T
+let vsp_h = -1
+let vsp_c = -1
+let vsn_h = -1
+let vsn_c = -1
+meas tran vsp_h avg v(xdut.vsp) from=$&th0 to=$&tc0
+meas tran vsp_c avg v(xdut.vsp) from=$&tp0 to=$&tend
+meas tran vsn_h avg v(xdut.vsn) from=$&th0 to=$&tc0
+meas tran vsn_c avg v(xdut.vsn) from=$&tp0 to=$&tend
+let vsp_shift_mv = 1000 * (vsp_c - vsp_h)
+let vsn_shift_mv = 1000 * (vsn_c - vsn_h)
+echo "vsp_clocked_shift_mv = $&vsp_shift_mv"
+echo "vsn_clocked_shift_mv = $&vsn_shift_mv"
+* read-outs also on a failed run (not figures)
+echo "pm_estimate_deg = $&pm_deg"
+echo "vbp_ripple_pp_mv = $&vbp_pp_mv"
 if fail eq 0
   echo "settle_us = $&settle_us"
   echo "drop_mv = $&drop_mv"
+  echo "pm_deg = $&pm_deg"
+  echo "vbp_pp_mv = $&vbp_pp_mv"
+  let amp_err_pct = 100 * abs(amp_mv - aref_mv) / aref_mv
+  echo "amp_err_pct = $&amp_err_pct"
 else
   echo "ERROR: bulk: no figures (see above)"
   quit 1

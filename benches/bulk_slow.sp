@@ -1,9 +1,12 @@
 bulk_slow: bulk loop start-up and regulation, slicer, slow mode (12.5 MS/s, 1/8 bias)
-* 20 us from rst_n with clk4 held (settling took 5.7 us at tt), then 50 decisions; a second slicer
-* starts with its replica latched (checks in bulk.inc).
-* tmx: 1 ns, about 180 points a replica period (185 ns in slow mode at tt); at 2 ns
-* ngspice stopped (timestep too small) at the slow and fast corners in func_slow.
-.param T=20n spd=0 tset=20u nd=50 tamp=4u tmx=1n aref=0.095
+* Windows (checks in bulk.inc): tset = 5 us (the start-up target from the preset, Bulcom architecture,
+* Budgets; 2.8 us read at tt in a scratch run of bias, replica and bulk loop) + tamp; tamp = 1 us,
+* 5 replica periods (185 ns at tt); nd = 50 decisions (design review DR7); tpm = 5.5 us after the
+* decisions for the step response, over four loop time constants (1.18 us in bulk_slow at tt).
+* A_ref: 77 mV, as in bulk_fast (the detector's balance point, the same in both modes).
+* tmx: 0.5 ns; at 1 ns this deck stopped (timestep too small, node ibias) a few decisions in at tt,
+* and at 2 ns func_slow did at the slow and fast corners.
+.param T=20n spd=0 tset=6u nd=50 tamp=1u tpm=5.5u ipm=12n roff=0 tmx=0.5n aref=0.077
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice
