@@ -1,6 +1,6 @@
 bulk_fast: bulk loop start-up and regulation, slicer, fast mode (100 MS/s)
 * Windows (checks in bulk.inc): tset = 1.5 us (the start-up target from the preset, Bulcom architecture,
-* Budgets; 0.9 us read at tt in a scratch run of bias, replica and bulk loop) + tamp; tamp = 0.2 us,
+* Budgets; 1.03 us read here at tt) + tamp; tamp = 0.2 us,
 * 8 replica periods (24 ns at tt) for the amplitude and V_BP's quiet window; nd = 50 decisions (design
 * review DR7); tpm = 0.8 us after the decisions for the step response, over five loop
 * time constants (0.12 us in bulk_fast at tt).

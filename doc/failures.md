@@ -27,9 +27,11 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 20 | The planted fault (S5/S6 crossed) was not caught by function_fast_tt (first whole run) | decide.inc ended the run with ERROR when V_BP moved over 5 mV, so the faulty slicer gave no errors figure at all, and a run that gives no value is no catch | V_BP's step is held to 5 mV by rows of its own (vbp_steady_*), and the errors figure is always printed: the fault then gives 12 wrong decisions of 24 (signoff sim in a patched copy, tt) |
 | 21 | delay_fast stopped on a missing vector, xdut.xsl.lat (signoff sim at tt) | lat is a net of bulcom between seq and slicer, so its name is xdut.lat | the deck and benches/tcq.py read v(xdut.lat) |
 | 22 | func_slow stopped with "timestep too small" at the slow and fast corners, a few decisions in, on a kit buffer's inner node or ibias (whole run on a clean clone, killed after the function benches) | a 2 ns step cap in slow mode, met by the 50 ps clock edges after microseconds of large steps; default trtol (7) stopped too, so the looser time-step control was not the cause | step cap 1 ns in the slow-mode benches (func_slow, rec_slow, bulk_slow): the same deck then ran to its end at the slow corner (scratch copy of the run) |
-| 23 | From the preset, V_BP first rose to VDD (1.20 V) in the first 0.5 us while the replica oscillated at 413 mV peak to peak, and came within 5 mV of its lock (1.019 V) only after 2.1 us (scratch of bias, replica and bulk loop, tt, fast mode; 2.09 us in bulk_fast) | at release the detector's lowpassed copies lpp/lpn were still charging from 0 V, so tr sat low and the detector read a low amplitude; the preset (vint tied to tr, V_BP mid-range) was on neither known side of the lock; the steering pair sat near its end at the lock (90 % of its current), where its gain is a third of its mid value, and the pump's 0.5 uA tail slewed vint over 0.6 V | preset at the top of V_BP's range (the oscillating side of any lock inside it), lpp/lpn tied together and charged within the preset, ts/tr charged by 16 times their tails within the preset; a PI pump (R_Z C_INT zero on the RBP C_BP pole) with a 2 uA tail; the steering pair degenerated over a 0.3 V range: 0.86 us fast and 2.8 us slow, monotonic (scratch, tt) |
+| 23 | From the preset, V_BP first rose to VDD (1.20 V) in the first 0.5 us while the replica oscillated at 413 mV peak to peak, and came within 5 mV of its lock (1.019 V) only after 2.1 us (scratch of bias, replica and bulk loop, tt, fast mode; 2.09 us in bulk_fast) | at release the detector's lowpassed copies lpp/lpn were still charging from 0 V, so tr sat low and the detector read a low amplitude; the preset (vint tied to tr, V_BP mid-range) was on neither known side of the lock; the steering pair sat near its end at the lock (90 % of its current), where its gain is a third of its mid value, and the pump's 0.5 uA tail slewed vint over 0.6 V | preset at the top of V_BP's range (the oscillating side of any lock inside it), lpp/lpn tied together and charged within the preset, ts/tr charged by 16 times their tails within the preset; a PI pump (R_Z C_INT zero on the RBP C_BP pole); the steering pair degenerated, over a 0.3 V range: 1.03 us in bulk_fast at tt, monotonic; 4.1 us slow (scratch of bias, replica and bulk loop, tt) |
 | 24 | With the steering pair referenced to tr, V_BP fell, rose by 55 mV and fell again in slow mode (scratch, tt) | in slow mode tr charges at 62.5 nA into 200 fF and took about 3 us to reach its level; V_BP followed tr through the steering pair | the steering pair referenced to o1, the pump's mirror diode, which settles with the pump's tail; ts and tr preset as in 23 |
 | 25 | The lock amplitude differed by mode: 95 mV fast and 58 mV slow with ts - tr at -3.4 and +2.7 mV (scratch, tt) | the pump's own offset: vint sits wherever the lock asks (up to 0.15 V from o1), and the pump's finite output resistance turns that into an input offset, about 6 mV of amplitude per mV | cascodes on the pump's input pair: ts - tr at -1.0 mV fast and +0.9 mV slow, 83 and 70 mV; A_ref re-read as the detector's balance point, 77 mV in both modes |
 | 26 | With both pump cascodes on tr, ts - tr read +90 mV after release in slow mode and V_BP went to VDD for 1 us (scratch, tt) | the cascodes' gates loaded tr alone, so tr and ts no longer settled alike | each cascode's gate on its own input's gate (ts or tr): equal loads |
 | 27 | The first loop-margin step, a 5 % step of the second slicer's ibias, read 35 % overshoot (bulk_fast at tt) | the step also moved the steering pair's tail, so V_BP jumped by 5 % of its drop through RBP at once, a path outside the loop | the step is a current (50 nA fast, 12 nA slow) into the pump's integrator node vint of the second slicer, whose response is the closed loop's T(s) |
 | 28 | The integrator-node step read 8 % overshoot where the scratch run of the same loop read 1.2 % (bulk_fast at tt) | the clock's ripple on V_BP (about 2 mV peak to peak) was read as the peak | the step response is read from V_BP averaged over each decision (4 T) |
+| 29 | A lock near the top of V_BP's range read a low amplitude in slow mode: 30 mV at VDD - 0.053 V (scratch, tt, the lock moved by delvto on the replica's Msp) | the pump's output cannot fall below about 0.77 V in slow mode (its cascodes sit under ts/tr, about 1.0 V), and the steering pair needed vint lower than that to turn MA off, so the pump ran out of range and its offset grew | MB 8 times MA: the pair balances with vint 75 mV above o1; 67 mV at VDD - 0.035 V; above VDD - 0.03 V the amplitude still falls (37 mV at VDD - 0.014 V) |
+| 30 | bulk_slow stopped with timestep too small at node ibias a few decisions in (signoff sim at tt), at a 1 ns step cap and once at 0.5 ns | the ibias pins had no capacitance in the bench: a node of 10 MOhm and a few gate capacitances, kicked by the clocked tails through vbn | 1 pF on each ibias pin in bulk.inc (a pin's capacitance), step cap 0.5 ns |

@@ -26,3 +26,12 @@ deck (settle window tset, decisions nd, step cap tmx).
 The whole CI run (sheets, unit tests, netlists, the sequencer's synthesis,
 then `signoff run`): 58 minutes (14:51:24 to 15:49:32 UTC), of which the spec check took 3078 s and the faults check 406 s; the simulations add up to 22671 core-seconds (6.3 core-hours). Design review DR10 and the architecture aim
 at 45 minutes on 8 cores: missed. The mismatch bench alone is 11121 core-seconds (49 % of the total) at a 4 us settle window, which the slow corner needs (at 2 us V_BP was still moving 52 mV over the decisions there); cutting it further by counts is not open while V_BP settles so slowly at the slow corner, and fewer corners or samples are not an option. CI stays under its 120-minute limit.
+
+Bulk benches after the replica loop's start-up redesign (single `signoff sim` runs of this design,
+two simulations side by side on the shared machine, so not comparable to the CI table to the
+second): bulk_fast at tt about 7 minutes (0.3 + 1.7 us held, 50 decisions in 0.5 us, then 0.8 us for
+the margin step; 644 s in the table above at 8 us held); bulk_offset_fast at the slow corner 304 s
+(8 decisions); bulk_slow at tt about 10 minutes (0.3 + 8.5 us held, 4 us of decisions, 5.5 us for the
+margin step, at a 0.5 ns step cap: at 1 ns it stopped with timestep too small; 690 s above at 20 us
+held and 1 ns). The slow deck's margin step could overlap its decisions (the clocked on-level shift is
+under 0.5 mV in slow mode), saving about 3 us of simulated time; not done yet.
