@@ -34,4 +34,5 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 27 | The first loop-margin step, a 5 % step of the second slicer's ibias, read 35 % overshoot (bulk_fast at tt) | the step also moved the steering pair's tail, so V_BP jumped by 5 % of its drop through RBP at once, a path outside the loop | the step is a current (50 nA fast, 12 nA slow) into the pump's integrator node vint of the second slicer, whose response is the closed loop's T(s) |
 | 28 | The integrator-node step read 8 % overshoot where the scratch run of the same loop read 1.2 % (bulk_fast at tt) | the clock's ripple on V_BP (about 2 mV peak to peak) was read as the peak | the step response is read from V_BP averaged over each decision (4 T) |
 | 29 | A lock near the top of V_BP's range read a low amplitude in slow mode: 30 mV at VDD - 0.053 V (scratch, tt, the lock moved by delvto on the replica's Msp) | the pump's output cannot fall below about 0.77 V in slow mode (its cascodes sit under ts/tr, about 1.0 V), and the steering pair needed vint lower than that to turn MA off, so the pump ran out of range and its offset grew | MB 8 times MA: the pair balances with vint 75 mV above o1; 67 mV at VDD - 0.035 V; above VDD - 0.03 V the amplitude still falls (37 mV at VDD - 0.014 V) |
-| 30 | bulk_slow stopped with timestep too small at node ibias a few decisions in (signoff sim at tt), at a 1 ns step cap and once at 0.5 ns | the ibias pins had no capacitance in the bench: a node of 10 MOhm and a few gate capacitances, kicked by the clocked tails through vbn | 1 pF on each ibias pin in bulk.inc (a pin's capacitance), step cap 0.5 ns |
+| 30 | bulk_slow stopped with timestep too small at node ibias a few decisions in (signoff sim at tt), at a 1 ns step cap and once at 0.5 ns | the ibias pins had no capacitance in the bench: a node of 10 MOhm and a few gate capacitances, kicked by the clocked tails through vbn | 1 pF on each ibias pin in bulk.inc (a pin's capacitance), step cap 0.5 ns: bulk_slow then ran to its end at tt twice; bulk_offset_slow at the slow corner still stopped the same way (open) |
+| 31 | V_BP moved 8.0 mV over bulk_fast's 50 decisions and 6.1 mV over bulk_slow's at tt (limit 5), so neither bench forms its figures | when clocking starts, the on-levels move (vsp +0.89 / +0.41 mV, vsn -0.52 / -0.25 mV, fast / slow), and Msp's gate moves G0 about 7 times as much as its well, so the replica's lock moves by several mV; the loop now follows within the decisions (time constant 0.125 / 0.6 us); in slow mode an earlier build of the loop moved only 1.4 mV, so the loop itself adds part of it | open: on-levels steadier under clocking than DR12's 1 mV (bias cell), and the loop's own clock sensitivity in slow mode to be traced (pending: settle_fast, settle_slow) |

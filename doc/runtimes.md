@@ -31,7 +31,7 @@ Bulk benches after the replica loop's start-up redesign (single `signoff sim` ru
 two simulations side by side on the shared machine, so not comparable to the CI table to the
 second): bulk_fast at tt about 7 minutes (0.3 + 1.7 us held, 50 decisions in 0.5 us, then 0.8 us for
 the margin step; 644 s in the table above at 8 us held); bulk_offset_fast at the slow corner 304 s
-(8 decisions); bulk_slow at tt about 10 minutes (0.3 + 8.5 us held, 4 us of decisions, 5.5 us for the
+(8 decisions); bulk_slow at tt about 10 minutes (0.3 + 6 us held, 4 us of decisions, 5.5 us for the
 margin step, at a 0.5 ns step cap: at 1 ns it stopped with timestep too small; 690 s above at 20 us
 held and 1 ns). The slow deck's margin step could overlap its decisions (the clocked on-level shift is
 under 0.5 mV in slow mode), saving about 3 us of simulated time; not done yet.
