@@ -33,3 +33,12 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 26 | With the memory check in place, mismatch sample 4 at tt read off_mv = +0.0006 mV while both memory searches found every decision 0 up to +0.22 mV above it (scratch copy of mc with the project's seeds) | the first decision with oc_en = 1 came straight after the oc_en = 0 decisions, with the hold capacitors still at vicm from them; one cancel phase did not bring them to the cancelled state, that decision came out wrong (q = 1 at 0 mV) and the binary search, whose later steps add up to less than its first, could not climb back | mc bench: two decisions with oc_en = 1 at zero input before the cancelled search (nw = 2) |
 | 27 | In mismatch sample 16 at tt (first whole run, and a scratch copy of that run with the project's seed) q changed after the end of latch in decision 12 (q_flips = 1) | the search's input sat within microvolts of the trip point and the core stayed metastable through the whole latch phase (outputs 0.66 V, a few mV apart, until 2.3 ns after latch start); lat_sr rose 0.4 ns after lat with both outputs above the input devices' threshold, so both stacks of the SR latch pulled down and left it half set (a 0.30 V, b 0.22 V when lat_sr fell), and its keepers resolved it the other way after lat_sr had fallen | SR latch redrawn (failure 24): outside latch no path from the core reaches the stored state; the half-set case remains in principle (both sense nodes can discharge when the core is still metastable at lat_sr), so the searches' last step is 16 uV instead of 4 uV (nraw = 12); no flip in 20 samples at tt with both changes (scratch copies) |
 | 28 | Mismatch sample 5 at tt stopped with 'timestep too small', ngspice naming node ibias, 4.547 us in (scratch copy of mc with the project's seed; the first whole run had two such stops on ibias) | the configuration's trtol = 40 (a loose time-step control chosen for run time): the step had grown to 0.1 to 0.27 ns while the core was still splitting 1.7 ns into a latch, and Newton then failed at every smaller step; ibias itself sat still (0.36274 V); 1 pF on ibias did not help (the run stopped earlier, at 4.357 us, again in a latch) | mc and mc_known set trtol = 15 in the deck: sample 5 runs to its end and reads off_mv = 1.5775 mV, against 1.5772 mV at ngspice's default 7; sample 1 reads off_mv -1.109 mV against -1.080 mV at 40; a run takes about 25 % longer |
+| 29 | From the preset, V_BP first rose to VDD (1.20 V) in the first 0.5 us while the replica oscillated at 413 mV peak to peak, and came within 5 mV of its lock (1.019 V) only after 2.1 us (scratch of bias, replica and bulk loop, tt, fast mode; 2.09 us in bulk_fast) | at release the detector's lowpassed copies lpp/lpn were still charging from 0 V, so tr sat low and the detector read a low amplitude; the preset (vint tied to tr, V_BP mid-range) was on neither known side of the lock; the steering pair sat near its end at the lock (90 % of its current), where its gain is a third of its mid value, and the pump's 0.5 uA tail slewed vint over 0.6 V | preset at the top of V_BP's range (the oscillating side of any lock inside it), lpp/lpn tied together and charged within the preset, ts/tr charged by 16 times their tails within the preset; a PI pump (R_Z C_INT zero on the RBP C_BP pole); the steering pair degenerated, over a 0.3 V range: 1.03 us in bulk_fast at tt, monotonic; 4.1 us slow (scratch of bias, replica and bulk loop, tt) |
+| 30 | With the steering pair referenced to tr, V_BP fell, rose by 55 mV and fell again in slow mode (scratch, tt) | in slow mode tr charges at 62.5 nA into 200 fF and took about 3 us to reach its level; V_BP followed tr through the steering pair | the steering pair referenced to o1, the pump's mirror diode, which settles with the pump's tail; ts and tr preset as in 23 |
+| 31 | The lock amplitude differed by mode: 95 mV fast and 58 mV slow with ts - tr at -3.4 and +2.7 mV (scratch, tt) | the pump's own offset: vint sits wherever the lock asks (up to 0.15 V from o1), and the pump's finite output resistance turns that into an input offset, about 6 mV of amplitude per mV | cascodes on the pump's input pair: ts - tr at -1.0 mV fast and +0.9 mV slow, 83 and 70 mV; A_ref re-read as the detector's balance point, 77 mV in both modes |
+| 32 | With both pump cascodes on tr, ts - tr read +90 mV after release in slow mode and V_BP went to VDD for 1 us (scratch, tt) | the cascodes' gates loaded tr alone, so tr and ts no longer settled alike | each cascode's gate on its own input's gate (ts or tr): equal loads |
+| 33 | The first loop-margin step, a 5 % step of the second slicer's ibias, read 35 % overshoot (bulk_fast at tt) | the step also moved the steering pair's tail, so V_BP jumped by 5 % of its drop through RBP at once, a path outside the loop | the step is a current (50 nA fast, 12 nA slow) into the pump's integrator node vint of the second slicer, whose response is the closed loop's T(s) |
+| 34 | The integrator-node step read 8 % overshoot where the scratch run of the same loop read 1.2 % (bulk_fast at tt) | the clock's ripple on V_BP (about 2 mV peak to peak) was read as the peak | the step response is read from V_BP averaged over each decision (4 T) |
+| 35 | A lock near the top of V_BP's range read a low amplitude in slow mode: 30 mV at VDD - 0.053 V (scratch, tt, the lock moved by delvto on the replica's Msp) | the pump's output cannot fall below about 0.77 V in slow mode (its cascodes sit under ts/tr, about 1.0 V), and the steering pair needed vint lower than that to turn MA off, so the pump ran out of range and its offset grew | MB 8 times MA: the pair balances with vint 75 mV above o1; 67 mV at VDD - 0.035 V; above VDD - 0.03 V the amplitude still falls (37 mV at VDD - 0.014 V) |
+| 36 | bulk_slow stopped with timestep too small at node ibias a few decisions in (signoff sim at tt), at a 1 ns step cap and once at 0.5 ns | the ibias pins had no capacitance in the bench: a node of 10 MOhm and a few gate capacitances, kicked by the clocked tails through vbn | 1 pF on each ibias pin in bulk.inc (a pin's capacitance), step cap 0.5 ns: bulk_slow then ran to its end at tt twice; bulk_offset_slow at the slow corner still stopped the same way (open) |
+| 37 | V_BP moved 8.0 mV over bulk_fast's 50 decisions and 6.1 mV over bulk_slow's at tt (limit 5), so neither bench forms its figures | when clocking starts, the on-levels move (vsp +0.89 / +0.41 mV, vsn -0.52 / -0.25 mV, fast / slow), and Msp's gate moves G0 about 7 times as much as its well, so the replica's lock moves by several mV; the loop now follows within the decisions (time constant 0.125 / 0.6 us); in slow mode an earlier build of the loop moved only 1.4 mV, so the loop itself adds part of it | open: on-levels steadier under clocking than DR12's 1 mV (bias cell), and the loop's own clock sensitivity in slow mode to be traced (pending: settle_fast, settle_slow) |
