@@ -5,7 +5,7 @@
 * lowpass from each output to its own gate (R_f, C_h): negative feedback at DC, so the replica's own
 * offset cannot latch it, and C tau s^2 + (C + C_h + G0_r tau) s + (G0_r + g_m15) = 0 at the output
 * node: it oscillates once G0_r < -(C + C_h)/tau, and the bulk loop holds it at the amplitude A_ref.
-* Msp here is half of the core's divided by 1 + k (k = 0.25), so at the lock the core's G0 sits that
+* Msp here is half of the core's divided by 1 + k (k = 0.5), so at the lock the core's G0 sits that
 * much above the replica's, small and positive.
 * Every matched device is drawn with the core's finger width: the narrow-width shift of Vt differs
 * between corners, and 0.8u against 1.6u fingers of Msn and Msp moved the core's G0 at the replica's
@@ -38,7 +38,7 @@ Mbl2 osc_p pb sb2 vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, matched to Mbl
 Mbs2 sb2 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, matched to Mbs1
 * ---- track switches: on at the core's on-levels, Msp's n-well on V_BP
 Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn
-Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two fingers of the core's five (0.8u each), half of it divided by 1 + k, k = 0.25; n-well on V_BP
+Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two 0.8u fingers against the core's six, half of it divided by 1 + k, k = 0.5; n-well on V_BP
 * ---- RC from each output to its own feedback gate: tau 7.5 ns fast, 8 times that slow
 R1 osc_n r1 vss rppd w=0.5u l=48u b=11 ; R_f 300 kOhm in fast mode: loads the output by 1/R_f, a part of the onset
 R1b r1 h1 vss rhigh w=0.5u l=48u b=15 ; 2.1 MOhm more in slow mode: R_f scales with the mode, so (C + C_h)/tau falls by 8 as g_m5 does
