@@ -23,6 +23,9 @@ vss vss 0 0
 * ibias: 10 uA sunk by the IP, a 100 ns ramp, 10 MOhm across the source
 ib vdd ibias PWL(0 0 100n 10u)
 rib vdd ibias 10meg
+* the ibias pin's capacitance (1 pF): without it ngspice stopped with
+* timestep too small at node ibias a few slow-mode decisions in, at tt
+cib ibias vss 1p
 
 * vicm 0.7 V through 10 kOhm
 vcm vcm0 vss 0.7

@@ -48,9 +48,7 @@ voc oc0 vss {vdd}
 vdiff dp vss PULSE(10m -10m {tc0} 20p 20p {4*T-20p} {8*T})
 ib2 vdd ibias2 10u
 rib2 vdd ibias2 10meg
-* ibias pins' capacitance (1 pF each): without it ngspice stopped with
-* timestep too small at node ibias a few slow-mode decisions in, at tt
-cib ibias vss 1p
+* the second slicer's ibias pin, as slicer_tb.inc has the first's
 cib2 ibias2 vss 1p
 xdut2 vdd vss inp inn vicm ibias2 rst_n rst can trk lat oc spd q2 qb2 slicer
 .ic v(xdut2.xcore.h1)=0.6 v(xdut2.xcore.h2)=0.6

@@ -14,6 +14,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ib vdd ibias PWL(0 0 100n 10u)
 rib vdd ibias 10meg
+* the ibias pin's capacitance (1 pF): without it ngspice stopped with
+* timestep too small at node ibias a few slow-mode decisions in, at tt
+cib ibias vss 1p
 vcm vcm0 vss 0.7
 rcm vcm0 vicm 10k
 bp inps vss V=0.7+v(dp)/2

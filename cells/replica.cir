@@ -29,6 +29,9 @@ M5 osc_n osc_p vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; cross-coupled load, half 
 M6 osc_p osc_n vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2 ; cross-coupled load, matched to M5
 M7 osc_n vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; cross-gated pull-up, off as in track (core's M7 halved): its leakage and capacitance
 M8 osc_p vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; as M7, for osc_p
+M31 osc_n osc_p xl vss sg13_lv_nmos w=1u l=0.13u ; cross-coupled pull-down, off as in track (core's M31 halved)
+M32 osc_p osc_n xl vss sg13_lv_nmos w=1u l=0.13u ; as M31, for osc_p
+M33 xl vss vss vss sg13_lv_nmos w=1u l=0.13u ; their foot switch, off (core's M33 halved)
 M25 osc_p vss osc_n vss sg13_lv_nmos w=0.5u l=0.13u ; equaliser n half, off as in track (core's M25 halved)
 M26 osc_p vdd osc_n vdd sg13_lv_pmos w=0.5u l=0.13u ; equaliser p half, off
 * ---- bleed sources, as in the core
