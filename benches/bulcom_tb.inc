@@ -12,6 +12,10 @@
 * its result is in q from the latch on and when qclk rises on edge 6+4k.
 .param trel=300n
 .param tc0={trel+tset}
+* clk4 runs for npre decisions before tc0: the on-levels and V_BP settle with
+* the clock running, as they do in use (the Msp gates' charge shifts vsp by
+* about 2 mV once clocked, and the bulk loop follows it)
+.param tclk={tc0-4*T*npre}
 .func tedge(n) {tc0+(n-1)*T}
 .func tk(k) {tedge(1+4*k)+0.3*T}
 .param tend={tedge(6+4*nd)}
@@ -38,7 +42,7 @@ rp inps inp 1k
 rn inns inn 1k
 
 * clk4 and the pins from kit buffers (50 ps edges at the buffer inputs)
-vck ck0 vss PULSE(0 {vdd} {tc0} 50p 50p {T/2-50p} {T})
+vck ck0 vss PULSE(0 {vdd} {tclk} 50p 50p {T/2-50p} {T})
 xbck clk4 ck0 vdd vss sg13g2_buf_2
 vrs rs0 vss PWL(0 0 {trel} 0 {trel+50p} {vdd})
 xbrs rst_n rs0 vdd vss sg13g2_buf_1
@@ -62,6 +66,7 @@ xfqb dqb dqbn qclk qb rst_n vdd vss sg13g2_dfrbp_1
 * timing for the .control part
 .csparam T={T}
 .csparam tc0={tc0}
+.csparam tclk={tclk}
 .csparam nd={nd}
 .csparam tend={tend}
 .csparam vddv={vdd}

@@ -7,7 +7,7 @@ bulk_fast: bulk loop start-up and regulation, slicer, fast mode (100 MS/s)
 * A_ref: 77 mV, the amplitude at which the detector balances (ts = tr), read in the scratch runs at tt in
 * both modes (the pump's residual offset of about 1 mV moves the lock by about 6 mV of amplitude).
 * tmx: 0.5 ns, about 50 points a replica period (24 ns in fast mode at tt).
-.param T=2.5n spd=1 tset=1.7u nd=50 tamp=0.2u tpm=0.8u ipm=50n roff=0 tmx=0.5n aref=0.051
+.param T=2.5n spd=1 tset=2.5u npre=50 nd=50 tamp=0.2u tpm=1.5u ipm=50n roff=0 tmx=0.5n aref=0.051
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -6,7 +6,10 @@ bulk_offset_slow: bulk loop with a 3-sigma offset planted on the replica, slow m
 * sigma = sqrt(2 (2.52^2 + 4.11^2 + 2.84^2)) = 7.9 mV, 3 sigma 24 mV. An estimate, not a mismatch run.
 * A DC-coupled detector would read this offset as amplitude; the AC detector must still hold the
 * amplitude within 20 % of A_ref (amp_err_pct).
-.param T=20n spd=0 tset=6u nd=8 tamp=1u tpm=5.5u ipm=12n roff=24m tmx=0.5n aref=0.039
+* trtol 15 over the configuration's 40: at 40 this deck stopped with timestep
+* too small at node ibias once clocked (signoff sim at tt)
+.option trtol=15
+.param T=20n spd=0 tset=9u npre=50 nd=8 tamp=1u tpm=5.5u ipm=12n roff=24m tmx=0.5n aref=0.039
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

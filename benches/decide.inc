@@ -19,7 +19,7 @@
 set num_threads=1
 save q qb qclk clk4 xdut.trk xdut.lat xdut.xsl.outp xdut.xsl.outn xdut.xsl.vbp xdut.xsl.vsp xdut.xsl.vsn dp vdd#branch
 * points stored from half a period before clk4's first edge
-let tstore = tc0 - 0.5*T
+let tstore = tclk - 0.5*T
 tran 10p $&tend $&tstore $&tmax uic
 let fail = 0
 let errors = 0
@@ -29,7 +29,7 @@ let tratio = 0
 let nsmall = 0
 let od = v(xdut.xsl.outp) - v(xdut.xsl.outn)
 * clock-held on-levels
-let th = tc0 - 0.1*T
+let th = tclk - 0.1*T
 let vsp0 = 9
 let vsn0 = 9
 meas tran vsp0 find v(xdut.xsl.vsp) at=$&th

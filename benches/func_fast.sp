@@ -10,7 +10,7 @@ func_fast: whole slicer (bulcom), 100 MS/s: function, recovery, delay, power
 * tset 4 us: bulk_fast settled V_BP in 0.36 us at tt; mc at the slow corner
 * had V_BP still moving 52 mV over its decisions after 2 us.
 * tmx 0.25 ns: the step cap of the clock-to-q timing.
-.param T=2.5n spd=1 oc=1 tset=4u nd=18 tmx=0.25n kdelay=14 ndelay=4
+.param T=2.5n spd=1 oc=1 tset=2.5u npre=50 nd=18 tmx=0.25n kdelay=14 ndelay=4
 * vdiff for decision k, held from tk(k) to tk(k+1)
 vdiff dp vss PWL(0 3m {4*T-20p} 3m {4*T} -3m {8*T-20p} -3m {8*T} 30m {12*T-20p} 30m {12*T} -30m
 + {16*T-20p} -30m {16*T} 300m {20*T-20p} 300m {20*T} -300m {24*T-20p} -300m {24*T} -100m

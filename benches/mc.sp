@@ -35,7 +35,7 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * of osc_p - osc_n, as the bulk benches read it), amp_ratio = amp_mv over
 * A_ref (aref at 27 C, scaled with absolute temperature as U_T is), and
 * vbp_drop_mv = VDD - V_BP at the first decision.
-.param T=2.5n spd=1 tset=4u nraw=12 nw=1 nd=37 s0=32m tmx=0.5n nmem=3 sm=0.0625m pm=4m tamp=0.5u aref=0.051
+.param T=2.5n spd=1 tset=2.5u npre=50 nraw=12 nw=1 nd=37 s0=32m tmx=0.5n nmem=3 sm=0.0625m pm=4m tamp=0.5u aref=0.051
 * Time-step control tighter than the configuration's trtol = 40: at 40,
 * mismatch sample 5 at tt stopped with 'timestep too small' (ngspice named
 * node ibias) while the core was still splitting 1.7 ns into a latch; at 15

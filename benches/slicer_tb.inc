@@ -8,6 +8,9 @@
 * resets from +3T.
 .param trel=300n
 .param tc0={trel+tset}
+* the phases run for npre decisions before tc0: the on-levels and V_BP
+* settle with the clock running, as they do in use
+.param tclk={tc0-4*T*npre}
 .param tend={tc0+4*nd*T}
 
 vdd vdd 0 {vdd}
@@ -26,10 +29,10 @@ rn inns inn 1k
 
 vrs rs0 vss PWL(0 0 {trel} 0 {trel+50p} {vdd})
 xbrs rst_n rs0 vdd vss sg13g2_buf_1
-vph_r r0 vss PULSE({vdd} 0 {tc0} 50p 50p {3*T-50p} {4*T})
-vph_c c0 vss PULSE(0 {vdd} {tc0} 50p 50p {T-50p} {4*T})
-vph_t t0 vss PULSE(0 {vdd} {tc0+T} 50p 50p {T-50p} {4*T})
-vph_l l0 vss PULSE(0 {vdd} {tc0+2*T} 50p 50p {T-50p} {4*T})
+vph_r r0 vss PULSE({vdd} 0 {tclk} 50p 50p {3*T-50p} {4*T})
+vph_c c0 vss PULSE(0 {vdd} {tclk} 50p 50p {T-50p} {4*T})
+vph_t t0 vss PULSE(0 {vdd} {tclk+T} 50p 50p {T-50p} {4*T})
+vph_l l0 vss PULSE(0 {vdd} {tclk+2*T} 50p 50p {T-50p} {4*T})
 xbr rst r0 vdd vss sg13g2_buf_1
 xbc can c0 vdd vss sg13g2_buf_1
 xbt trk t0 vdd vss sg13g2_buf_1
@@ -51,6 +54,7 @@ xfqb dqb dqbn rst qb rst_n vdd vss sg13g2_dfrbp_1
 
 .csparam T={T}
 .csparam tc0={tc0}
+.csparam tclk={tclk}
 .csparam nd={nd}
 .csparam tend={tend}
 .csparam vddv={vdd}

@@ -11,9 +11,11 @@ cancellation gain over process and temperature. The technique is the
 offset-cancelled track-and-latch comparator (K. D. Sadeghipour, "An accurate
 track-and-latch comparator", 2012).
 
-Status: every block is a first cut at transistor level (schematics, not yet
-drawn). What is met and what is not is in the table below and in
-`signoff/pending`.
+Status: every block is at transistor level (schematics, not yet drawn). The
+core's output stage, the track switches' on-levels, the replica and the bulk
+loop's detector were redesigned for headroom at 1.08 V and -40 C (Bulcom
+headroom and trim authority, doc/headroom.md). What is met and what is not
+is in the table below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -151,16 +153,21 @@ that failed stands on `signoff/pending`, which `make test` prints.
 
 Other targets: `make netlists` (schematic netlists), `make seq` (the
 sequencer's netlist), `make unit` (known-answer tests of the project's own
-measurement code). Every target prints whether its figures come from the
+measurement code), `make crossings` (each block's shortest bench at the
+crossings of the corner ranges, outside CI, from crossings/bulcom.toml; what
+it gave is in doc/crossings.md). Every target prints whether its figures come from the
 model, the schematic or an extracted layout; there is no model and no layout
 yet.
 
 ## Documents
 
-- doc/review.md: the review table, one line for each design-review finding
-  (DR1 to DR10), with the test or run that answers it.
-- doc/design_review.rst: the cases of the second review of the plan.
+- doc/design_review.rst: the review table, one line for each case that a
+  review found (DR1 to DR15, S1 to S3, W1 to W5, H1 to H4), with its
+  severity, its fix and the test or run that covers it.
+- doc/headroom.md: the changed part of the plan (headroom and trim
+  authority).
+- doc/crossings.md: the runs at the crossings of the corner ranges.
 - doc/failures.md: each design failure met, with its cause and fix.
 - doc/runtimes.md: each bench's run time at one corner, and CI's.
-- doc/attempts/: recorded attempts at rows out of reach (none recorded yet:
-  no row has had three attempts).
+- doc/attempts/: recorded attempts at rows out of reach (one attempt
+  recorded on the replica's lock over corners; no row has had three).

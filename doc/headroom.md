@@ -1,0 +1,98 @@
+# Headroom and trim authority
+
+This is the part of the Bulcom plan that changed after the first whole-circuit
+run. It replaces the core's output stage, the track switches' on-levels, the
+replica's feedback and the bulk loop's detector input of the first cut. The
+phases, the sequencer and the benches' structure are as before. The plan was
+reviewed as written in its first form (bleeds, on-levels, Msn, before the
+replica and detector changes); the review's cases are H1 to H4 in the review
+table (doc/design_review.rst).
+
+## What the first cut could not do
+
+V_BP moves the threshold of the track switch Msp by only 30 to 45 mV over its
+0.25 V range, so the switches' conductance g_sw must already follow the
+latch's g_m5 over process, supply, temperature and mode, and Msp must
+conduct at every corner for V_BP to trim anything. In the first cut M5/M6
+carried the whole 30 uA of each output (fast mode), so the output common
+mode VDD - V_SG5 was 0.43 V at the slow corner (ss, 1.08 V, -40 C). Msp's
+gate can go no lower than VSS, so it had 0.43 V of gate drive against a
+threshold near 0.55 V with its well at V_BP. Its on-level vsp sat at VSS and
+V_BP's whole range moved the track conductance by 0.6 uS. The main core's
+track conductance G0 = 2 g_sw + g_out - g_m5 stayed at -55 uS there whatever
+V_BP did, and at the fast corner it stayed positive.
+
+## The change
+
+1. Bleed sources. A PMOS current source (four pb units, 20 uA in fast mode,
+   2.5 uA in slow mode) on each output carries most of the output's DC
+   current past M5/M6. M5/M6 carry about 7 uA and are wider (8u/0.3u), near
+   weak inversion. The output common mode rises from 0.43 to 0.58 V at the
+   slow corner, from 0.60 to 0.77 V at tt and from 0.78 to 0.97 V at the
+   fast corner (fast mode). Each bleed has a switch at its supply side that
+   is off in latch, so the falling output gets the tails' whole current
+   (with the bleeds on in latch, clock-to-q was 3 ns). The pb diode in the
+   bias cell carries the same switch, always on, so the bleeds copy pb.
+2. The output common-mode replica in the bias cell (xo) follows M5's new
+   density.
+3. Msp's on-level replica diode runs deep in weak inversion (240u/0.3u at
+   5 units, 25 uA in fast mode), so vsp stays above VSS at the slow corner.
+   Its n-well sits at vwr = VDD - 0.125 V, the middle of V_BP's range, from a
+   25 kOhm poly resistor carrying a mode-independent 5 uA. Its body bias then
+   equals Msp's at mid-range V_BP, and V_BP trims Msp above or below that
+   copy.
+4. Msn (NMOS, two 0.8u/0.5u fingers) carries most of g_sw. It takes its
+   gate from xo plus the V_GS of its own replica diode, and its g_ds follows
+   g_m5 within about 15 % over the three corners. Msp (six 0.8u/0.3u
+   fingers, well on V_BP) trims the rest.
+5. The replica is the core's output node at half size with the input pair's
+   gates at vicm and the feedback pair's gates on an RC lowpass from each
+   output to its own gate, so every device sits where the core's does in
+   track (the first cut put the input pair's gates at the outputs' common
+   mode, which at the fast corner left the input pair without drain
+   voltage). The RC gives negative feedback at DC, so the replica's own
+   offset cannot latch it. R_f is 300 kOhm in fast mode and 2.4 MOhm in slow
+   mode (an rhigh segment shorted in fast mode), so the onset term
+   (C + C_h)/(R_f C_h) falls with the mode as g_m5 does.
+6. Every matched device of the replica has the core's finger width. With
+   0.8u fingers against 1.6u the narrow-width shift of Vt moved the core's
+   G0 at the replica's onset from +17.5 uS at the slow corner to -1.5 uS at
+   the fast corner; with equal fingers it lies between +4.4 and +15 uS.
+   The replica's Msp is two fingers against the core's six (k = 0.5).
+7. The bulk loop's detector takes the replica's outputs through NMOS
+   followers, a V_GS down: its PMOS followers had no headroom left at 0.77
+   to 1.08 V. The reference pair is 1.02 of the sensing pair, so the replica
+   locks just past its onset, and V_BP's floor is VDD - 0.25 V.
+
+## What the op and .ac scan gives
+
+From the g0 bench's method (op and .ac of bias and core in track, 10 uA into
+ibias, V_BP from a source) and a scan of the replica's onset at fixed V_BP;
+scratch runs on the schematic netlists, nominal devices. G0 is in uS at
+V_BP = VDD - 0.25 V, VDD - 0.125 V and VDD.
+
+| corner | mode | output CM | vsp | G0 at the low, middle and top V_BP | replica onset, VDD - V_BP | core's G0 at the onset |
+|---|---|---|---|---|---|---|
+| tt | fast | 0.77 V | 0.34 V | +42.5, +11.3, -12.2 | 141 mV | +15.2 |
+| tt | slow | 0.87 V | 0.52 V | +14.4, +3.2, -3.3 | 138 mV | +4.4 |
+| slow | fast | 0.58 V | 0.08 V | +21.3, -9.5, -31.2 | beyond 250 mV | - |
+| slow | slow | 0.67 V | 0.22 V | +18.6, +5.7, -1.3 | 83 mV | +3.3 |
+| fast | fast | 0.97 V | 0.63 V | +65.4, +32.1, +6.9 | 39 mV | +14.8 |
+| fast | slow | 1.08 V | 0.84 V | +22.6, +10.1, +2.7 | 133 mV | +10.9 |
+
+The loop locks a little past the onset, where the replica's amplitude
+reaches A_ref. At the slow corner in fast mode the onset lies beyond the
+range in this scan, while the closed loop locked at VDD - 0.19 V in a run of
+bias, replica and bulk loop alone. The spread of the lock over corners
+(about 0.2 V of V_BP's 0.25 V) comes from Msp's and g_out's spread against
+g_m5 (slow to fast corner: 2 g_sp +27 uS, g_out +18 uS); it is the open
+part of this change.
+
+## What is still open
+
+- vsp at the slow corner is 0.08 V, short of the 0.1 V margin that the plan
+  asks.
+- The lock's spread over corners leaves less than 25 mV to either end of
+  the range at the slow and fast corners.
+- Mismatch between replica and core (review case H2) is only run through
+  the mc bench's samples.
