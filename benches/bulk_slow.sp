@@ -9,7 +9,7 @@ bulk_slow: bulk loop start-up and regulation, slicer, slow mode (12.5 MS/s, 1/8 
 * trtol 15 over the configuration's 40: at 40 this deck stopped with timestep
 * too small at node ibias once clocked (signoff sim at tt)
 .option trtol=15
-.param T=20n spd=0 tset=9u npre=50 nd=50 tamp=1u tpm=5.5u ipm=12n roff=0 tmx=0.5n aref=0.039
+.param T=20n spd=0 tset=9u npre=10 nd=50 tamp=1u tpm=5.5u ipm=12n roff=0 tmx=0.5n aref=0.039
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -10,7 +10,7 @@ func_slow: whole slicer (bulcom), 12.5 MS/s at 1/8 bias: function, recovery, pow
 * trtol 15 over the configuration's 40: at 40 this deck stopped with timestep
 * too small at node ibias once clocked (signoff sim at tt)
 .option trtol=15
-.param T=20n spd=0 oc=1 tset=9u npre=50 nd=14 tmx=1n
+.param T=20n spd=0 oc=1 tset=9u npre=10 nd=14 tmx=1n
 * vdiff for decision k, held from tk(k) to tk(k+1)
 vdiff dp vss PWL(0 3m {4*T-20p} 3m {4*T} -3m {8*T-20p} -3m {8*T} 30m {12*T-20p} 30m {12*T} -30m
 + {16*T-20p} -30m {16*T} 300m {20*T-20p} 300m {20*T} -300m {24*T-20p} -300m {24*T} -100m
