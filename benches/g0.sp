@@ -15,6 +15,8 @@
 * on-levels at mid-range V_BP (cm_MODE_v, vsp_MODE_v, vsn_MODE_v), and
 * where G0 crosses zero, as VDD - V_BP in mV by linear interpolation
 * (g0_zero_MODE_mv, printed only where G0 changes sign inside the range),
+* VDD less vsn at mid-range V_BP (vsn_headroom_MODE_mv: the Msn on-level's
+* PMOS source needs it),
 * and the two modes' difference (zero_diff_mv), a stand-in for the
 * difference of the replica's locks (design review DR15).
 * Not in this bench: the replica, whose lock is read by the bulk benches.
@@ -56,6 +58,7 @@ rkeep outp outn 10k noisy=0
 iinp vss outp dc 0 ac 0.5
 iinn outn vss dc 0 ac 0.5
 
+.csparam vddv={vdd}
 .control
 set num_threads=1
 let g0v = vector(3)
@@ -86,6 +89,8 @@ foreach sp 1 0
       echo "cm_$mode$_v = $&cmv"
       echo "vsp_$mode$_v = $&vspv"
       echo "vsn_$mode$_v = $&vsnv"
+      let vsnh = (vddv - vsnv) * 1000
+      echo "vsn_headroom_$mode$_mv = $&vsnh"
     end
     ac lin 1 1k 1k
     let const.g0v[i] = 1e6 * real(1 / (v(outp) - v(outn))) - 200

@@ -42,3 +42,13 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 35 | A lock near the top of V_BP's range read a low amplitude in slow mode: 30 mV at VDD - 0.053 V (scratch, tt, the lock moved by delvto on the replica's Msp) | the pump's output cannot fall below about 0.77 V in slow mode (its cascodes sit under ts/tr, about 1.0 V), and the steering pair needed vint lower than that to turn MA off, so the pump ran out of range and its offset grew | MB 8 times MA: the pair balances with vint 75 mV above o1; 67 mV at VDD - 0.035 V; above VDD - 0.03 V the amplitude still falls (37 mV at VDD - 0.014 V) |
 | 36 | bulk_slow stopped with timestep too small at node ibias a few decisions in (signoff sim at tt), at a 1 ns step cap and once at 0.5 ns | the ibias pins had no capacitance in the bench: a node of 10 MOhm and a few gate capacitances, kicked by the clocked tails through vbn | 1 pF on each ibias pin in bulk.inc (a pin's capacitance), step cap 0.5 ns: bulk_slow then ran to its end at tt twice; bulk_offset_slow at the slow corner still stopped the same way (open) |
 | 37 | V_BP moved 8.0 mV over bulk_fast's 50 decisions and 6.1 mV over bulk_slow's at tt (limit 5), so neither bench forms its figures | when clocking starts, the on-levels move (vsp +0.89 / +0.41 mV, vsn -0.52 / -0.25 mV, fast / slow), and Msp's gate moves G0 about 7 times as much as its well, so the replica's lock moves by several mV; the loop now follows within the decisions (time constant 0.125 / 0.6 us); in slow mode an earlier build of the loop moved only 1.4 mV, so the loop itself adds part of it | open: on-levels steadier under clocking than DR12's 1 mV (bias cell), and the loop's own clock sensitivity in slow mode to be traced (pending: settle_fast, settle_slow) |
+| 38 | At the slow corner the replica's lock lay below V_BP's floor and at the fast corner above its top (first whole run; g0 bench: G0 -52.8 to -57.2 uS over V_BP's range at the slow corner, fast mode) | M5/M6 carried all 30 uA of each output, so the output common mode (0.46 V at the slow corner) left Msp 0.46 V of gate drive against a threshold near 0.55 V | bleed sources carry 20 of the 30 uA, M5/M6 wider, Msp's on-level diode in weak inversion with its well at mid-range V_BP, Msn carries most of g_sw (doc/headroom.md); G0 now changes sign inside the range at every corner in both modes (g0 bench) |
+| 39 | With the higher output common mode, V_BP ran to VDD at every corner (scratch run of bias, replica and bulk loop) | the detector's PMOS followers sit a V_SG above the replica's outputs (0.77 to 1.08 V), so their tails had no headroom and the detector read a low amplitude whatever the replica did | NMOS followers shift the outputs down a V_GS before the detector |
+| 40 | The replica did not oscillate at the fast corner with V_BP anywhere in its range, and oscillated far too readily at the slow corner (scratch onset scan) | its input pair's gates sat at the outputs' common mode (0.97 V at the fast corner), above what the cascode at vcas leaves; and its Msn and Msp had other finger widths than the core's, whose narrow-width Vt shift differs by corner (the core's G0 at the replica's onset went from +17.5 uS at the slow corner to -1.5 uS at the fast one) | the replica's input pair's gates at vicm as the core's, its feedback pair on an RC from its own outputs; every matched device with the core's finger width: the core's G0 at the onset then lies between +3 and +15 uS |
+| 41 | The replica did not oscillate in slow mode at any V_BP (scratch onset scan) | its RC resistor (300 kOhm) loads the output by 1/R_f, a term that stayed the same in slow mode while g_m5 fell by 6 | R_f scaled by 8 with the mode (an rhigh segment shorted in fast mode), tau_RC from R, not C |
+| 42 | The cancel loop's margin fell to 28.6 deg at the slow corner in fast mode with V_BP at VDD (stb bench) | the hold node now sits at 0.58 V there, where both halves of S5/S6 are near threshold: R(S5) CH came near the loop's crossover | S5/S6 widened to 6u (n) and 12u (p) with their dummies: 57.7 deg |
+| 43 | stb stopped at the fast corner in slow mode (g_m15 read as negative) | with G0 near zero the track-state operating point need not be the symmetric one, and g_m15 = -(v_o/v_h) G0 changes sign | a 10 kOhm keeper across the outputs in the track-state runs only, its 2/R taken off G0 |
+| 44 | Clock-to-q 3.1 ns and wrong decisions at tt (func_fast, a clone with the interim bulk loop) | with the bleeds on in latch the falling output had only the tails' current less the bleed's, 10 uA | bleed switches at the supply side, off in latch, and cross-coupled NMOS pull-downs in latch: 1.0 ns |
+| 45 | Power 152 uW in slow mode at tt (func_slow), 63 uW over the first cut | the cross-coupled pull-downs, footed to VSS, pulled the low output below the tail nodes, and the input and feedback pairs then conducted backwards from the high output: 220 uA through the latch phase (op of the core in latch) | a diode under the pull-downs stopped it but left regeneration too weak (2.6 ns); a current-limited foot of 4 vbn units keeps the pull-downs strong and bounds what the pairs can carry: 95 uW |
+| 46 | V_BP moved 16 mV over the decisions of bulk_fast at tt | Msp's gates draw about 1.5 uA from the vsp line at 100 MS/s; at 5 units of line current that shifts vsp by 2 mV once the clock starts, and the bulk loop follows it through the replica, which sees the same line | the benches clock npre decisions before the measured ones, as the slicer runs in use. A 20-unit line was tried: it moved xo and starved the vsn branch (M10 in triode at tt), so the window moved; not kept |
+| 47 | func_slow and bulk_slow stopped with timestep too small at node ibias once clocked (signoff sim at tt) | the configuration's loose time-step control (trtol 40) with the slow-mode step cap | 1 pF pin capacitance on ibias in both harnesses and trtol 15 in the slow-mode decks |
