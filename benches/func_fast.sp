@@ -1,5 +1,6 @@
 func_fast: whole slicer (bulcom), 100 MS/s: function, recovery, delay, power
-* V_BP settles once (tset, clk4 held after rst_n release), then 18 decisions:
+* V_BP settles once (tset after rst_n release, clk4 running for the last npre
+* decisions of it), then 18 decisions:
 *   0-5    function: +3, -3, +30, -30, +300, -300 mV
 *   6-9    recovery at 2 mV: -100, +2, +100, -2 mV (err2)
 *   10-13  recovery at 1 mV: -100, +1, +100, -1 mV (err1, not in errors)
@@ -7,8 +8,7 @@ func_fast: whole slicer (bulcom), 100 MS/s: function, recovery, delay, power
 * Checks and figures: decide.inc. The deck then writes the waveforms and the
 * delay decisions' window (kdelay, ndelay) for benches/tcq.py, which times
 * clk4 to q there.
-* tset 4 us: bulk_fast settled V_BP in 0.36 us at tt; mc at the slow corner
-* had V_BP still moving 52 mV over its decisions after 2 us.
+* tset 2.5 us: bulk_fast settled V_BP in 2.2 us at tt with 1 us clocked.
 * tmx 0.25 ns: the step cap of the clock-to-q timing.
 .param T=2.5n spd=1 oc=1 tset=2.5u npre=50 nd=18 tmx=0.25n kdelay=14 ndelay=4
 * vdiff for decision k, held from tk(k) to tk(k+1)

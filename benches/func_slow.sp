@@ -1,10 +1,11 @@
 func_slow: whole slicer (bulcom), 12.5 MS/s at 1/8 bias: function, recovery, power
-* V_BP settles once (tset, clk4 held after rst_n release), then 14 decisions:
+* V_BP settles once (tset after rst_n release, clk4 running for the last npre
+* decisions of it), then 14 decisions:
 *   0-5    function: +3, -3, +30, -30, +300, -300 mV
 *   6-9    recovery at 2 mV: -100, +2, +100, -2 mV (err2)
 *   10-13  recovery at 1 mV: -100, +1, +100, -1 mV (err1, not in errors)
 * Checks and figures: decide.inc.
-* tset 12 us: bulk_slow at tt settled V_BP in 5.7 us.
+* tset 9 us: bulk_slow settled V_BP in 6.1 us at tt.
 * tmx 1 ns: at 2 ns this deck stopped, timestep too small, at the slow and
 * fast corners a few decisions in.
 * trtol 15 over the configuration's 40: at 40 this deck stopped with timestep

@@ -1,51 +1,35 @@
 # Run times
 
-Read from the clean-clone CI run named in the README (commit aec1578) (`bash .ci/run` on 8
-cores, one ngspice thread a run): each run's time is its folder's run.log
-written less its run.sp written (build/signoff/bulcom/spec/BENCH/CORNER).
-Schematic netlists; every bench runs at tt, slow and fast, mc at 20
-mismatch samples a corner. The counts that set these times are in each
-deck (settle window tset, decisions nd, step cap tmx).
+Read from the clean-clone CI run named in the README (`bash .ci/run` on 8
+cores, one ngspice thread a run, schematic netlists): each run's time is its
+folder's run.log written less its run.sp written
+(build/signoff/bulcom/spec/BENCH/CORNER). Every bench runs at tt, slow and
+fast, mc at 20 mismatch samples a corner. The counts that set these times
+are in each deck (settle window tset, clocked decisions npre before the
+measured ones, decisions nd, step cap tmx).
 
 | bench | what it simulates | tt, one run | slow | fast | runs | core-seconds |
 |---|---|---|---|---|---|---|
-| func_fast | bulcom, 4 us settle, 24 decisions at 100 MS/s | 439 s | 424 s | 403 s | 3 | 1266 |
-| func_slow | bulcom, 12 us settle, 24 decisions at 12.5 MS/s | 649 s | 614 s | 498 s | 3 | 1761 |
-| rec_fast | bulcom, 4 us settle, 16 decisions | 452 s | 382 s | 335 s | 3 | 1169 |
-| rec_slow | bulcom, 12 us settle, 16 decisions | 511 s | 503 s | 495 s | 3 | 1509 |
-| delay_fast | bulcom, 4 us settle, 8 decisions, 0.25 ns step cap | 521 s | 517 s | 345 s | 3 | 1383 |
-| mc | slicer, 4 us settle, 28 decisions, one sample a run | 169 s (mean of 20) | 213 s (mean) | 174 s (mean) | 60 | 11121 |
-| mc_known | slicer, two runs of the mc deck | 392 s | - | - | 1 | 392 |
-| bulk_fast | two slicers, 8 us settle, 50 decisions | 644 s | 677 s | 495 s | 3 | 1816 |
-| bulk_slow | two slicers, 20 us settle, 50 decisions | 690 s | 777 s | 639 s | 3 | 2106 |
-| stb | core and bias, .ac | 8 s | 15 s | 11 s | 3 | 34 |
-| noise | insw, core and bias, .noise | 6 s | 8 s | 5 s | 3 | 19 |
-| phases | seq and phases, 34 ns | 32 s | 34 s | 31 s | 3 | 97 |
-| fault crossed_s5_s6 | func_fast at tt on the patched copy | 406 s (the faults check) | - | - | 1 | 406 |
+| func_fast | bulcom, 2.5 us settle (the last 50 decisions clocked), 18 decisions at 100 MS/s | 586 s | 530 s | 599 s | 3 | 1714 |
+| func_slow | bulcom, 9 us settle (the last 10 decisions clocked), 14 decisions at 12.5 MS/s | 395 s | 374 s | 376 s | 3 | 1145 |
+| mc | slicer, 2.5 us settle (50 clocked), 37 decisions, one sample a run | 256 s (mean of 20) | 256 s (mean) | 247 s (mean) | 60 | 15177 |
+| mc_known | slicer, two runs of the mc deck | 427 s | - | - | 1 | 427 |
+| bulk_fast | two slicers, 2.5 us settle (50 clocked), 50 decisions, 1.5 us step | 867 s | 942 s | 890 s | 3 | 2699 |
+| bulk_slow | two slicers, 9 us settle (10 clocked), 50 decisions, 5.5 us step | 996 s | 955 s | 947 s | 3 | 2899 |
+| bulk_offset_fast | bulk_fast with 24 mV on the replica, 8 decisions | - | 798 s | - | 1 | 798 |
+| bulk_offset_slow | bulk_slow with 24 mV on the replica, 8 decisions | - | @BOS@ | - | 1 | @BOS@ |
+| g0 | bias and core, op and .ac | 3 s | 3 s | 2 s | 3 | 8 |
+| stb | bias and core, .ac | 5 s | 5 s | 4 s | 3 | 15 |
+| noise | insw, core and bias, .noise | 2 s | 2 s | 2 s | 3 | 7 |
+| phases | seq and phases, 34 ns | 17 s | 17 s | 17 s | 3 | 50 |
+| fault crossed_s5_s6 | func_fast at tt on the patched copy | @FAULT@ | - | - | 1 | @FAULT@ |
 
-The whole CI run (sheets, unit tests, netlists, the sequencer's synthesis,
-then `signoff run`): 58 minutes (14:51:24 to 15:49:32 UTC), of which the spec check took 3078 s and the faults check 406 s; the simulations add up to 22671 core-seconds (6.3 core-hours). Design review DR10 and the architecture aim
-at 45 minutes on 8 cores: missed. The mismatch bench alone is 11121 core-seconds (49 % of the total) at a 4 us settle window, which the slow corner needs (at 2 us V_BP was still moving 52 mV over the decisions there); cutting it further by counts is not open while V_BP settles so slowly at the slow corner, and fewer corners or samples are not an option. CI stays under its 120-minute limit.
-
-The mc bench after its memory check, at tt (one ngspice thread, this
-machine shared with other runs): the bench of the table above, with 28
-decisions, took 93 s for the nominal run; with 37 decisions (12 raw, one
-settling decision with oc_en = 1, 12 cancelled, 12 for the memory check) and
-the redrawn SR latch the nominal run took 96 s (signoff sim) and the 20
-mismatch samples took 96 s each on average (scratch copies with the
-project's seeds). Each decision costs about 1.1 s of a run, the 4 us settle
-window most of the rest. mc_known (two runs of 25 decisions): 154 s. Both
-decks then set trtol = 15 against the configuration's 40 (a sample stopped
-with 'timestep too small' at 40; doc/failures.md, 27): one sample took 121 s
-against 96 s at 40 (scratch copies), about 25 % more, and the nominal run
-121 s (signoff sim); at 60 runs a CI run
-that adds some 1500 core-seconds to the mismatch bench; mc_known took 185 s
-(signoff sim at tt).
-Bulk benches after the replica loop's start-up redesign (single `signoff sim` runs of this design,
-two simulations side by side on the shared machine, so not comparable to the CI table to the
-second): bulk_fast at tt about 7 minutes (0.3 + 1.7 us held, 50 decisions in 0.5 us, then 0.8 us for
-the margin step; 644 s in the table above at 8 us held); bulk_offset_fast at the slow corner 304 s
-(8 decisions); bulk_slow at tt about 10 minutes (0.3 + 6 us held, 4 us of decisions, 5.5 us for the
-margin step, at a 0.5 ns step cap: at 1 ns it stopped with timestep too small; 690 s above at 20 us
-held and 1 ns). The slow deck's margin step could overlap its decisions (the clocked on-level shift is
-under 0.5 mV in slow mode), saving about 3 us of simulated time; not done yet.
+The whole CI run: @CITOTAL@. The simulations add up to @CORESEC@
+core-seconds. The specification's aim of 30 minutes on 8 cores, and about
+10,000 core-seconds for a 2-core machine, is missed; CI stays under its
+120-minute limit on 8 cores. The mismatch bench is 60 % of the total: each
+sample now simulates 50 clocked decisions before its 37 measured ones (V_BP
+moves about 16 mV once the clock starts and must settle before the search),
+and its time-step control is tighter (trtol 15). The bench settings of this
+commit differ from that run in the bulk benches' clocked decisions (100 fast
+and 50 slow, against 50 and 10 in the run), which adds to their time.

@@ -49,3 +49,35 @@ Why it fell short. Two faults, found by these runs:
 
 Not run: any whole-circuit bench, the bulk benches, mismatch, the
 crossings. The landed design is unchanged by this attempt.
+
+## Attempt 2: the landed headroom design
+
+What was tried. Attempt 1's output stage and on-levels, with the replica
+rebuilt around the core's track state (input pair at vicm, feedback pair on
+an RC from its own outputs, R_f scaled with the mode), every matched device
+at the core's finger width, k = 0.5 on Msp, NMOS followers before the bulk
+loop's detector, a reference pair at 1.02 of the sensing pair, a pump three
+times stronger, V_BP's floor at VDD - 0.25 V, and the benches clocking
+before their measured decisions (doc/headroom.md; doc/failures.md, 38 to
+47).
+
+Figures (CI run named in the README, nominal devices unless said):
+V_BP locks inside its range in both modes at tt and at both sign-off
+extremes: VDD - 0.125 V (tt), VDD - 0.21 V (slow corner) and VDD - 0.04 V
+(fast corner) in fast mode, VDD - 0.105 V, VDD - 0.048 V and VDD - 0.105 V in
+slow mode (func benches' first decision). func_slow decides every decision
+right at every corner; func_fast at tt and the fast corner, not at the slow
+corner (3 wrong). On the mismatch samples the replica does not oscillate in
+7 of 20 samples at tt and fewer than half of the samples at the fast corner
+give an offset figure.
+
+Why it falls short, where it does: the lock's spread over corners (about
+0.2 V of the 0.25 V range) comes from Msp's and g_out's spread against g_m5;
+at the slow corner in fast mode the core then sits at a negative G0 at the
+lock and regenerates in track. On mismatch samples the reference pair,
+only 1.02 of the sensing pair so that the lock lies just past the replica's
+onset, is within the detector's own mismatch, so a sample's A_ref ranges
+from zero to twice its design value. The next attempt: a reference ratio
+near 1.25 (an A_ref well above the detector's mismatch) with k raised so
+that the core's G0 stays positive at the deeper lock, and a tighter
+tracking of g_sp against g_m5 (the vsn branch's headroom first).
