@@ -81,7 +81,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - binary search with the step halved every decision; mc and bulk run the slicer with bench phases; settle windows cut to the bulk benches' settling
      - doc/runtimes.md, bench by bench, and the whole CI run
-     - missed: the CI run took @CITOTAL@ on 8 cores, the mc bench 60 % of its simulation time (doc/runtimes.md; pending: ci_time)
+     - missed: the CI run took 67 minutes (22:00:10 to 23:06:46 UTC, spec check 3453 s, faults check 539 s) on 8 cores, the mc bench 60 % of its simulation time (doc/runtimes.md; pending: ci_time)
    * - DR11
      - the replica's DC offset reads as amplitude and parks V_BP
      - high

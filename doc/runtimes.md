@@ -17,14 +17,14 @@ measured ones, decisions nd, step cap tmx).
 | bulk_fast | two slicers, 2.5 us settle (50 clocked), 50 decisions, 1.5 us step | 867 s | 942 s | 890 s | 3 | 2699 |
 | bulk_slow | two slicers, 9 us settle (10 clocked), 50 decisions, 5.5 us step | 996 s | 955 s | 947 s | 3 | 2899 |
 | bulk_offset_fast | bulk_fast with 24 mV on the replica, 8 decisions | - | 798 s | - | 1 | 798 |
-| bulk_offset_slow | bulk_slow with 24 mV on the replica, 8 decisions | - | @BOS@ | - | 1 | @BOS@ |
+| bulk_offset_slow | bulk_slow with 24 mV on the replica, 8 decisions | - | 682 s | - | 1 | 682 |
 | g0 | bias and core, op and .ac | 3 s | 3 s | 2 s | 3 | 8 |
 | stb | bias and core, .ac | 5 s | 5 s | 4 s | 3 | 15 |
 | noise | insw, core and bias, .noise | 2 s | 2 s | 2 s | 3 | 7 |
 | phases | seq and phases, 34 ns | 17 s | 17 s | 17 s | 3 | 50 |
-| fault crossed_s5_s6 | func_fast at tt on the patched copy | @FAULT@ | - | - | 1 | @FAULT@ |
+| fault crossed_s5_s6 | func_fast at tt on the patched copy (caught) | 538 s | - | - | 1 | 538 |
 
-The whole CI run: @CITOTAL@. The simulations add up to @CORESEC@
+The whole CI run: 67 minutes (22:00:10 to 23:06:46 UTC, spec check 3453 s, faults check 539 s). The simulations add up to 26160
 core-seconds. The specification's aim of 30 minutes on 8 cores, and about
 10,000 core-seconds for a 2-core machine, is missed; CI stays under its
 120-minute limit on 8 cores. The mismatch bench is 60 % of the total: each
