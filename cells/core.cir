@@ -1,5 +1,6 @@
 * core: offset-cancelled track-and-latch core (Sadeghipour), bulk-tuned track switch.
-* Fast-mode currents at typical: input pair 30 uA, feedback pair 20 uA (1/8 in slow mode via vbn).
+* Fast-mode currents: input pair 30 uA, feedback pair 30 uA (1/8 in slow mode via vbn); of each output's
+* 30 uA its bleed source carries 20.
 * outn falls when gp > gn, so outp high means inp > inn.
 .ports vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b
 * ---- input pair with cascodes
