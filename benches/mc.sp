@@ -3,7 +3,8 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * DR1, DR3, DR10). The slicer with bench phase pulses through kit buffers
 * into its phases cell (slicer_tb.inc); after rst_n, V_BP settles for tset,
 * the phases held in reset but for its last npre decisions, which run
-* clocked. A servo (mc.inc) finds the trip point by binary search: 12 decisions with oc_en = 0 (raw_mv), then nw = 1 with
+* clocked. A servo (mc.inc) finds the trip point by binary search: 12
+* decisions with oc_en = 0 (raw_mv), then nw = 1 with
 * oc_en = 1 that lets the hold capacitors settle, then 12 with oc_en = 1
 * (off_mv), the step halved every decision from s0 = 32 mV (to 16 uV).
 * Figures, in mV with their sign: raw_mv and off_mv, the differential input
