@@ -13,8 +13,8 @@ n-well at vwr = VDD - 0.125 V from a 25 kOhm poly resistor, Msn 1.6u/0.5u,
 and the replica's bleeds and M5/M6 to match at half size. Then the replica's
 Msn was cut from 0.8u to 0.5u and 0.4u (and its Msp set to exactly half the
 core's) to move its lock towards mid-range, and the bulk loop's detector was
-AC-coupled to the replica's outputs. The cell changes are kept on the
-branch headroom-attempt.
+AC-coupled to the replica's outputs. The sizes tried are the ones
+listed here.
 
 Figures (scratch runs on schematic netlists, nominal devices):
 
