@@ -10,7 +10,7 @@ SCH       := $(CELLS:%=xschem/%.sch)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all schematics netlists seq check-schematics unit test signoff func crossings clean
+.PHONY: all schematics netlists seq check-schematics unit test signoff func crossings toggle clean
 all: netlists seq
 
 # Leaf cells: the device table in cells/ is written out as an xschem sheet
@@ -66,6 +66,15 @@ crossings: all
 	  echo "== $$b at $$c" | tee -a build/crossings.log; \
 	  signoff sim crossings/bulcom.toml $$b --corner $$c 2>&1 | tee -a build/crossings.log | tail -n 3; \
 	done; done
+
+# Outside CI: the speed pin toggled after lock, both ways (design review
+# DR15), at tt; the two runs in parallel, each with its own folder. The log
+# is build/toggle.log.
+toggle: all
+	@echo "toggle: figures from the schematic netlists (no block is drawn yet)"
+	@rm -f build/toggle-*.log; for b in speed_down speed_up; do \
+	  signoff sim toggle/bulcom.toml $$b --corner tt > build/toggle-$$b.log 2>&1 & done; wait; \
+	  cat build/toggle-*.log > build/toggle.log; grep -h " tt: " build/toggle.log
 
 # What .ci/run calls.
 test: check-schematics unit signoff
