@@ -3,12 +3,13 @@ bulk_fast: bulk loop start-up and regulation, slicer, fast mode (100 MS/s)
 * decisions (1 us) clocked, so V_BP settles with the clock running (it moves
 * about 16 mV once clocked, doc/failures.md 46); at npre = 50 it was still
 * moving in the last tamp at tt. tamp = 0.2 us, 8 replica periods; nd = 50
-* decisions (design review DR7); tpm = 1.5 us after the decisions for the
-* step response, over four loop time constants (0.30 us read at tt).
+* decisions (design review DR7); then, unclocked, tw = 1.5 us for V_BP to
+* move back by the clock's shift (five loop time constants) and tpm = 1.5 us
+* for the step response, over four loop time constants (0.30 us read at tt).
 * A_ref: 51 mV at 27 C, the amplitude read at tt with the reference pair at
 * 1.02 of the sensing pair (signoff sim).
 * tmx: 0.5 ns, about 50 points a replica period (24 ns in fast mode at tt).
-.param T=2.5n spd=1 tset=2.5u npre=100 nd=50 tamp=0.2u tpm=1.5u ipm=50n roff=0 tmx=0.5n aref=0.051
+.param T=2.5n spd=1 tset=2.5u npre=100 nd=50 tamp=0.2u tw=1.5u tpm=1.5u ipm=50n roff=0 tmx=0.5n aref=0.051
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -13,26 +13,17 @@
 .param tclk={tc0-4*T*npre}
 .param tend={tc0+4*nd*T}
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-ib vdd ibias PWL(0 0 100n 10u)
-rib vdd ibias 10meg
-* the ibias pin's capacitance (1 pF): without it ngspice stopped with
-* timestep too small at node ibias a few slow-mode decisions in, at tt
-cib ibias vss 1p
-vcm vcm0 vss 0.7
-rcm vcm0 vicm 10k
-bp inps vss V=0.7+v(dp)/2
-bn inns vss V=0.7-v(dp)/2
-rp inps inp 1k
-rn inns inn 1k
+.include supply.inc
 
-vrs rs0 vss PWL(0 0 {trel} 0 {trel+50p} {vdd})
-xbrs rst_n rs0 vdd vss sg13g2_buf_1
-vph_r r0 vss PULSE({vdd} 0 {tclk} 50p 50p {3*T-50p} {4*T})
-vph_c c0 vss PULSE(0 {vdd} {tclk} 50p 50p {T-50p} {4*T})
-vph_t t0 vss PULSE(0 {vdd} {tclk+T} 50p 50p {T-50p} {4*T})
-vph_l l0 vss PULSE(0 {vdd} {tclk+2*T} 50p 50p {T-50p} {4*T})
+vph_r r1 vss PULSE({vdd} 0 {tclk} 50p 50p {3*T-50p} {4*T})
+vph_c c1 vss PULSE(0 {vdd} {tclk} 50p 50p {T-50p} {4*T})
+vph_t t1 vss PULSE(0 {vdd} {tclk+T} 50p 50p {T-50p} {4*T})
+vph_l l1 vss PULSE(0 {vdd} {tclk+2*T} 50p 50p {T-50p} {4*T})
+* held in reset again from tend, after the last decision's reset phase
+bph_r r0 vss V=(time < {tend}) ? v(r1) : {vdd}
+bph_c c0 vss V=(time < {tend}) ? v(c1) : 0
+bph_t t0 vss V=(time < {tend}) ? v(t1) : 0
+bph_l l0 vss V=(time < {tend}) ? v(l1) : 0
 xbr rst r0 vdd vss sg13g2_buf_1
 xbc can c0 vdd vss sg13g2_buf_1
 xbt trk t0 vdd vss sg13g2_buf_1

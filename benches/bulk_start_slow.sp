@@ -1,0 +1,9 @@
+bulk_start_slow: bulk loop from the preset and from a latched replica, slow mode (unclocked)
+* Checks in bulk_start.inc. tset = 10 us: bulk_slow settles from the preset in
+* about 6 us with the clock started 4 us before its decisions; unclocked here.
+* tamp = 1 us, 5 replica periods. A_ref as bulk_slow.
+.param T=20n spd=0 tset=10u npre=0 nd=0 tamp=1u tmx=0.5n aref=0.039
+.include slicer_tb.inc
+.include bulk_start.inc
+.include ../spice/slicer.spice
+.end
