@@ -7,9 +7,9 @@ bulk_slow: bulk loop start-up and regulation, slicer, slow mode (12.5 MS/s, 1/8 
 * A_ref: 39 mV at 27 C, read at tt (signoff sim).
 * tmx: 0.5 ns; at 1 ns this deck stopped (timestep too small, node ibias) a few decisions in at tt,
 * and at 2 ns func_slow did at the slow and fast corners.
-* trtol 15 over the configuration's 40: at 40 this deck stopped with timestep
-* too small at node ibias once clocked (signoff sim at tt)
-.option trtol=15
+* The configuration's trtol = 40: with two slicers in the deck, 40 stopped
+* with timestep too small at node ibias once clocked and 15 ran; with one
+* slicer, 15 stopped at 0.38 ns (node ibias) and 40 ran (signoff sim at tt).
 .param T=20n spd=0 tset=9u npre=50 nd=50 tamp=1u tw=5u tpm=5.5u ipm=12n roff=0 tmx=0.5n aref=0.039
 .include slicer_tb.inc
 .include bulk.inc
