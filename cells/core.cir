@@ -48,8 +48,8 @@ Mbs1 sb1 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; bleed switch at the supply 
 Mbl2 outp pb sb2 vdd sg13_lv_pmos w=8u l=1u ng=4 ; bleed source, matched to Mbl1
 Mbs2 sb2 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; bleed switch, matched to Mbs1
 * ---- track switches: G0 = 2 g_sw + g_out - g_m5 is set just above zero at the replica's lock
-Msn outp gsn outn vss sg13_lv_nmos w=1.6u l=0.5u ng=2 ; track switch, two 0.8u fingers (the replica has one): g_sn follows g_m5 within 15 % over the corners and carries most of g_sw
-Msp outp gsp outn vbp sg13_lv_pmos w=4.8u l=0.3u ng=6 ; track switch whose n-well is V_BP: six 0.8u fingers against the replica's two (k = 0.5), so the core's G0 sits 7 to 12 uS above zero at the replica's lock in fast mode; V_BP trims g_sw through its Vt
+Msn outp gsn outn vss sg13_lv_nmos w=1.6u l=0.5u ng=2 ; track switch, two 0.8u fingers (the replica has one): in fast mode g_sn follows g_m5 within 15 % over the corners (20 to 22 uS, about 40 % of g_sw); off in slow mode, where vsn is VSS
+Msp outp gsp outn vbp sg13_lv_pmos w=4.8u l=0.3u ng=6 ; track switch whose n-well is V_BP: six 0.8u fingers against the replica's two (k = 0.5), so the core's G0 sits 12 to 23 uS (fast mode) and 5 to 13 uS (slow mode) above zero at the replica's onset over the corners; V_BP trims g_sw through its Vt, and in slow mode Msp is the only track switch
 M27 gsn sw_b vsn vdd sg13_lv_pmos w=0.5u l=0.13u ; Msn gate driver high side: on-level vsn
 M28 gsn sw_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; Msn gate driver low side: off in latch
 M29 gsp sw vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; Msp gate driver high side: off in latch

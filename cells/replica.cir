@@ -40,7 +40,7 @@ Mbs1 sb1 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, half of the core'
 Mbl2 osc_p pb sb2 vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, matched to Mbl1
 Mbs2 sb2 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, matched to Mbs1
 * ---- track switches: on at the core's on-levels, Msp's n-well on V_BP
-Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn
+Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn: off in slow mode, where vsn is VSS, as the core's
 Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two 0.8u fingers against the core's six, half of it divided by 1 + k, k = 0.5; n-well on V_BP
 * ---- RC from each output to its own feedback gate: tau 7.5 ns fast, 8 times that slow
 R1 osc_n r1 vss rppd w=0.5u l=48u b=11 ; R_f 300 kOhm in fast mode: loads the output by 1/R_f, a part of the onset
