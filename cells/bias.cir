@@ -4,7 +4,7 @@
 * vcas: cascode gate, two stacked diodes at 5 uA in both modes: about vicm + Vdsat (0.8 V) in both modes.
 * vsn, vsp: on-levels of the track switches Msn/Msp, taken from a replica of the core's output common mode
 * (node xo, the M5 replica diode) so that g_sw follows gm5 over corners and modes. The clocked switch gates
-* draw charge from these lines every decision (design review DR12); the lines run at 4 (vsn) and 14 (vsp) units
+* draw charge from these lines every decision (design review DR12); the lines run at 6 (vsn) and 14 (vsp) units
 * so that clocking moves them by under 1 mV, and the static replica sees what the clocked core sees.
 * In slow mode vsn is VSS: Msn is off in both core and replica and Msp alone sets g_sw (its line gets one more unit).
 * Each output is decoupled by a cap_cmim of at least 100 times the gate it switches.
@@ -32,14 +32,14 @@ M6 vcas vcas x1 vss sg13_lv_nmos w=2u l=1u ; upper diode (with body effect): Vgs
 M7 x1 x1 vss vss sg13_lv_nmos w=1u l=1u ; lower diode, narrower: lifts vcas to about 0.85 V at tt so the input pair keeps Vds near its Vdsat
 Cvcas vcas vss cap_cmim w=10u l=10u ; vcas decoupling, 150 fF: cascode gates see the output swing through Cgd
 * ---- output common-mode replica xo: M5 of the core at its density
-M8 xo xo vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 ; replica of M5 (8u/0.3u at 7 uA): with I_n (8 units) in, I_p (14) and M9 (3) out it carries about 70 uA at tt, the density of the first cut's xo; xo = VDD - Vsg5, the output CM
-M9 xo vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; xo sink, three units: with I_n at 8 units M8 keeps its current
+M8 xo xo vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 ; replica of M5 (8u/0.3u at 7 uA): with I_n (6 units) in, I_p (14) and M9 (2) out it carries about 70 uA at tt, the density of the first cut's xo; xo = VDD - Vsg5, the output CM
+M9 xo vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; xo sink, two units: with I_n at 6 units M8 keeps its current
 * ---- vsn: xo plus the Vgs of an Msn replica diode in fast mode; VSS in slow mode, where Msp alone is the track switch
-M10 vsn g10 vdd vdd sg13_lv_pmos w=16u l=1u ng=8 ; PMOS source into the Msn replica, 8 units: in triode with vsn 40 to 50 mV below VDD, about 18 uA at tt; Msn's gate draws about 0.3 uA from vsn at 100 MS/s, 1.06 mV of vsn at half this line
+M10 vsn g10 vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ; PMOS source into the Msn replica, 6 units, in triode with vsn 40 to 50 mV below VDD (about 14 uA at tt): Msn's gate draws about 0.3 uA from vsn at 100 MS/s, while the vsp line's clocked injection lifts xo; at 4 units vsn moved 1.06 mV at tt, at 8 units 0.94 mV at the slow corner
 MS4 g10 spdb pb vdd sg13_lv_pmos w=1u l=0.13u ; M10's gate on pb in fast mode
 MS5 g10 speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; M10 off in slow mode
 MS6 vsn spdb vss vss sg13_lv_nmos w=1u l=0.13u ; vsn to VSS in slow mode: at 1/8 bias, an on-level 0.1 V below VDD leaves Msn 0.15 to 0.31 V of V_GS over the corners (output CM 0.67 to 1.07 V), too little to carry g_sw, so Msn is held off
-M11 vsn vsn xo vss sg13_lv_nmos w=9.6u l=0.5u ng=8 ; Msn replica diode, eight 1.2u fingers at M10's current: the same L as Msn and the density the line had at half its width and current
+M11 vsn vsn xo vss sg13_lv_nmos w=7.2u l=0.5u ng=6 ; Msn replica diode, six 1.2u fingers at M10's current: the same L as Msn and the density the line had at 4 units
 Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
 * ---- vsp: xo minus the Vsg of an Msp replica diode
 M12 xo vsp vsp vwr sg13_lv_pmos w=672u l=0.3u ng=336 ; Msp replica diode, 14 units at 1/60 of Msp's density (240u at 5 units before): deep in weak inversion; its well at vwr gives it Msp's body bias at mid-range V_BP, so V_BP trims Msp against it

@@ -52,8 +52,8 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 45 | Power 152 uW in slow mode at tt (func_slow), 63 uW over the first cut | the cross-coupled pull-downs, footed to VSS, pulled the low output below the tail nodes, and the input and feedback pairs then conducted backwards from the high output: 220 uA through the latch phase (op of the core in latch) | a diode under the pull-downs stopped it but left regeneration too weak (2.6 ns); a current-limited foot of 4 vbn units keeps the pull-downs strong and bounds what the pairs can carry: 95 uW |
 | 46 | V_BP moved 16 mV over the decisions of bulk_fast at tt | Msp's gates draw about 1.5 uA from the vsp line at 100 MS/s; at 5 units of line current that shifts vsp by 2 mV once the clock starts, and the bulk loop follows it through the replica, which sees the same line | the benches clock npre decisions before the measured ones, as the slicer runs in use. A 20-unit line was tried: it moved xo and starved the vsn branch (M10 in triode at tt), so the window moved; not kept |
 | 47 | func_slow and bulk_slow stopped with timestep too small at node ibias once clocked (signoff sim at tt) | the configuration's loose time-step control (trtol 40) with the slow-mode step cap | 1 pF pin capacitance on ibias in both harnesses and trtol 15 in the slow-mode decks |
-| 60 | vsp moved 1.50 to 1.93 mV from its clock-held value once clocked (func_fast at the three corners; limit 1) | the vsp line ran at 5 units (25 uA), and Msp's gates inject about 1.5 uA at 100 MS/s; the 20-unit line tried before (46) moved xo because M8 kept its width and took the extra current | vsp line at 14 units with its replica diode M12 at 672u (the same density) and M8 widened to 40u so that xo keeps its density at about 70 uA: 0.25 mV at the slow corner and 0.30 mV at tt (func_fast) |
+| 60 | vsp moved 1.50 to 1.93 mV from its clock-held value once clocked (func_fast at the three corners; limit 1) | the vsp line ran at 5 units (25 uA), and Msp's gates inject about 1.5 uA at 100 MS/s; the 20-unit line tried before (46) moved xo because M8 kept its width and took the extra current | vsp line at 14 units with its replica diode M12 at 672u (the same density) and M8 widened to 40u so that xo keeps its density at about 70 uA: 0.32 mV at tt and at the slow corner (signoff sim) and 0.24 mV at the fast corner (a scratch copy of func_fast's deck) |
 | 61 | vsp's line on a stack of its own (its own M5 replica diode at the line's current, then a weak-inversion sink fed from a pb unit): the replica's onset at the slow corner moved past VDD - 0.3 V and the fast corner's lock spread grew (scratch op and .ac scan of bias, core and replica) | the sink M13 runs in triode at the slow corner (vsp 0.075 V: 50 of 70 uA), and while M12 draws from xo that shortfall lowers M8's current and raises xo there, which keeps Msn strong at the slow corner; on its own stack that help went. The pb-fed sink carried 1.28 times its current at tt and 1.6 times in slow mode (a pb unit at a high V_SD) | not kept: M12 draws from xo as before (60) |
-| 62 | Msn's on-level 41 to 52 mV below VDD in fast mode and 23 to 26 mV in slow mode (g0 at the three corners; limit 100), M10 in triode | vsn = xo + V_GS of Msn's replica, and xo sits at the output common mode, so the headroom is V_SG5 - V_GS(Msn on). In slow mode V_SG5 is 0.25 to 0.41 V over the corners; 0.1 V below that, an NMOS with its source at 0.67 to 1.07 V and its body at VSS carries under 1.5 uS per 0.8u finger. At the slow corner in fast mode both on-levels share one supply: vsp + V_SG(Msp on) + V_GS(Msn on) + 0.1 V = 0.075 + 0.51 + 0.45 + 0.1 = 1.14 V against 1.08 V | slow mode: vsn at VSS, Msn off in core and replica, Msp alone the track switch (one more unit on its line): the core's G0 at the replica's onset is 5.7 to 12.6 uS over the corners (3.2 to 9.9 before). Fast mode: not fixed (on the pending list) |
-| 63 | vsn moved 1.06 mV from its clock-held value at tt after 60 (func_fast; limit 1) | Msn's gates draw about 0.3 uA from vsn; before 60 the vsp line's clocked injection also cut M8's current and lifted xo and vsn by a similar amount, which hid it; with M8 at 70 uA that lift fell | M10 and M11 doubled (the same density, about 18 uA in M10 at tt) and M9 at three units so that M8 keeps its current: 0.32 mV at tt and 0.94 mV at the slow corner (func_fast), where the xo lift now outweighs Msn's draw |
-| 64 | func_fast at the slow corner: wrong decisions (3 of 18 in the CI run, 4 after 60: decisions 0, 1, 3 and 4, and 13 for err1), read as regeneration in track (track_ratio 8379) | each wrong decision is followed by an input of the other sign, which the bench applies 0.3 T after that decision's latch edge; at the slow corner the latch starts about 0.7 ns after the clk4 edge (sw falls, en rises), and S1/S2 stay closed through latch (Bulcom architecture, Phases), so the new input drives the input pair into a latch that has not split (decision 1 of the CI run's deck: outputs 14 mV apart the right way at the latch's start, gp - gn went from -3 to +29.7 mV as the +30 mV input arrived, and the latch went positive). The track ratio is the same delay: S1/S2 close about 1.7 ns after the track edge there, so the outputs do not move between 0.3 T and 0.65 T and the ratio divides by nearly zero. The core's G0 at the lock is about +10 uS there (op and .ac) | not fixed (on the pending list). Tried: the input tail cut in latch by a series switch (4u/0.13u, gate en_b), scratch func_fast at the slow corner: clock-to-q 1.65 ns against 1.96, but 2 wrong decisions (the +-3 mV ones): the reset leaves 25 to 35 mV on the outputs there (equaliser halves near threshold at a 0.58 V common mode), the cancel, still ringing, hands track a 6 mV residue of the other sign, and with the tail off in latch nothing after track moves the outputs the right way; not kept |
+| 62 | Msn's on-level 41 to 52 mV below VDD in fast mode and 23 to 26 mV in slow mode (g0 at the three corners; limit 100), M10 in triode | vsn = xo + V_GS of Msn's replica, and xo sits at the output common mode, so the headroom is V_SG5 - V_GS(Msn on). In slow mode V_SG5 is 0.25 to 0.41 V over the corners; 0.1 V below that, an NMOS with its source at 0.67 to 1.07 V and its body at VSS carries under 1.5 uS per 0.8u finger. At the slow corner in fast mode both on-levels share one supply: vsp + V_SG(Msp on) + V_GS(Msn on) + 0.1 V = 0.075 + 0.51 + 0.45 + 0.1 = 1.14 V against 1.08 V | slow mode: vsn at VSS, Msn off in core and replica, Msp alone the track switch (one more unit on its line): the core's G0 at the replica's onset is 5.0 to 12.7 uS over the corners (3.2 to 9.9 before). Fast mode: not fixed (on the pending list) |
+| 63 | vsn moved 1.06 mV from its clock-held value at tt after 60 (func_fast; limit 1) | two terms of opposite sign: Msn's gates draw about 0.3 uA from vsn, and the vsp line's clocked injection lowers M8's current and lifts xo and vsn; with M8 at 70 uA the lift fell and the draw remained. With the vsn line doubled (8 units) the lift won at the slow corner: 0.94 mV there, 0.32 mV at tt | vsn line at 6 units (M10 and M11 1.5 times wider, the same density) and M9 at two units so that M8 keeps its current: 0.53 mV at tt (signoff sim), 0.60 mV at the slow corner and 0.73 mV at the fast corner (func_fast's deck, scratch copies) |
+| 64 | func_fast at the slow corner: wrong decisions (3 of 18 in the CI run; after 60 to 63 decisions 1, 3 and 4, and 13 for err1, signoff sim), read as regeneration in track (track_ratio 8379) | each wrong decision is followed by an input of the other sign, which the bench applies 0.3 T after that decision's latch edge; at the slow corner the latch starts about 0.7 ns after the clk4 edge (sw falls, en rises), and S1/S2 stay closed through latch (Bulcom architecture, Phases), so the new input drives the input pair into a latch that has not split (decision 1 of the CI run's deck: outputs 14 mV apart the right way at the latch's start, gp - gn went from -3 to +29.7 mV as the +30 mV input arrived, and the latch went positive). The track ratio is the same delay: S1/S2 close about 1.7 ns after the track edge there, so the outputs do not move between 0.3 T and 0.65 T and the ratio divides by nearly zero. The core's G0 at the lock is about +10 uS there (op and .ac) | not fixed (on the pending list). Tried: the input tail cut in latch by a series switch (4u/0.13u, gate en_b), scratch func_fast at the slow corner: clock-to-q 1.65 ns against 1.96, but 2 wrong decisions (the +-3 mV ones): the reset leaves 25 to 35 mV on the outputs there (equaliser halves near threshold at a 0.58 V common mode), the cancel, still ringing, hands track a 6 mV residue of the other sign, and with the tail off in latch nothing after track moves the outputs the right way; not kept |

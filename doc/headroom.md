@@ -101,9 +101,12 @@ once clocked; vsp 0.075 V at the slow corner in fast mode; Msn's on-level
    the sink M13 runs in triode there (vsp 0.075 V, about 50 of 70 uA), and
    through xo that shortfall keeps Msn strong at the slow corner
    (Design failures, 61).
-2. The vsn line at 8 units, M11 twice as wide (the same density), and xo's
-   sink at 3 units so that M8 keeps its current. M10 is still in triode
-   (about 18 uA at tt).
+2. The vsn line at 6 units, M11 1.5 times as wide (the same density), and
+   xo's sink at 2 units so that M8 keeps its current. M10 is still in triode
+   (about 14 uA at tt). Two things move vsn once clocked: Msn's gates draw
+   about 0.3 uA from it, and the vsp line's injection lowers M8's current
+   and lifts xo; at 4 units the first gave 1.06 mV at tt, at 8 units the
+   second 0.94 mV at the slow corner (Design failures, 63).
 3. Slow mode: vsn is VSS, so Msn is off in the core and in the replica, and
    Msp alone sets g_sw; its line takes one more unit there. At 1/8 bias
    V_SG5 is 0.25 to 0.41 V over the corners, and an on-level 0.1 V below VDD
@@ -120,27 +123,29 @@ the g0 bench. Before / after this pass:
 
 | corner | mode | CM | vsp | VDD - vsn | G0 low, middle, top V_BP (uS) | replica onset, VDD - V_BP | core's G0 at the onset |
 |---|---|---|---|---|---|---|---|
-| tt | fast | 0.77 V | 0.339 / 0.341 V | 52 / 51 mV | +42.3, +11.1, -12.4 / +39.4, +8.9, -13.9 | 147 / 154 mV | +15.9 / +15.3 |
-| tt | slow | 0.87 V | 0.523 / 0.509 V | 26 mV / VSS | +14.2, +3.1, -3.4 / +19.7, +4.8, -4.2 | 149 / 151 mV | +4.8 / +7.3 |
-| slow | fast | 0.58 V | 0.075 / 0.075 V | 42 / 42 mV | +20.9, -9.9, -31.5 / +20.5, -10.2, -31.7 | 260 / 261 mV | +23.7 / +23.7 |
-| slow | slow | 0.67 V | 0.215 / 0.201 V | 23 mV / VSS | +18.5, +5.6, -1.4 / +28.7, +10.4, -0.2 | 91 / 79 mV | +3.2 / +5.7 |
-| fast | fast | 0.97 V | 0.629 / 0.634 V | 52 / 49 mV | +65.0, +31.8, +6.5 / +58.6, +26.8, +2.8 | 36 / 53 mV | +13.0 / +12.2 |
-| fast | slow | 1.07 V | 0.843 / 0.831 V | 23 mV / VSS | +22.3, +9.9, +2.4 / +25.4, +10.3, +1.0 | 125 / 149 mV | +9.9 / +12.6 |
+| tt | fast | 0.77 V | 0.339 / 0.342 V | 52 / 51 mV | +42.3, +11.1, -12.4 / +37.9, +7.9, -14.5 | 147 / 158 mV | +15.9 / +15.0 |
+| tt | slow | 0.87 V | 0.523 / 0.512 V | 26 mV / VSS | +14.2, +3.1, -3.4 / +17.0, +3.1, -5.3 | 149 / 170 mV | +4.8 / +7.4 |
+| slow | fast | 0.58 V | 0.075 / 0.076 V | 42 / 42 mV | +20.9, -9.9, -31.5 / +19.4, -10.8, -32.0 | 260 / 264 mV | +23.7 / +23.4 |
+| slow | slow | 0.67 V | 0.215 / 0.204 V | 23 mV / VSS | +18.5, +5.6, -1.4 / +25.5, +8.4, -1.4 | 91 / 89 mV | +3.2 / +5.0 |
+| fast | fast | 0.97 V | 0.629 / 0.636 V | 52 / 48 mV | +65.0, +31.8, +6.5 / +56.3, +25.0, +1.6 | 36 / 59 mV | +13.0 / +11.8 |
+| fast | slow | 1.07 V | 0.843 / 0.835 V | 23 mV / VSS | +22.3, +9.9, +2.4 / +22.7, +8.5, -0.2 | 125 / 169 mV | +9.9 / +12.7 |
 
-Where the closed loop locked (func benches, signoff sim, first decision):
-fast mode VDD - 0.123 V at tt (VDD - 0.125 V in the CI run) and VDD - 0.223 V
-at the slow corner (VDD - 0.210 V), where the core's G0 at 1 kHz is about
-+8.5 and +13 uS (+11 and +10 before); slow mode VDD - 0.042 V at the slow
-corner (VDD - 0.048 V), where it is about +2.7 uS (about +0.9 before) and
-the track ratio reads 1.90. The loop locks 20 to 40 mV past the onset,
-towards VDD. A detector with a larger A_ref locks further towards VDD, and
-the core's G0 at the lock falls with it: the margin left is about the core's
-G0 at the onset in the table, 12 to 24 uS in fast mode and 6 to 13 uS in
-slow mode, less the extra conductance the larger amplitude takes.
+Where the closed loop locked (func benches, signoff sim at tt and the slow
+corner, a scratch copy of func_fast's deck at the fast corner; first
+decision): fast mode VDD - 0.127 V at tt, VDD - 0.223 V at the slow corner
+and VDD - 0.053 V at the fast corner (VDD - 0.125, 0.210 and 0.038 V in the
+CI run), where the core's G0 at 1 kHz is about +8.3, +12.1 and +10.7 uS;
+slow mode VDD - 0.049 V at the slow corner (VDD - 0.048 V), where it is
+about +1.8 uS (about +0.9 before) and the track ratio reads 1.96. The loop
+locks 20 to 40 mV past the onset, towards VDD. A detector with a larger
+A_ref locks further towards VDD, and the core's G0 at the lock falls with
+it: the margin left is about the core's G0 at the onset in the table, 12 to
+23 uS in fast mode and 5 to 13 uS in slow mode, less the extra conductance
+the larger amplitude takes.
 
 The corner spread in fast mode is the first pass's: Msn's conductance is
 flat over the corners (20 to 22 uS at mid-range V_BP in fast mode, op),
-while Msp's is 27 / 35 / 41 uS at the slow, typical and fast corners and
+while Msp's is 26 / 34 / 39 uS at the slow, typical and fast corners and
 g_out 18 / 25 / 36 uS, against g_m5 of 125 to 129 uS. Most of Msp's spread
 is its line's current (M13 in triode at the slow corner, channel-length
 modulation at the fast one).
@@ -151,11 +156,13 @@ modulation at the fast one).
   and vsn lies 42 to 51 mV below VDD in fast mode, short of 100 mV: at the
   slow corner the two on-levels together need more than the 1.08 V supply
   (Design failures, 62).
-- The fast-mode onset spreads from VDD - 0.261 V (slow corner) to
-  VDD - 0.053 V (fast corner); with the loop locking 20 to 40 mV past it,
+- The fast-mode onset spreads from VDD - 0.264 V (slow corner) to
+  VDD - 0.059 V (fast corner); with the loop locking 20 to 40 mV past it,
   the slow corner sits at VDD - 0.223 V and a deeper lock at the fast corner
   reaches VDD.
 - In slow mode at the slow corner the core's G0 at the lock is about
-  +2.7 uS: k = 0.5 on Msp alone leaves little for a larger A_ref there.
+  +1.8 uS: k = 0.5 on Msp alone leaves little for a larger A_ref there.
+- Power: the lines add about 60 uA in fast mode; power_fast reads 640 uW at
+  the fast corner (a scratch copy of func_fast's deck) against 650.
 - Mismatch between replica and core (review case H2) is only run through
   the mc bench's samples.
