@@ -43,11 +43,11 @@ Mbs2 sb2 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, matched to Mbs1
 Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn
 Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two 0.8u fingers against the core's six, half of it divided by 1 + k, k = 0.5; n-well on V_BP
 * ---- RC from each output to its own feedback gate: tau 7.5 ns fast, 8 times that slow
-R1 osc_n r1 vss rppd w=0.5u l=48u b=11 ; R_f 300 kOhm in fast mode: loads the output by 1/R_f, a part of the onset
+R1 osc_n r1 vss rppd w=0.5u l=48u b=23 ; R_f 300 kOhm in fast mode: loads the output by 1/R_f, a part of the onset
 R1b r1 h1 vss rhigh w=0.5u l=48u b=15 ; 2.1 MOhm more in slow mode: R_f scales with the mode, so (C + C_h)/tau falls by 8 as g_m5 does
 MS1n r1 speed h1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; shorts R1b in fast mode (n half)
 MS1p r1 spdb h1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; shorts R1b in fast mode (p half)
-R2 osc_p r2 vss rppd w=0.5u l=48u b=11 ; R_f for the other side, matched to R1
+R2 osc_p r2 vss rppd w=0.5u l=48u b=23 ; R_f for the other side, matched to R1
 R2b r2 h2 vss rhigh w=0.5u l=48u b=15 ; matched to R1b
 MS2n r2 speed h2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to MS1n
 MS2p r2 spdb h2 vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; matched to MS1p
