@@ -43,8 +43,8 @@ Mbs2 sb2 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, matched to Mbs1
 Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn
 Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two 0.8u fingers against the core's six, half of it divided by 1 + k, k = 0.5; n-well on V_BP
 * ---- RC from each output to its own feedback gate: tau 7.5 ns fast, 8 times that slow
-R1 osc_n r1 vss rppd w=0.5u l=48u b=23 ; R_f 300 kOhm in fast mode: loads the output by 1/R_f, a part of the onset
-R1b r1 h1 vss rhigh w=0.5u l=48u b=15 ; 2.1 MOhm more in slow mode: R_f scales with the mode, so (C + C_h)/tau falls by 8 as g_m5 does
+R1 osc_n r1 vss rppd w=0.5u l=48u b=23 ; R_f 600 kOhm in fast mode: loads the output by 1/R_f, a part of the onset; at 300 kOhm the replica did not reach A_ref (60 mV) at the fast corner with V_BP at VDD
+R1b r1 h1 vss rhigh w=0.5u l=48u b=15 ; 2.1 MOhm more in slow mode (2.7 MOhm, 4.5 times fast): at 8 times (4.8 MOhm) the replica grew for about 3 us at the slow corner before V_BP moved (scratch)
 MS1n r1 speed h1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; shorts R1b in fast mode (n half)
 MS1p r1 spdb h1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; shorts R1b in fast mode (p half)
 R2 osc_p r2 vss rppd w=0.5u l=48u b=23 ; R_f for the other side, matched to R1
