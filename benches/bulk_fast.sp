@@ -5,12 +5,12 @@ bulk_fast: bulk loop start-up and regulation, slicer, fast mode (100 MS/s)
 * moving in the last tamp at tt. tamp = 0.2 us, 8 replica periods; nd = 50
 * decisions (design review DR7); tpm = 1.5 us after the decisions for the
 * step response, over four loop time constants (0.30 us read at tt).
-* A_ref: 60 mV at 27 C, the amplitude read at tt (scratch run of bias, replica and bulk loop
-* alone, nominal devices) with the reference pair at 9/8 of the sensing pair; the design formula
-* I0(a / n U_T) = 9/8 gives a = 0.68 n U_T at the s pair, 2 a / 0.80 (the followers' gain) = 60 mV
-* with n = 1.37.
+* A_ref: 67 mV at 27 C, the amplitude this bench reads at tt (signoff sim) with the reference pair
+* at 9/8 of the sensing pair; the design formula I0(a / n U_T) = 9/8 gives a = 0.68 n U_T at the s
+* pair and 2 a / 0.80 (the followers' gain) = 60 mV with n = 1.37, which a scratch run of bias, replica
+* and bulk loop alone reads (60.1 mV); the clocked slicer reads 12 % more.
 * tmx: 0.5 ns, about 50 points a replica period (24 ns in fast mode at tt).
-.param T=2.5n spd=1 tset=2.5u npre=100 nd=50 tamp=0.2u tpm=1.5u ipm=50n roff=0 tmx=0.5n aref=0.060
+.param T=2.5n spd=1 tset=2.5u npre=100 nd=50 tamp=0.2u tpm=1.5u ipm=50n roff=0 tmx=0.5n aref=0.067
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -6,7 +6,7 @@ bulk_offset_fast: bulk loop with a 3-sigma offset planted on the replica, fast m
 * sigma = sqrt(2 (2.52^2 + 4.11^2 + 2.84^2)) = 7.9 mV, 3 sigma 24 mV. An estimate, not a mismatch run.
 * A DC-coupled detector would read this offset as amplitude; the AC detector must still hold the
 * amplitude within 20 % of A_ref (amp_err_pct).
-.param T=2.5n spd=1 tset=2.5u npre=100 nd=8 tamp=0.2u tpm=1.5u ipm=50n roff=24m tmx=0.5n aref=0.060
+.param T=2.5n spd=1 tset=2.5u npre=100 nd=8 tamp=0.2u tpm=1.5u ipm=50n roff=24m tmx=0.5n aref=0.067
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -9,7 +9,7 @@ bulk_offset_slow: bulk loop with a 3-sigma offset planted on the replica, slow m
 * trtol 15 over the configuration's 40: at 40 this deck stopped with timestep
 * too small at node ibias once clocked (signoff sim at tt)
 .option trtol=15
-.param T=20n spd=0 tset=9u npre=50 nd=8 tamp=1u tpm=5.5u ipm=12n roff=24m tmx=0.5n aref=0.054
+.param T=20n spd=0 tset=9u npre=50 nd=8 tamp=1u tpm=5.5u ipm=12n roff=24m tmx=0.5n aref=0.0615
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -26,9 +26,11 @@
 * detector's and the replica's envelope poles above its crossover:
 * w_c = k_d g_mp G_s K_r / C_INT, with k_d = d(ts - tr)/dA, g_mp the pump's transconductance,
 * G_s = dV_BP/dvint and K_r = dA/dV_BP of the replica at its lock.
-* Per mode: pump tail 3.75 / 1.03 uA (fast / slow), detector tails 0.5 / 0.0625 uA, the pump's gates the
-* detector nodes' only capacitance; the slow-mode pump is cut by 3.6, not 8 (at 1.6 uA V_BP hunted by
-* +-2 mV in slow mode, scratch at tt; at 0.8 uA it settled after 9 us at the slow corner).
+* Per mode: pump tail 2 / 0.75 uA (fast / slow), detector tails 0.5 / 0.0625 uA, the pump's gates the
+* detector nodes' only capacitance. With 9/8, the pump pair in weak inversion and the steering pair
+* undegenerated the loop gain is some 4 times the 1.02 design's: at 3.75 / 1.03 uA V_BP's step response
+* overshot by 45 % fast and 30 % slow (bulk benches at tt, margin estimates 28 and 39 deg); at 1 / 0.5 uA
+* V_BP was still moving 3 us after release fast and 10 us slow at the slow corner (scratch).
 * Nominal locks (scratch runs of bias, replica and bulk loop, V_BP as VDD less the drop, amplitude against
 * A_ref scaled with absolute temperature): fast mode 117 mV (60.1 mV, tt), 225 mV (48.9 mV, 1.02, slow
 * corner), 12 mV (64.3 mV, 0.87, fast corner); slow mode 88 mV (54.1 mV, tt), 45 mV (40.0 mV, 0.95),
@@ -40,7 +42,7 @@
 * their levels and the pump's cascodes conduct at once.
 * Latched replica: a DC split of the outputs far above the replica's offset (MX1/MX2 turn on at
 * |osc_p - osc_n| near 0.4 V, against 3 sigma of about 24 mV) switches a current above the pump's tail
-* (20 / 2.5 uA) into vint: V_BP falls at a bounded rate until the replica lets go, then the amplitude loop
+* (20 / 2.5 uA against 2 / 0.75 uA) into vint: V_BP falls at a bounded rate until the replica lets go, then the amplitude loop
 * takes over.
 .ports vdd vss rst_n speed osc_p osc_n vbp vbn
 * ---- decode
@@ -81,9 +83,9 @@ MR2 vss lpn tr tr sg13_lv_pmos w=36u l=1u ng=18 ; matched to MR1 (same well, nod
 * ---- preset of ts and tr: pulled to VDD (a current from pd charged the pump's gates too slowly in slow mode)
 MK2 ts rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ; preset: ts at VDD while rst_n is low; at release its pair pulls it down to its level
 MK4 tr rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u ; matched to MK2
-* ---- pump: transconductor into C_INT and R_Z (PI); tail 3.75 uA fast, 1.03 uA slow
-MO0 to vbn vss vss sg13_lv_nmos w=0.8u l=1u ; pump tail 3.75 uA fast, 0.47 uA slow; at 1.25 uA the fast-mode start took 3 us at the slow corner (scratch)
-MO5 to5 vbn vss vss sg13_lv_nmos w=1.6u l=1u ; joined in slow mode: 1.03 uA (see the loop's scaling above)
+* ---- pump: transconductor into C_INT and R_Z (PI); tail 2 uA fast, 0.75 uA slow
+MO0 to vbn vss vss sg13_lv_nmos w=0.8u l=1u ; pump tail 2 uA fast, 0.25 uA slow
+MO5 to5 vbn vss vss sg13_lv_nmos w=1.6u l=1u ; joined in slow mode: 0.75 uA (see the loop's scaling above)
 MO6 to spdb to5 vss sg13_lv_nmos w=0.5u l=0.13u ; slow-mode switch
 MO1 c1 tr to vss sg13_lv_nmos w=64u l=2u ng=16 ; reference side (mirror diode); 128 um^2, weak inversion: 0.35 mV offset sigma, g_mp = I_tail / (2 n U_T)
 MO2 c2 ts to vss sg13_lv_nmos w=64u l=2u ng=16 ; amplitude low: ts above tr, vint pulled down, V_BP up
@@ -109,5 +111,5 @@ MP1 vint rst tb vss sg13_lv_nmos w=1u l=0.13u ; preset: vint at the pair's sourc
 MX1 latb osc_p osc_n vss sg13_lv_nmos w=0.3u l=0.5u ; on when osc_p is above osc_n by about 0.4 V (latched); off and no current otherwise
 MX2 latb osc_n osc_p vss sg13_lv_nmos w=0.3u l=0.5u ; on when osc_n is above osc_p by about 0.4 V
 MX3 latb vss vdd vdd sg13_lv_pmos w=0.15u l=10u ; weak pull-up: latb high unless MX1 or MX2 conducts
-MX5 xl pd vdd vdd sg13_lv_pmos w=40u l=1u ng=20 ; 20 uA fast, 2.5 uA slow: more than the pump's tail (3.75 / 1.03 uA) in both modes; no current unless MX4 conducts
+MX5 xl pd vdd vdd sg13_lv_pmos w=40u l=1u ng=20 ; 20 uA fast, 2.5 uA slow: more than the pump's tail (2 / 0.75 uA) in both modes; no current unless MX4 conducts
 MX4 vint latb xl vdd sg13_lv_pmos w=1u l=0.13u ; latched: current into vint, V_BP falls at a bounded rate
