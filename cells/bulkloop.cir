@@ -20,8 +20,8 @@
 * diode (pair MA/MB, matched, undegenerated): V_BP = VDD - RBP I_a, from VDD down to a floor of VDD - 0.25 V.
 * The pump's offset does not move with the lock: its cascodes' gate cg sits a long diode's V_GS (MD) above
 * the pair's source, not on ts/tr, so MO1/MO2 keep about 0.1 V across them at every corner, and the
-* steering pair keeps vint within about +-0.12 V of o1 (a scratch DC run of the pump at the slow corner:
-* input offset +0.21 to -0.34 mV for vint - o1 from -0.1 to +0.15 V).
+* steering pair keeps vint within about +-0.12 V of o1 (a scratch DC run of the pump alone at tt: input
+* offset +0.36 to -0.38 mV for vint - o1 from -0.1 to +0.1 V; 1 mV on one cascode's gate moves it 0.04 mV).
 * The zero R_Z C_INT (100 ns) sits on the pole RBP C_BP (83 ns), so the loop is an integrator with the
 * detector's and the replica's envelope poles above its crossover:
 * w_c = k_d g_mp G_s K_r / C_INT, with k_d = d(ts - tr)/dA, g_mp the pump's transconductance,
@@ -31,11 +31,12 @@
 * undegenerated the loop gain is some 4 times the 1.02 design's: at 3.75 / 1.03 uA V_BP's step response
 * overshot by 45 % fast and 30 % slow (bulk benches at tt, margin estimates 28 and 39 deg); at 1 / 0.5 uA
 * V_BP was still moving 3 us after release fast and 10 us slow at the slow corner (scratch).
-* Nominal locks (scratch runs of bias, replica and bulk loop, V_BP as VDD less the drop, amplitude against
-* A_ref scaled with absolute temperature): fast mode 117 mV (60.1 mV, tt), 225 mV (48.9 mV, 1.02, slow
-* corner), 12 mV (64.3 mV, 0.87, fast corner); slow mode 88 mV (54.1 mV, tt), 45 mV (40.0 mV, 0.95),
-* 65 mV (64.1 mV, 0.99). The spread of the lock over corners is the replica's and the core's (Bulcom
-* headroom and trim authority), not the detector's.
+* Nominal locks (scratch runs of bias, replica and bulk loop, drop VDD - V_BP, amplitude, and its ratio to
+* the tt amplitude scaled with absolute temperature): fast mode 117 mV and 60.1 mV at tt, 225 mV and
+* 48.7 mV (1.04) at the slow corner, 13 mV and 64.2 mV (0.90) at the fast corner; slow mode 86 mV and
+* 54.6 mV at tt, 39 mV and 41.8 mV (0.99), 64 mV and 64.4 mV (0.99). The clocked slicer reads 12 % more
+* at tt (bulk benches: 67.1 and 61.5 mV). The spread of the lock over corners is the replica's and the
+* core's (Bulcom headroom and trim authority), not the detector's.
 * Preset (rst_n low): vint is held at the steering pair's source tb, where MA is off and V_BP sits at the
 * top of its range, the oscillating side of any lock inside the range; lpp and lpn are tied together at the
 * outputs' common mode; ts, tr and cg are pulled to VDD, so at release the pairs pull ts and tr down to

@@ -52,12 +52,12 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 45 | Power 152 uW in slow mode at tt (func_slow), 63 uW over the first cut | the cross-coupled pull-downs, footed to VSS, pulled the low output below the tail nodes, and the input and feedback pairs then conducted backwards from the high output: 220 uA through the latch phase (op of the core in latch) | a diode under the pull-downs stopped it but left regeneration too weak (2.6 ns); a current-limited foot of 4 vbn units keeps the pull-downs strong and bounds what the pairs can carry: 95 uW |
 | 46 | V_BP moved 16 mV over the decisions of bulk_fast at tt | Msp's gates draw about 1.5 uA from the vsp line at 100 MS/s; at 5 units of line current that shifts vsp by 2 mV once the clock starts, and the bulk loop follows it through the replica, which sees the same line | the benches clock npre decisions before the measured ones, as the slicer runs in use. A 20-unit line was tried: it moved xo and starved the vsn branch (M10 in triode at tt), so the window moved; not kept |
 | 47 | func_slow and bulk_slow stopped with timestep too small at node ibias once clocked (signoff sim at tt) | the configuration's loose time-step control (trtol 40) with the slow-mode step cap | 1 pF pin capacitance on ibias in both harnesses and trtol 15 in the slow-mode decks |
-| 48 | The replica did not oscillate in 7 of 20 mismatch samples at tt and in most at the fast corner (amp_ratio 0.01 to 2.2), and with nominal devices the amplitude was 65 and 29 mV at the slow and fast corners against 40 and 61 mV (CI run: mc, bulk_fast) | the reference pair at 1.02 of the sensing pair gave a lock signal n U_T ln 1.02, about 0.7 mV, against a detector and pump offset sigma near 3 mV (pump pair 2u/2u, detector tails 1u/1u) and a systematic pump offset of (vint - o1) over a gain near 95: ts - tr at lock -2.0 mV at the slow corner and +0.5 mV at the fast corner (scratch of bias, replica and bulk loop) | reference pair 9/8 of the sensing pair (signal about 4 mV), pump pair 128 um^2 each, pairs 32 and 36 um^2, tails 64 um^2, the pump's cascodes biased from its own source node (49 to 51): amplitude 0.87 to 1.02 of A_ref at the three corners in both modes (scratch), 0.86 to 1.06 on the mismatch samples whose lock lies inside the range (scratch, 10 samples at tt, fast mode) |
+| 48 | The replica did not oscillate in 7 of 20 mismatch samples at tt and in most at the fast corner (amp_ratio 0.01 to 2.2), and with nominal devices the amplitude was 65 and 29 mV at the slow and fast corners against 40 and 61 mV (CI run: mc, bulk_fast) | the reference pair at 1.02 of the sensing pair gave a lock signal n U_T ln 1.02, about 0.7 mV, against a detector and pump offset sigma near 3 mV (pump pair 2u/2u, detector tails 1u/1u) and a systematic pump offset of (vint - o1) over a gain near 95: ts - tr at lock -2.0 mV at the slow corner and +0.5 mV at the fast corner (scratch of bias, replica and bulk loop) | reference pair 9/8 of the sensing pair (signal about 4 mV), pump pair 128 um^2 each, pairs 32 and 36 um^2, tails 64 um^2, the pump's cascodes biased from its own source node (49 to 56): amplitude 0.90 to 1.04 of the tt amplitude (scaled with absolute temperature) at the three corners in both modes (scratch); 0.79 to 1.24 on the mismatch samples whose lock lies inside the range (scratch, 10 samples at tt, both modes): open, the pump's input offset on three samples (doc/attempts/vbp_range.md, attempt 3) |
 | 49 | With the reference pair at 1.5 and then 1.25 of the sensing pair, V_BP stayed at VDD at the fast corner and in slow mode (scratch) | the lock asked 90 to 120 mV of amplitude, and the replica gives at most 96, 70 and 48 mV with V_BP at VDD (tt fast, tt slow, fast corner fast); with k = 2 (one Msp finger) it reached the amplitude, but fast mode then sat on V_BP's floor at tt and at the slow corner, and in slow mode the replica latched at power-up and V_BP sat on its floor for 5 us | ratio 9/8 (A_ref 60 / 54 mV at tt), k = 0.5, R_f 600 kOhm in fast mode |
-| 50 | The pump's input offset moved with its output: ts - tr -2.8 mV at vint - o1 = +0.18 V (scratch, tt, fast) | with the cascodes' gates on ts and tr the input devices kept only 0.09 V across them (op of the pump alone): output conductance 0.42 uS, a gain near 60; the degenerated steering pair asked vint to move by up to 0.27 V | cascode gate cg from a long diode (MD) on the pair's source node: the pump's offset moved by -0.2 to +0.2 mV over vint - o1 of -0.1 to +0.15 V (DC run of the pump at the slow corner); steering pair matched and undegenerated, vint within about +-0.12 V of o1 |
+| 50 | The pump's input offset moved with its output: ts - tr -2.8 mV at vint - o1 = +0.18 V (scratch, tt, fast) | with the cascodes' gates on ts and tr the input devices kept only 0.09 V across them (op of the pump alone): output conductance 0.42 uS, a gain near 60; the degenerated steering pair asked vint to move by up to 0.27 V | cascode gate cg from a long diode (MD) on the pair's source node: the pump's offset moves by +0.36 to -0.38 mV over vint - o1 of -0.1 to +0.1 V (DC run of the pump alone at tt, final sizes); steering pair matched and undegenerated, vint within about +-0.12 V of o1 |
 | 51 | In fast mode at the slow corner V_BP stayed at VDD for 1.5 us after release (scratch) | the cascodes' gate cg, 0.3 pF of gate, charged from 0.125 uA; with 1 uA into MD instead, MD took most of the pump's 1.25 uA tail and V_BP stayed at VDD | cg pulled to VDD in the preset (MK5), MD at about 0.125 uA; the pump's tail back at 3.75 uA |
 | 52 | In slow mode V_BP fell to 0.31 V below VDD at release and stayed below its floor for 5 us (scratch, tt) | two causes: ts and tr, charged from pd during the preset, sat at 0.2 V at release (the pump's gates on them); and a slow-mode lowpass 8 times longer (so that lpp/lpn would not carry the slow oscillation) let lpp lag the outputs' DC by 110 mV | ts and tr pulled to VDD in the preset; the lowpass's difference filtered across lpp and lpn (CL1/CL2), its common mode kept fast |
 | 53 | Mismatch samples with the lock inside the range held 0.71 and 0.73 of A_ref (scratch, 10 samples at tt, fast mode) with the r pair on the outputs' common mode | the replica's DC split d between the outputs reached ts alone, and reads as amplitude, n U_T ln cosh(d / 2 n U_T) | lpp and lpn each carry their own side's DC again (difference lowpassed across): 0.86 to 1.06 on the same samples |
 | 54 | In slow mode the amplitude at the slow corner was 0.80 of A_ref (scratch) | the followers ran at 1/8 of their current in slow mode, where their gain fell to 0.58 to 0.65 against 0.73 to 0.80 in fast mode | followers at 2 uA in both modes (seven more sink units joined in slow mode): gain 0.80 to 0.84 at every corner and mode |
-| 55 | V_BP hunted by +-2 to +-3 mV in slow mode at tt and at the fast corner (scratch) | with the 9/8 reference, the pump pair in weak inversion and the undegenerated steering pair the loop gain rose several times, and the slow mode's poles (detector 62.5 nA, replica envelope) stayed where they were | slow-mode pump tail 1.03 uA (was 1.6) and the detector capacitors CS1/CS2 removed (the pump's gates load ts and tr): +-1 mV at tt |
+| 55 | V_BP hunted by +-2 to +-3 mV in slow mode at tt and at the fast corner (scratch), and its step response overshot by 45 % fast and 30 % slow (bulk_fast, bulk_slow at tt: margin estimates 28 and 39 deg) | with the 9/8 reference, the pump pair in weak inversion and the steering pair undegenerated the loop gain rose some 4 times, and the detector's and the replica's envelope poles stayed where they were | pump tail 2 / 0.75 uA (was 3.75 / 1.6) and the detector capacitors CS1/CS2 removed (the pump's gates load ts and tr): 58.7 deg fast and 55 deg slow at tt (bulk benches); at 1 / 0.5 uA V_BP was still moving 3 us (fast) and 10 us (slow) after release at the slow corner (scratch). V_BP still wanders by 10.7 mV in slow mode when clocked (open) |
 | 56 | With lpp and lpn joined only by the capacitor across them, V_BP fell 135 mV after release and came back to 12 mV at the fast corner in fast mode (scratch) | their common mode had no capacitance to ground but the r pair's gates, which couple the fall of tr from VDD into them | 75 fF from each to ground (CL3/CL4): 25 mV, then 12 mV |

@@ -81,3 +81,77 @@ from zero to twice its design value. The next attempt: a reference ratio
 near 1.25 (an A_ref well above the detector's mismatch) with k raised so
 that the core's G0 stays positive at the deeper lock, and a tighter
 tracking of g_sp against g_m5 (the vsn branch's headroom first).
+
+## Attempt 3: a lock amplitude that holds over corners and mismatch
+
+What was tried. The detector's reference ratio raised from 1.02 to 9/8, so
+that the lock signal n U_T ln(9/8), about 4 mV, stands well above the
+detector's and the pump's offsets, with those offsets cut: pump pair 128 um^2
+each in weak inversion, sensing and reference pairs 32 and 36 um^2, tails
+64 um^2, mirror 128 um^2; the pump's cascodes biased from a long diode on the
+pair's own source node (with their gates on ts/tr the input devices kept
+0.09 V and the pump's gain was near 60, so its offset moved with vint); the
+steering pair matched and undegenerated, so vint stays within about 0.12 V
+of o1; followers at 2 uA in both modes (gain 0.80 to 0.84); the lowpassed
+copies lpp/lpn filtered across (CL1/CL2) with their common mode fast; ts, tr
+and the cascodes' gate pulled to VDD in the preset; the pump's tail 2 / 0.75
+uA (fast / slow) for the loop's margin. The replica's R_f raised to 600 kOhm
+in fast mode (2.7 MOhm slow), k kept at 0.5. Ratios of 1.5 and 1.25 and
+k = 2 were tried first and dropped (doc/failures.md, 49). Design failures 48
+to 56 record the steps.
+
+Figures. Scratch runs of bias, replica and bulk loop alone (nominal devices;
+drop VDD - V_BP; amplitude and its ratio to the tt amplitude scaled with
+absolute temperature):
+
+| mode | corner | drop | amplitude | ratio |
+|---|---|---|---|---|
+| fast | tt | 117 mV | 60.1 mV | 1 |
+| fast | slow | 225 mV | 48.7 mV | 1.04 |
+| fast | fast | 13 mV | 64.2 mV | 0.90 |
+| slow | tt | 86 mV | 54.6 mV | 1 |
+| slow | slow | 39 mV | 41.8 mV | 0.99 |
+| slow | fast | 64 mV | 64.4 mV | 0.99 |
+
+The core's G0 at these locks (g0 bench, interpolated between its three
+V_BP): about +9 uS fast and +1 uS slow at tt, +14 and +1 uS at the slow
+corner, positive over the whole range at the fast corner: above zero at
+every nominal lock, but by little in slow mode.
+
+Mismatch, 10 samples at tt (scratch configuration, seeds 1 to 10, the same
+samples in both modes), amplitude against the nominal tt amplitude:
+fast mode, the lock inside VDD - 0.225 to VDD - 0.025 V in 7 samples, their
+amplitudes 0.81 to 1.23; two more sit within 25 mV of VDD (0.73 and 0.93),
+and one (sample 6) does not oscillate with V_BP at VDD. Slow mode: 5 inside
+the range (0.79 to 1.24), one at VDD - 0.240 V (1.03), one at VDD with 0.88,
+and three (samples 1, 6, 10) do not oscillate with V_BP at VDD. Against 1.02:
+7 of 20 samples at tt without oscillation and 0.01 to 2.2 in the CI run.
+
+Bulk benches (signoff sim, nominal devices): bulk_fast at tt: settle_us
+1.81, drop_mv 130.4, pm_deg 58.7 (overshoot 9.9 %, loop time constant
+0.125 us), vbp_pp_mv 2.4, amplitude 67.1 mV, the start from a latched
+replica 0.06 mV apart, no wrong decision. bulk_slow at tt: no figures: V_BP
+of the first slicer wandered by 10.7 mV peak to peak over the clocked
+decisions and crossed its 5 mV band 0.26 us before them; its margin
+estimate 55 deg (overshoot 13 %, loop time constant 0.52 us), amplitude
+61.5 mV, the latched start 1.4 mV apart. The benches' A_ref is now this
+tt reading, 67 and 61.5 mV (the clocked slicer reads 12 % more than the
+scratch runs).
+
+Why it falls short, where it does:
+- The amplitude on mismatch samples spreads from 0.79 to 1.24: the pump's
+  input read -1.4 to +1.3 mV at the lock on three samples of ten (its input
+  offset, in the same sense in both modes), against a sigma near 0.5 mV
+  estimated from the kit's Pelgrom coefficients; the amplitude moves by
+  about 16 % a millivolt. The pump's mismatch is not yet traced.
+- Four samples of twenty do not oscillate, or not enough, with V_BP at VDD,
+  and three more lock within 25 mV of an end: the replica's own mismatch
+  against the core (pending: replica_mismatch), not the detector.
+- In slow mode V_BP wanders by about 10 mV when the slicer is clocked (the
+  scratch runs, unclocked, hold it within 2 mV).
+- The nominal lock at the fast corner in fast mode sits 13 mV below VDD and
+  at the slow corner 225 mV: the spread is the on-levels' (another change
+  to vsn, vsp and Msn is under way).
+
+Not run: bulk_fast and bulk_slow at the fast corner, bulk_offset_fast and
+bulk_offset_slow, mismatch at the slow and fast corners, the mc bench.
