@@ -57,7 +57,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 50 | The pump's input offset moved with its output: ts - tr -2.8 mV at vint - o1 = +0.18 V (scratch, tt, fast) | with the cascodes' gates on ts and tr the input devices kept only 0.09 V across them (op of the pump alone): output conductance 0.42 uS, a gain near 60; the degenerated steering pair asked vint to move by up to 0.27 V | cascode gate cg from a long diode (MD) on the pair's source node: the pump's offset moves by +0.36 to -0.38 mV over vint - o1 of -0.1 to +0.1 V (DC run of the pump alone at tt, final sizes); steering pair matched and undegenerated, vint within about +-0.12 V of o1 |
 | 51 | In fast mode at the slow corner V_BP stayed at VDD for 1.5 us after release (scratch) | the cascodes' gate cg, 0.3 pF of gate, charged from 0.125 uA; with 1 uA into MD instead, MD took most of the pump's 1.25 uA tail and V_BP stayed at VDD | cg pulled to VDD in the preset (MK5), MD at about 0.125 uA; the pump's tail back at 3.75 uA |
 | 52 | In slow mode V_BP fell to 0.31 V below VDD at release and stayed below its floor for 5 us (scratch, tt) | two causes: ts and tr, charged from pd during the preset, sat at 0.2 V at release (the pump's gates on them); and a slow-mode lowpass 8 times longer (so that lpp/lpn would not carry the slow oscillation) let lpp lag the outputs' DC by 110 mV | ts and tr pulled to VDD in the preset; the lowpass's difference filtered across lpp and lpn (CL1/CL2), its common mode kept fast |
-| 53 | Mismatch samples with the lock inside the range held 0.71 and 0.73 of A_ref (scratch, 10 samples at tt, fast mode) with the r pair on the outputs' common mode | the replica's DC split d between the outputs reached ts alone, and reads as amplitude, n U_T ln cosh(d / 2 n U_T) | lpp and lpn each carry their own side's DC again (difference lowpassed across): 0.86 to 1.06 on the same samples |
+| 53 | Mismatch samples with the lock inside the range held 0.71 and 0.73 of the nominal amplitude (scratch, 10 samples at tt, fast mode, a build before failure 55) with the r pair on the outputs' common mode | the replica's DC split d between the outputs reached ts alone, and reads as amplitude, n U_T ln cosh(d / 2 n U_T) | lpp and lpn each carry their own side's DC again (difference lowpassed across): 0.86 to 1.06 on the same samples with that build |
 | 54 | In slow mode the amplitude at the slow corner was 0.80 of A_ref (scratch) | the followers ran at 1/8 of their current in slow mode, where their gain fell to 0.58 to 0.65 against 0.73 to 0.80 in fast mode | followers at 2 uA in both modes (seven more sink units joined in slow mode): gain 0.80 to 0.84 at every corner and mode |
 | 55 | V_BP hunted by +-2 to +-3 mV in slow mode at tt and at the fast corner (scratch), and its step response overshot by 45 % fast and 30 % slow (bulk_fast, bulk_slow at tt: margin estimates 28 and 39 deg) | with the 9/8 reference, the pump pair in weak inversion and the steering pair undegenerated the loop gain rose some 4 times, and the detector's and the replica's envelope poles stayed where they were | pump tail 2 / 0.75 uA (was 3.75 / 1.6) and the detector capacitors CS1/CS2 removed (the pump's gates load ts and tr): 58.7 deg fast and 55 deg slow at tt (bulk benches); at 1 / 0.5 uA V_BP was still moving 3 us (fast) and 10 us (slow) after release at the slow corner (scratch). V_BP still wanders by 10.7 mV in slow mode when clocked (open) |
 | 56 | With lpp and lpn joined only by the capacitor across them, V_BP fell 135 mV after release and came back to 12 mV at the fast corner in fast mode (scratch) | their common mode had no capacitance to ground but the r pair's gates, which couple the fall of tr from VDD into them | 75 fF from each to ground (CL3/CL4): 25 mV, then 12 mV |
