@@ -137,6 +137,17 @@ estimate 55 deg (overshoot 13 %, loop time constant 0.52 us), amplitude
 61.5 mV, the latched start 1.4 mV apart. The benches' A_ref is now this
 tt reading, 67 and 61.5 mV (the clocked slicer reads 12 % more than the
 scratch runs).
+At the slow corner (A_ref scaled to 52.0 and 47.8 mV): bulk_fast gives no
+figures because V_BP's step response is slow, loop time constant 0.565 us
+against a 1.5 us window that needs four (the lock at VDD - 0.231 V, near the
+floor, where the steering pair's gain is low); otherwise amplitude 59.7 mV
+(1.15), settle 2.12 us, margin estimate 64.5 deg, ripple 3.7 mV, the latched
+start 0.02 mV apart, no wrong decision. bulk_slow gives no figures: V_BP
+still moving before the decisions (settle 8.66 us in a 9 us window) and by
+9.8 mV over them, the latched start 9.4 mV apart; amplitude 50.5 mV (1.06),
+lock VDD - 0.039 V, margin estimate 68.8 deg, loop time constant 0.84 us.
+A scratch DC run of the pump alone with the kit's mismatch (8 seeds, tt)
+reads its input offset at -1.0 to +0.72 mV, sigma about 0.6 mV.
 
 Why it falls short, where it does:
 - The amplitude on mismatch samples spreads from 0.79 to 1.24: the pump's
@@ -152,6 +163,10 @@ Why it falls short, where it does:
 - The nominal lock at the fast corner in fast mode sits 13 mV below VDD and
   at the slow corner 225 mV: the spread is the on-levels' (another change
   to vsn, vsp and Msn is under way).
+
+- At the slow corner the loop is slow where the lock sits near an end of the
+  range: fast mode near the floor (0.565 us), slow mode still settling at
+  the end of the 9 us window.
 
 Not run: bulk_fast and bulk_slow at the fast corner, bulk_offset_fast and
 bulk_offset_slow, mismatch at the slow and fast corners, the mc bench.
