@@ -18,7 +18,7 @@
 .param eb={2+4*n1}
 .param ttog={tc0+(eb-1)*T1}
 .func tedge(n) {(n <= eb) ? tc0+(n-1)*T1 : ttog+(n-eb)*T2}
-.func tk(k) {(k <= n1) ? tc0+(4*k+0.3)*T1 : ttog+(4*k+1.3-eb)*T2}
+.func tk(k) {(k <= n1) ? tedge(2+4*k)+0.3*T1 : tedge(2+4*k)+0.3*T2}
 .param tend={tedge(6+4*(n1+n2))}
 
 * clk4: T1 up to the toggle, T2 from edge Eb on (both low at the switch)
@@ -29,8 +29,9 @@ xbck clk4 ck0 vdd vss sg13g2_buf_2
 vsp sp0 vss PWL(0 {spd1*vdd} {ttog-0.5*T1} {spd1*vdd} {ttog-0.5*T1+50p} {spd2*vdd})
 xbsp speed sp0 vdd vss sg13g2_buf_1
 
-* decision index at time t (held from tk(k) to tk(k+1)), and the input
-bki ki vss V=(time < {tk(n1+1)}) ? min(floor((time-({tc0+0.3*T1}))/({4*T1})), {n1}) : {n1+1}+floor((time-({tk(n1+1)}))/({4*T2}))
+* decision index at time t (held from tk(k) to tk(k+1), as bulcom_tb.inc
+* times the inputs), and the input
+bki ki vss V=(time < {tk(n1+1)}) ? min(floor((time-({tk(0)}))/({4*T1})), {n1}) : {n1+1}+floor((time-({tk(n1+1)}))/({4*T2}))
 bdp dp vss V={amp}*(1-2*(v(ki)-2*floor(v(ki)/2)))
 
 .include bulcom_pins.inc
