@@ -40,7 +40,8 @@
 *   loop_tau_us  time from the step to 63 % of V_BP's move (the loop's time
 *                constant, about 1/w_c)
 *   vbp_pp_mv    V_BP, max - min over the last two loop time
-*                constants before tend (locked, clocked)
+*                constants before tend (locked, clocked; from tc0 - tamp
+*                at most, vbp_pp_window_us)
 * Replica offset (design review DR11): roff is planted as delvto on the
 * replica's M1 by alter (0 in the bulk benches).
 voc oc0 vss {vdd}
@@ -205,13 +206,16 @@ if tpm lt 4*ltau
   echo "ERROR: the step window tpm is under four loop time constants"
   let fail = 1
 end
-* V_BP ripple over the last two loop time constants before tend
-* (locked, clocked)
+* V_BP ripple over the last two loop time constants before tend (locked,
+* clocked), or over the clocked span from tc0 - tamp on where two time
+* constants reach back past it (the slow corner's loop, about 1 us in fast
+* mode, against 1 us of clocked settling): vbp_pp_window_us says which
 let tw1 = tend - 2*ltau
-if tw1 lt tclk
-  echo "ERROR: two loop time constants reach back before the clock starts"
-  let fail = 1
+if tw1 lt tc0 - tamp
+  let tw1 = tc0 - tamp
 end
+let vbp_pp_window_us = (tend - tw1) * 1e6
+echo "vbp_pp_window_us = $&vbp_pp_window_us"
 let tw2 = tend - 1p
 let vwmax = -1
 let vwmin = -1

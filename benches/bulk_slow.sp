@@ -1,5 +1,6 @@
 bulk_slow: bulk loop start-up and regulation, slicer, slow mode (12.5 MS/s, 1/8 bias)
-* Windows (checks in bulk.inc): tset = 9 us from rst_n, the last npre = 50
+* Windows (checks in bulk.inc): tset = 12 us from rst_n (V_BP settled in 8.6
+* us at the slow corner, 5.4 us at tt), the last npre = 50
 * decisions (4 us) clocked; at npre = 10 V_BP still moved 5.2 mV over the
 * decisions at tt. tamp = 1 us, 5 replica periods; nd = 50 decisions (design
 * review DR7); then, unclocked, tw = 5 us for V_BP to move back by the
@@ -12,7 +13,7 @@ bulk_slow: bulk loop start-up and regulation, slicer, slow mode (12.5 MS/s, 1/8 
 * with timestep too small at node ibias once clocked and 15 ran; with one
 * slicer, 15 stopped at 0.38 ns (node ibias) and 40 ran (signoff sim at tt).
 .include aref.inc
-.param T=20n spd=0 tset=9u npre=50 nd=50 tamp=1u tw=5u tpm=8u ipm=12n roff=0 tmx=0.5n aref={aref_slow}
+.param T=20n spd=0 tset=12u npre=50 nd=50 tamp=1u tw=5u tpm=8u ipm=12n roff=0 tmx=0.5n aref={aref_slow}
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -57,13 +57,12 @@ rs3 sup vss 1T
 rs4 sdn vss 1T
 bs3 vss sup I=({1p*sm/(0.5*T)}) * pow(2, -v(jm)) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (abs(v(pm4)-1) < 0.5)
 bs4 vss sdn I=({1p*sm/(0.5*T)}) * pow(2, -v(jm)) * ((v(q) > ({vdd/2})) ? -1 : 1) * v(win) * (abs(v(pm4)-3) < 0.5)
-* the differential input: before tc0, +-pa alternating decision by decision
-* (the npre clocked decisions; at zero input the nominal latch resolves from
-* balance and each took about a quarter longer to simulate); then the raw
-* integrator, the cancelled one, and the memory block (the change falls at
-* the start of cancel, when the inputs are off the core)
-.param pa=30m
-bd dp vss V=(time < {tc0}) ? ({pa}*(1-2*(floor((time-{tclk})/{4*T})-2*floor((time-{tclk})/{8*T})))) : (v(kd) < ({nraw-0.5})) ? v(sraw) : (v(kd) < ({koff+nraw-0.5})) ? v(soc) : (abs(v(pm4)) < 0.5) ? v(soc)+({pm}) : (abs(v(pm4)-1) < 0.5) ? v(soc)+v(sup) : (abs(v(pm4)-2) < 0.5) ? v(soc)-({pm}) : v(soc)+v(sdn)
+* the differential input: zero before tc0 (the npre clocked decisions, as
+* the searches' own, near balance: with +-30 mV there V_BP moved about 10 mV
+* once the searches began, doc/failures.md 66), then the raw integrator, the
+* cancelled one, and the memory block (the change falls at the start of
+* cancel, when the inputs are off the core)
+bd dp vss V=(v(kd) < ({nraw-0.5})) ? v(sraw) : (v(kd) < ({koff+nraw-0.5})) ? v(soc) : (abs(v(pm4)) < 0.5) ? v(soc)+({pm}) : (abs(v(pm4)-1) < 0.5) ? v(soc)+v(sup) : (abs(v(pm4)-2) < 0.5) ? v(soc)-({pm}) : v(soc)+v(sdn)
 .ic v(sraw)=0 v(soc)=0 v(sup)=0 v(sdn)=0
 
 .csparam nraw={nraw}

@@ -66,3 +66,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 62 | Msn's on-level 41 to 52 mV below VDD in fast mode and 23 to 26 mV in slow mode (g0 at the three corners; limit 100), M10 in triode | vsn = xo + V_GS of Msn's replica, and xo sits at the output common mode, so the headroom is V_SG5 - V_GS(Msn on). In slow mode V_SG5 is 0.25 to 0.41 V over the corners; 0.1 V below that, an NMOS with its source at 0.67 to 1.07 V and its body at VSS carries under 1.5 uS per 0.8u finger. At the slow corner in fast mode both on-levels share one supply: vsp + V_SG(Msp on) + V_GS(Msn on) + 0.1 V = 0.075 + 0.51 + 0.45 + 0.1 = 1.14 V against 1.08 V | slow mode: vsn at VSS, Msn off in core and replica, Msp alone the track switch (one more unit on its line): the core's G0 at the replica's onset is 5.0 to 12.7 uS over the corners (3.2 to 9.9 before). Fast mode: not fixed (on the pending list) |
 | 63 | vsn moved 1.06 mV from its clock-held value at tt after 60 (func_fast; limit 1) | two terms of opposite sign: Msn's gates draw about 0.3 uA from vsn, and the vsp line's clocked injection lowers M8's current and lifts xo and vsn; with M8 at 70 uA the lift fell and the draw remained. With the vsn line doubled (8 units) the lift won at the slow corner: 0.94 mV there, 0.32 mV at tt | vsn line at 6 units (M10 and M11 1.5 times wider, the same density) and M9 at two units so that M8 keeps its current: 0.53 mV at tt (signoff sim), 0.60 mV at the slow corner and 0.73 mV at the fast corner (func_fast's deck, scratch copies) |
 | 64 | func_fast at the slow corner: wrong decisions (3 of 18 in the CI run; after 60 to 63 decisions 1, 3 and 4, and 13 for err1, signoff sim), read as regeneration in track (track_ratio 8379) | each wrong decision is followed by an input of the other sign, which the bench applies 0.3 T after that decision's latch edge; at the slow corner the latch starts about 0.7 ns after the clk4 edge (sw falls, en rises), and S1/S2 stay closed through latch (Bulcom architecture, Phases), so the new input drives the input pair into a latch that has not split (decision 1 of the CI run's deck: outputs 14 mV apart the right way at the latch's start, gp - gn went from -3 to +29.7 mV as the +30 mV input arrived, and the latch went positive). The track ratio is the same delay: S1/S2 close about 1.7 ns after the track edge there, so the outputs do not move between 0.3 T and 0.65 T and the ratio divides by nearly zero. The core's G0 at the lock is about +10 uS there (op and .ac) | not fixed (on the pending list). Tried: the input tail cut in latch by a series switch (4u/0.13u, gate en_b), scratch func_fast at the slow corner: clock-to-q 1.65 ns against 1.96, but 2 wrong decisions (the +-3 mV ones): the reset leaves 25 to 35 mV on the outputs there (equaliser halves near threshold at a 0.58 V common mode), the cancel, still ringing, hands track a 6 mV residue of the other sign, and with the tail off in latch nothing after track moves the outputs the right way; not kept |
+| 65 | func_fast's wrong decisions at the slow corner (64) | the bench applied each input 0.3 T after the previous decision's latch edge, inside that latch (S1/S2 conduct through latch) | the function benches apply decision k's input 0.3 T after edge 2+4k, the end of the latch before it, and hold it through its own latch, as the mc and bulk benches already did; the datasheet states the hold. func_fast at the slow corner then read errors 0, err2 0, err1 2 (signoff sim, merged design) |
+| 66 | mc at tt, 3 mismatch samples: V_BP moved 6.4, 10.5 and 12.3 mV over the decisions, no figures (signoff sim) | the clocked decisions before tc0 had been given +-30 mV to shorten the run; once the searches' decisions near balance began, V_BP moved about 10 mV (V_BP printed every 50 ns, sample 2): the on-level lines' load depends on how long the latch takes to split, and the replica follows them | back to zero input before tc0 (near balance, as the searches); that V_BP depends on the decisions' overdrive is on the pending list (clocked_vbp) |
+| 67 | bulk_slow at tt stopped at 0.38 ns, timestep too small at node ibias, once the latched-start slicer had moved to its own bench | trtol 15 in the deck, which two slicers had needed | the slow bulk decks run at the configuration's trtol 40 |
+| 68 | Slow mode, after the detector redesign: func_slow's V_BP moved 17.8 mV (tt) and 7.1 mV (slow corner) over its decisions, bulk_slow's was still moving at 8.6 us at the slow corner | the windows were set for the earlier loop: 9 us with 10 clocked decisions | tset 12 us with the last 50 decisions clocked in func_slow, bulk_slow and bulk_offset_slow, 12 us in bulk_start_slow |
