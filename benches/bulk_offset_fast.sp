@@ -1,13 +1,13 @@
 bulk_offset_fast: bulk loop with a 3-sigma offset planted on the replica, fast mode (design review DR11)
 * The bulk_fast deck (windows and A_ref as there) with 8 decisions and roff = 24 mV as delvto on the
-* replica's M1 in both slicers. The replica's input-referred offset sigma, from the kit's mismatch
+* replica's M1. The replica's input-referred offset sigma, from the kit's mismatch
 * parameters (delvto sigma 3.9 mV um / sqrt(W L) NMOS, 2.2 mV um PMOS): M1/M2 8u x 0.3u 2.52 mV each (the replica's first cut; its input pair is now 2u and no longer in the oscillation),
 * M15/M16 3u x 0.3u 4.11 mV each, M5/M6 2u x 0.3u 2.84 mV each; with g_m15/g_m1 and g_m5/g_m1 taken as 1,
 * sigma = sqrt(2 (2.52^2 + 4.11^2 + 2.84^2)) = 7.9 mV, 3 sigma 24 mV. An estimate, not a mismatch run.
 * A DC-coupled detector would read this offset as amplitude; the AC detector must still hold the
 * amplitude within 20 % of A_ref (amp_err_pct).
 .include aref.inc
-.param T=2.5n spd=1 tset=2.5u npre=100 nd=8 tamp=0.2u tw=2u tpm=4.5u ipm=50n roff=24m tmx=0.5n aref={aref_fast}
+.param T=2.5n spd=1 tset=2.5u npre=100 nd=8 tamp=0.2u tw=2u tpm=6u ipm=50n roff=24m tmx=0.5n aref={aref_fast}
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

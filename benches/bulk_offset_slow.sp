@@ -1,6 +1,6 @@
 bulk_offset_slow: bulk loop with a 3-sigma offset planted on the replica, slow mode (design review DR11)
 * The bulk_slow deck (windows and A_ref as there) with 8 decisions and roff = 24 mV as delvto on the
-* replica's M1 in both slicers. The replica's input-referred offset sigma, from the kit's mismatch
+* replica's M1. The replica's input-referred offset sigma, from the kit's mismatch
 * parameters (delvto sigma 3.9 mV um / sqrt(W L) NMOS, 2.2 mV um PMOS): M1/M2 8u x 0.3u 2.52 mV each,
 * M15/M16 3u x 0.3u 4.11 mV each, M5/M6 2u x 0.3u 2.84 mV each; with g_m15/g_m1 and g_m5/g_m1 taken as 1,
 * sigma = sqrt(2 (2.52^2 + 4.11^2 + 2.84^2)) = 7.9 mV, 3 sigma 24 mV. An estimate, not a mismatch run.
@@ -10,7 +10,7 @@ bulk_offset_slow: bulk loop with a 3-sigma offset planted on the replica, slow m
 * with timestep too small at node ibias once clocked and 15 ran; with one
 * slicer, 15 stopped at 0.38 ns (node ibias) and 40 ran (signoff sim at tt).
 .include aref.inc
-.param T=20n spd=0 tset=12u npre=50 nd=8 tamp=1u tw=5u tpm=8u ipm=12n roff=24m tmx=0.5n aref={aref_slow}
+.param T=20n spd=0 tset=14u npre=80 nd=8 tamp=1u tw=5u tpm=16u ipm=12n roff=24m tmx=0.5n aref={aref_slow}
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -5,7 +5,7 @@ Bulcom is a bulk-tuned, offset-cancelled clocked slicer on IHP SG13G2
 receiver. It decides the sign of a differential input at 100 MS/s, or at
 12.5 MS/s on an eighth of the core bias (pin `speed`), with no preamplifier.
 Every decision a negative-feedback phase stores the latch's offset on two
-hold capacitors; a replica Schmitt-trigger oscillator and a proportional pump
+hold capacitors; a replica Schmitt-trigger oscillator and a PI pump
 set the n-well voltage V_BP of the PMOS track switch, which holds the
 cancellation gain over process and temperature. The technique is the
 offset-cancelled track-and-latch comparator (K. D. Sadeghipour, "An accurate
@@ -43,7 +43,7 @@ is in the table below and in `signoff/pending`.
 | insw | cells/insw.cir, xschem/insw.sch | transmission gates S1-S4: inputs, or both gates to vicm |
 | core | cells/core.cir, xschem/core.sch | input pair, feedback pair on hold capacitors (S5/S6), latch, track switches Msn/Msp (Msp's n-well is V_BP) |
 | replica | cells/replica.cir, xschem/replica.sch | the core in track, made to oscillate through an RC |
-| bulkloop | cells/bulkloop.cir, xschem/bulkloop.sch | amplitude detector (regulates on the AC amplitude), latched-replica detect, proportional pump, C_BP, V_BP preset and clamp |
+| bulkloop | cells/bulkloop.cir, xschem/bulkloop.sch | amplitude detector (regulates on the AC amplitude), latched-replica detect, PI pump, C_BP, V_BP preset and clamp |
 | srlatch | cells/srlatch.cir, xschem/srlatch.sch | SR output latch, inputs clocked by lat_sr |
 | phases | cells/phases.cir, xschem/phases.sch | break-before-make gaps from kit cells, complements, drivers |
 | seq | rtl/seq.sv | sequencer, synthesised to sg13g2_stdcell (built, simulated as kit transistors) |
@@ -197,7 +197,8 @@ Other targets: `make netlists` (schematic netlists), `make seq` (the
 sequencer's netlist), `make unit` (known-answer tests of the project's own
 measurement code), `make crossings` (each block's shortest bench at the
 crossings of the corner ranges, outside CI, from crossings/bulcom.toml; what
-it gave is in doc/crossings.md). Every target prints whether its figures come from the
+it gave is in doc/crossings.md), `make toggle` (the speed pin toggled after
+lock in both directions, outside CI, from toggle/bulcom.toml; doc/toggle.md). Every target prints whether its figures come from the
 model, the schematic or an extracted layout; there is no model and no layout
 yet.
 
@@ -209,7 +210,8 @@ yet.
 - doc/headroom.md: the changed part of the plan (headroom and trim
   authority).
 - doc/crossings.md: the runs at the crossings of the corner ranges.
+- doc/toggle.md: the speed pin toggled after lock.
 - doc/failures.md: each design failure met, with its cause and fix.
 - doc/runtimes.md: each bench's run time at one corner, and CI's.
-- doc/attempts/: recorded attempts at rows out of reach (one attempt
-  recorded on the replica's lock over corners; no row has had three).
+- doc/attempts/: recorded attempts at rows out of reach (three on the
+  replica's lock over corners and mismatch, doc/attempts/vbp_range.md).

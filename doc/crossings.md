@@ -3,12 +3,13 @@
 The specification asks each block's shortest bench to run once, outside CI,
 at the crossings that the ranges allow. `make crossings` runs them from
 crossings/bulcom.toml, one after another, on the schematic netlists with
-nominal devices. The figures below come from
-`make crossings CROSSING_BENCHES="g0 stb noise phases"` on the design of
-this commit's parent (the same core, bias and replica). The bulk, function
-and mismatch benches were not run at the crossings: each takes 5 to 15
-minutes a corner, and the time went to the whole CI run. The speed-toggle
-run (design review DR15) is not built.
+nominal devices. The g0 and stb figures below come from
+`make crossings CROSSING_BENCHES="g0 stb"` on commit 53fa5f5 (the detector
+with its reference pair at 9/8 and the on-level lines' second pass); the
+noise figures from an earlier run on the design before those changes
+(commit 950f00d's core and bias). The bulk, function and mismatch benches
+were not run at the crossings: each takes 5 to 15 minutes a corner. The
+speed-toggle runs are in doc/toggle.md.
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -25,19 +26,20 @@ and where it crosses zero (VDD - V_BP).
 
 | crossing | fast mode G0 | zero | slow mode G0 | zero | vsp (fast) |
 |---|---|---|---|---|---|
-| ss_cold | +20.9, -9.9, -31.5 | 165 mV | +18.5, +5.6, -1.4 | 25 mV | 0.075 V |
-| ff_hot_low | +54.6, +26.3, +5.5 | none | +14.9, +5.7, +0.4 | none | 0.404 V |
-| ss_hot_high | +32.8, +6.1, -14.4 | 88 mV | +13.9, +4.1, -1.8 | 39 mV | 0.432 V |
-| ss_mos_bcs_rc | +38.3, +8.1, -15.0 | 81 mV | +18.6, +6.6, -0.5 | 9 mV | 0.241 V |
-| ff_mos_wcs_rc | +56.1, +22.1, -3.2 | 16 mV | +13.4, +2.0, -4.5 | 87 mV | 0.441 V |
+| ss_cold | +19.4, -10.8, -32.0 | 170 mV | +25.5, +8.4, -1.4 | 18 mV | 0.076 V |
+| ff_hot_low | +50.3, +23.2, +3.6 | none | +12.9, +1.4, -5.4 | 99 mV | 0.409 V |
+| ss_hot_high | +26.3, +1.0, -18.1 | 118 mV | +16.2, +4.7, -2.5 | 43 mV | 0.438 V |
+| ss_mos_bcs_rc | +34.0, +4.8, -17.3 | 98 mV | +23.5, +8.7, -0.4 | 6 mV | 0.245 V |
+| ff_mos_wcs_rc | +50.8, +18.3, -5.6 | 29 mV | +14.2, +0.2, -8.1 | 122 mV | 0.445 V |
 
-At ff_hot_low G0 stays positive over the whole range in both modes. The
-replica then has to lock at or above VDD, so at this crossing V_BP is
-expected to sit at its top with the core's G0 at +5.5 uS (fast mode): the
-core works with a positive G0, but the lock row would not hold. This case is
-listed on signoff/pending (crossing_ff_hot_low). At the other crossings G0
-changes sign inside the range. VDD less vsn is 24 to 52 mV at every
-crossing, short of the 0.1 V the plan asks, as at the sign-off corners.
+At ff_hot_low G0 stays positive over the whole range in fast mode (+3.6 uS
+at V_BP = VDD). The replica then has to lock at or above VDD, so at this
+crossing V_BP is expected to sit at its top with the core's G0 positive:
+the core works, but the lock row would not hold. This case is listed on
+signoff/pending (crossing_ff_hot_low). At the other crossings, and in slow
+mode at ff_hot_low, G0 changes sign inside the range. VDD less vsn is 42 to
+56 mV in fast mode at every crossing, short of the 0.1 V the plan asks, as
+at the sign-off corners; in slow mode Msn is off (vsn = VSS).
 
 ## Cancel-loop margin (stb bench)
 
@@ -45,15 +47,15 @@ Phase margin in degrees, the worse of the two V_BP ends.
 
 | crossing | fast mode | slow mode |
 |---|---|---|
-| ss_cold | 57.7 | 88.1 |
-| ff_hot_low | 88.5 | 89.7 |
+| ss_cold | 57.7 | 88.0 |
+| ff_hot_low | 88.5 | 89.8 |
 | ss_hot_high | 88.4 | 89.7 |
-| ss_mos_bcs_rc | 86.4 | 89.5 |
+| ss_mos_bcs_rc | 86.4 | 89.4 |
 | ff_mos_wcs_rc | 88.6 | 89.7 |
 
 ## Noise and phases
 
-Input-referred noise, an estimate from .noise (stretch row, 0.5 mV): 1.08 mV
+Input-referred noise (earlier design, see above), an estimate from .noise (stretch row, 0.5 mV): 1.08 mV
 at ss_cold, 3.31 mV at ff_hot_low, 1.24 mV at ss_hot_high and 1.24 mV at
 ss_mos_bcs_rc. At ff_mos_wcs_rc the noise bench stopped on its own check:
 the core's track operating point was not the balanced one (G0 near zero
