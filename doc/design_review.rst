@@ -8,7 +8,8 @@ no part in it and got only the specification and the plan: the first
 reading (DR1 to DR10), the second round on the revised plan (DR11 to DR15
 and its cases S1 to S3), and the review of the headroom change (H1 to H4,
 Bulcom headroom and trim authority). W1 to W5 are what a reading and a run
-of the landed first cut found. Unless a line says otherwise, a result is
+of the landed first cut found; W6 is what a run of the function bench at the
+slow corner found. Unless a line says otherwise, a result is
 from the clean-clone CI run that the README's results table names
 (schematic netlists; no block is drawn yet).
 
@@ -33,37 +34,37 @@ from the clean-clone CI run that the README's results table names
      - high
      - tau = (C_out + CH + C_gs15)/(G0 + g_m15); S5/S6 as transmission gates, widened so that R(S5) CH stays above the crossover at the new output common mode
      - stb (rows stability_fast, stability_slow, V_BP at both ends); func_fast and func_slow recovery decisions (err2, err1)
-     - stb: 57.7 deg at the slow corner in fast mode (V_BP at VDD), 84 to 89 deg elsewhere (signoff sim); recovery decisions (err2) right at every corner in both modes, err1 right at tt
+     - stb: 57.7 deg at the slow corner in fast mode (V_BP at VDD), 86 to 90 deg elsewhere and at the crossings; recovery decisions at 2 mV right at every corner in both modes; at 1 mV right at tt in both modes and at every corner in slow mode, 2 wrong at the slow corner in fast mode (the rows are set at tt) (CI run)
    * - DR3
      - residual budget in the wrong regime: a = 5, x = 0.5 leaves 23 %
      - high
      - a >= 12 and x <= 0.5 on a +3 sigma sample; raw target 6 to 10 mV
      - mc (offset rows, reduction goals); track_ratio printed by func_fast and func_slow
-     - not formed at any corner: many mismatch samples give no figure because the replica does not oscillate (pending: offset_*, doc/attempts/vbp_range.md, attempt 2)
+     - not formed: 11, 20 and 7 of 20 mismatch samples (tt, slow, fast) give no figure; the cancelled figures printed spread with a sigma of 2.8 mV at tt and at the slow corner and 9.0 mV at the fast corner against raw sigmas of 6.2, 13.5 and 15.5 mV (CI run; pending: offset_*, doc/attempts/vbp_range.md, three attempts)
    * - DR4
      - the replica locks below zero by terms that grow in slow mode; the main core regenerates in track
      - high
      - the headroom change (Msp trims a G0 window that crosses zero at every corner), R_f of the replica scaled by 8 with the mode, A_ref lowered
      - g0 bench (G0 against V_BP, both modes); track_ratio in func_fast and func_slow
-     - the core's G0 now changes sign inside V_BP's range at tt and both sign-off extremes (g0 bench); track_ratio in the CI run: 3.0 at tt, 2.1 at the fast corner and far over 2 at the slow corner in fast mode (regeneration in track there, 3 wrong decisions), 1.6 to 1.9 in slow mode; open (pending: function_fast)
+     - G0 changes sign inside V_BP's range at tt and both sign-off extremes in both modes (g0 bench) and is positive at every nominal lock (+8 to +12 uS fast, about +1 to +2 uS slow); func_fast and func_slow decide every decision right at every corner (CI run). The slow-corner failures first read as regeneration in track were the bench's input arriving inside the latch (W6); track_ratio is not a G0 reading there, since S1/S2 close about 1.7 ns after the track edge at the slow corner
    * - DR5
      - a stuck bulk loop (replica not oscillating or latched) passes both bulk rows
      - high
-     - the bulk benches fail unless the amplitude is within 20 % of A_ref, and start a second slicer from a latched replica
-     - bulk_fast, bulk_slow
-     - the benches fail as they should where the replica is off A_ref by over 20 % (slow and fast corners in the CI run); at tt the start from a latched replica ends within 0.09 mV of the other (signoff sim)
+     - the bulk benches fail unless the amplitude is within 20 % of A_ref; the start from a latched replica runs beside one from the preset in its own unclocked benches (bulk_start_fast, bulk_start_slow), so the clocked bulk benches simulate one slicer
+     - bulk_fast, bulk_slow; bulk_start_fast, bulk_start_slow (rows latched_start_fast, latched_start_slow, within 5 mV)
+     - latched_start rows met at every corner (CI run); the 20 % amplitude check holds in bulk_fast and bulk_slow at every corner where they give figures
    * - DR6
      - a bang-bang pump cannot meet settle and ripple together
      - medium
-     - a proportional pump into C_INT with a zero, scaled with the mode
+     - a PI pump (transconductor into C_INT with R_Z), scaled with the mode
      - bulk_fast, bulk_slow (settle_us, ripple over two loop time constants)
-     - settle_us 2.2 us (fast) and 6.1 us (slow) at tt in signoff sims with this commit's decks, V_BP ripple 2.5 mV peak to peak (fast); no figure in the CI run (pending: settle_*)
+     - settle_us 1.77 (tt), 1.78 (slow), 1.98 us (fast) in fast mode; in slow mode met at the slow and fast corners, no figure at tt, where V_BP left its band 1 us before the decisions; V_BP ripple 2.4 to 3.6 mV peak to peak (CI run; pending: settle_*)
    * - DR7
      - decisions start before V_BP settles; clocking moves g_sw unseen
      - medium
      - V_BP read at the first and last decision of every whole-circuit bench, in one include (benches/vbp_step.inc)
      - rows vbp_steady_func_fast, vbp_steady_func_slow; mc and bulk end with ERROR beyond 5 mV
-     - V_BP moved 1.8 to 3.7 mV over the decisions in both function benches at every corner, now with the clock running before the measured decisions
+     - V_BP moved under 2 mV over the decisions in both function benches at every corner (CI run); in the mc bench it moved over 5 mV in 9 (tt) and 8 (slow corner) of 20 samples: V_BP's lock depends on the decisions' overdrive (pending: clocked_vbp)
    * - DR8
      - the core's outputs rest at the SR latch's threshold and glitch q before the decision
      - medium
@@ -75,25 +76,25 @@ from the clean-clone CI run that the README's results table names
      - medium
      - seq 0.7, regeneration 0.6, SR 0.3 ns; the latch-start edge passes one flop and one driver
      - func_fast prints each segment beside tcq_ns (row delay)
-     - tcq_ns 1.21 (tt), 1.99 (slow), 1.52 (fast) ns, each under 2.0 ns, the slow corner by 7 ps
+     - tcq_ns 1.18 (tt), 1.80 (slow), 1.51 (fast) ns, each under 2.0 ns (CI run)
    * - DR10
      - the mismatch bench alone could exceed CI's time
      - medium
      - binary search with the step halved every decision; mc and bulk run the slicer with bench phases; settle windows cut to the bulk benches' settling
      - doc/runtimes.md, bench by bench, and the whole CI run
-     - missed: the CI run took 67 minutes (22:00:10 to 23:06:46 UTC, spec check 3453 s, faults check 539 s) on 8 cores, the mc bench 60 % of its simulation time (doc/runtimes.md; pending: ci_time)
+     - missed: the CI run took 55 minutes on 8 cores and 24,950 core-seconds, the mc bench 63 % of them (doc/runtimes.md; pending: ci_time); cut since the last whole run: the bulk benches' step response unclocked and their latched start moved to short unclocked benches, the planted fault's bench
    * - DR11
      - the replica's DC offset reads as amplitude and parks V_BP
      - high
      - the detector regulates on the AC amplitude; a separate DC detect handles a latched replica; the replica's own RC feedback holds it at DC
      - bulk runs at the slow corner in each mode with a 3-sigma offset planted on the replica; each mc sample's replica amplitude and V_BP
-     - the replica's own RC holds it at DC; bulk_offset_fast at the slow corner read 55 mV against 40 mV of A_ref (no figure); the mc samples show the replica failing to oscillate, which traces to the detector's mismatch, not the replica's offset (pending: replica_offset_*, replica_amplitude_*)
+     - bulk_offset_fast met at the slow corner (24 mV planted); bulk_offset_slow gave no figure there (its step window was under four loop time constants, 3.5 us; amplitude 18 % under A_ref) (CI run; pending: replica_offset_slow)
    * - DR12
      - switched gate charge steps the on-levels, worth the whole G0 window
      - medium
      - on-level lines decoupled and sunk at a current that recovers them before track
      - func_fast and func_slow print vsp_track_mv and vsn_track_mv (rows vsp_track_*, vsn_track_*, at most 1 mV)
-     - vsp_track_mv in func_fast 1.93 (tt), 1.50 (slow), 1.62 (fast) mV, over 1 mV (pending); vsn_track_mv 0.70, 0.67, 0.99 mV; in func_slow both under 0.9 mV
+     - vsp_track_mv and vsn_track_mv under 1 mV in both function benches at every corner (CI run), after the vsp line went to 14 units (doc/failures.md 60 to 63); in slow mode Msn is off (vsn = VSS)
    * - DR13
      - the extracted rows could be judged on schematics
      - medium
@@ -103,15 +104,15 @@ from the clean-clone CI run that the README's results table names
    * - DR14
      - the replica loop's own stability was not shown
      - medium
-     - locked rows loop_stability_fast and loop_stability_slow from V_BP's step response at lock
+     - locked rows loop_stability_fast and loop_stability_slow from V_BP's step response at lock, taken unclocked after the decisions (the clock stops at tend)
      - bulk_fast, bulk_slow (pm_deg)
-     - 71.4 deg (fast) and 72.1 deg (slow) at tt in signoff sims; no figure in the CI run (pending: loop_stability_*)
+     - margin estimates 57.7 (tt), 73.8 (fast) deg in fast mode, no figure at the slow corner (estimate 70.5 deg, step window too short); slow mode met at the slow and fast corners, no figure at tt (estimate 62.1 deg) (CI run; pending: loop_stability_*)
    * - DR15
      - a change of the speed pin lands on the other mode's lock
      - medium
      - the g0 bench prints where G0 crosses zero in each mode and their difference; re-lock time measured outside CI
      - g0 (zero_diff_mv); make target for the speed toggle
-     - zero_diff_mv printed by the g0 bench; the speed-toggle target is not built (pending: speed_toggle)
+     - make toggle at tt on the design before the detector's 9/8 pair: 100 to 12.5 MS/s re-locked in 2.72 us with no wrong decision; 12.5 to 100 MS/s no wrong decision, but V_BP undershot to 160 mV below VDD and had not settled 2 us after the toggle (doc/toggle.md; pending: speed_toggle); zero_diff_mv printed by the g0 bench
    * - S1
      - in slow mode a DC-coupled detector reads the replica's offset as amplitude and stops the loop
      - high
@@ -135,13 +136,13 @@ from the clean-clone CI run that the README's results table names
      - high
      - bleed sources, low-density M5/M6, the Msp on-level diode in weak inversion with its well at mid-range V_BP, Msn carrying most of g_sw (Bulcom headroom and trim authority)
      - g0 bench at every corner and crossing
-     - G0 changes sign inside the range at tt and at both extremes in both modes (g0 bench); at ff, 1.08 V, 85 C it stays positive (doc/crossings.md); vsp is 0.075 V at the slow corner and VDD less vsn is 23 to 52 mV (pending)
+     - G0 changes sign inside the range at tt and at both extremes in both modes (g0 bench); at ff, 1.08 V, 85 C it stays positive in fast mode (doc/crossings.md); vsp is 0.076 V at the slow corner and VDD less vsn is 42 to 51 mV in fast mode (pending: vsp_margin_fast, vsn_headroom_fast, doc/failures.md 62)
    * - W2
      - track regeneration at the lock (track_ratio 2.66 at tt): the replica locked at 208 mV peak to peak, above the pair's linear range
      - high
      - A_ref lowered; k kept on Msp with matched fingers
      - track_ratio in func_fast and func_slow
-     - A_ref 51 mV (fast) and 39 mV (slow) at tt; track_ratio 3.0 in func_fast at tt with the on-levels clocked, 1.8 in func_slow; the lower A_ref made the detector's mismatch decisive (DR3)
+     - A_ref 67 mV (fast) and 61.5 mV (slow) at tt with the detector's reference at 9/8, and the core's G0 positive at every nominal lock (DR4)
    * - W3
      - start-up ran to VDD first and took 2.5 us to come back: every bench paid that settle window
      - medium
@@ -160,6 +161,12 @@ from the clean-clone CI run that the README's results table names
      - see DR1, S3, DR2
      - mc, mc_known, stb
      - known_offset met (DR1); no SR flip (S3); stability_slow 88.1 deg and better at every corner (stb); samples without a figure remain, now from the replica (DR3)
+   * - W6
+     - the function benches applied each input 0.3 T after the previous decision's latch edge; at the slow corner latch starts about 0.7 ns after its clk4 edge, and S1/S2 conduct through latch, so the next input drove the input pair into a latch that had not split
+     - high
+     - each input is applied after the latch before it has ended and held through its own latch (benches/bulcom_tb.inc), as the mc and bulk benches did; the datasheet states the hold; opening S1/S2 at latch start is not tried
+     - func_fast at the slow corner (row function_fast)
+     - function_fast met at every corner (CI run; doc/failures.md 64, 65)
    * - H1
      - slow mode at the slow corner leaves about 2 uS of margin, and C/tau_RC was not scaled with the mode
      - high
@@ -171,13 +178,13 @@ from the clean-clone CI run that the README's results table names
      - high
      - not yet: larger Msn and bleed devices, one mirror bank for bleeds and tails are open; mc samples print V_BP and the replica's amplitude
      - mc (20 samples a corner); bulk runs on mismatch samples
-     - shown by the mc samples: the replica's amplitude runs from 0.01 to 2.6 of A_ref over the samples; the detector's reference ratio (1.02) is the larger part of it; not fixed (pending: replica_mismatch)
+     - shown by the mc samples: with the detector's reference at 9/8 the amplitude holds 0.47 to 1.22 of A_ref at tt, but at the fast corner several samples barely oscillate with V_BP at its top (amp_ratio down to 0.011), the replica's own mismatch against the core; not fixed (pending: replica_mismatch)
    * - H3
      - at power-up and after a speed change V_BP can sit where the core's G0 is negative until the loop relocks
      - medium
      - the preset puts V_BP where the loop starts from a known side; the speed-toggle run measures the relock
      - bulk benches from the preset; make target for the speed toggle
-     - the preset is V_BP's top, the oscillating side of any lock inside the range (bulk loop); the speed-toggle run is not built
+     - the preset is V_BP's top, the oscillating side of any lock inside the range; the speed-toggle run: see DR15
    * - H4
      - vwr is R times I in absolute terms, so a poly corner shifts it by 25 mV
      - medium

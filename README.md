@@ -205,7 +205,7 @@ yet.
 ## Documents
 
 - doc/design_review.rst: the review table, one line for each case that a
-  review found (DR1 to DR15, S1 to S3, W1 to W5, H1 to H4), with its
+  review found (DR1 to DR15, S1 to S3, W1 to W6, H1 to H4), with its
   severity, its fix and the test or run that covers it.
 - doc/headroom.md: the changed part of the plan (headroom and trim
   authority).

@@ -70,3 +70,5 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 66 | mc at tt, 3 mismatch samples: V_BP moved 6.4, 10.5 and 12.3 mV over the decisions, no figures (signoff sim) | the clocked decisions before tc0 had been given +-30 mV to shorten the run; once the searches' decisions near balance began, V_BP moved about 10 mV (V_BP printed every 50 ns, sample 2): the on-level lines' load depends on how long the latch takes to split, and the replica follows them | back to zero input before tc0 (near balance, as the searches); that V_BP depends on the decisions' overdrive is on the pending list (clocked_vbp) |
 | 67 | bulk_slow at tt stopped at 0.38 ns, timestep too small at node ibias, once the latched-start slicer had moved to its own bench | trtol 15 in the deck, which two slicers had needed | the slow bulk decks run at the configuration's trtol 40 |
 | 68 | Slow mode, after the detector redesign: func_slow's V_BP moved 17.8 mV (tt) and 7.1 mV (slow corner) over its decisions, bulk_slow's was still moving at 8.6 us at the slow corner | the windows were set for the earlier loop: 9 us with 10 clocked decisions | tset 12 us with the last 50 decisions clocked in func_slow, bulk_slow and bulk_offset_slow, 12 us in bulk_start_slow |
+| 69 | The planted S5/S6 fault, aimed at stability_fast to save CI time, was not caught (CI run of 53fa5f5) | on the patched copy the stb bench read 0 deg at tt, but at the slow corner in fast mode the broken loop's response never reached -90 deg, so the bench printed ERROR and no figure; a row with a run that gives no value is no catch | the fault aimed back at function_fast_tt (func_fast at tt, wrong decisions) |
+| 70 | bulk_fast at the slow corner, bulk_offset_slow at the slow corner and bulk_slow at tt gave no figures (CI run of 53fa5f5) | step windows under four loop time constants (1.25 us fast at the slow corner, 3.5 us slow with 24 mV planted) and, at tt in slow mode, V_BP leaving its band 1 us before the decisions with 50 clocked | step windows 6 us fast and 16 us slow (unclocked, cheap), bulk_slow and bulk_offset_slow at 14 us with 80 clocked decisions |

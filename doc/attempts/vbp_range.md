@@ -161,8 +161,8 @@ Why it falls short, where it does:
 - In slow mode V_BP wanders by about 10 mV when the slicer is clocked (the
   scratch runs, unclocked, hold it within 2 mV).
 - The nominal lock at the fast corner in fast mode sits 13 mV below VDD and
-  at the slow corner 225 mV: the spread is the on-levels' (another change
-  to vsn, vsp and Msn is under way).
+  at the slow corner 225 mV: the spread is the on-levels' (the on-level
+  lines' second pass, doc/headroom.md, was made beside this attempt).
 
 - At the slow corner the loop is slow where the lock sits near an end of the
   range: fast mode near the floor (0.565 us), slow mode still settling at
@@ -170,3 +170,32 @@ Why it falls short, where it does:
 
 Not run: bulk_fast and bulk_slow at the fast corner, bulk_offset_fast and
 bulk_offset_slow, mismatch at the slow and fast corners, the mc bench.
+
+### Attempt 3 in the whole circuit (CI run)
+
+With the on-level lines' second pass merged (doc/headroom.md) and the bench
+windows set for the new loop, the clean-clone CI run that the README names
+read, with nominal devices: V_BP locked 132, 161 and 35 mV below VDD in
+fast mode (bulk_fast at tt, slow and fast corners) and inside the range in
+slow mode; the amplitude within 20 % of A_ref wherever the bulk benches gave
+figures; the core decides every function and 2 mV recovery decision right
+at every corner in both modes (func_fast, func_slow).
+
+On the 20 mismatch samples a corner (mc, fast mode): the amplitude held
+0.47 to 1.22 of A_ref at tt (1.02 reference: 0.01 to 2.2), 0.82 to 2.32 at
+the slow corner and 0.011 to 1.06 at the fast corner, where several
+samples barely oscillate with V_BP at its top. The offset rows are still not
+formed: at tt 9 samples and at the slow corner 8 lose their figures
+because V_BP moved over 5 mV during the searches (its lock depends on the
+decisions' overdrive, and the fast-mode loop's time constant is about 1.2 us
+at the slow corner against 0.5 us of clocked decisions before the searches);
+at the slow corner the trip point moved by over 4 mV during every run. The
+cancelled figures that were printed spread with a sigma of 2.8 mV (tt and
+slow corner) and 9.0 mV (fast corner), against raw sigmas of 6.2, 13.5 and
+15.5 mV: the cancellation removes little, and its residual's source is not
+traced.
+
+This is the third recorded attempt. The rows vbp_range_*, settle_*,
+loop_stability_* are met at most corners; the offset rows, the reduction
+goals and the mismatch rows (replica_amplitude_*, vbp_window_*, memory_*)
+stay on signoff/pending as unmet with these figures.
