@@ -14,7 +14,12 @@ track-and-latch comparator", 2012).
 Status: every block is at transistor level (schematics, not yet drawn). The
 core's output stage, the track switches' on-levels, the replica and the bulk
 loop's detector were redesigned for headroom at 1.08 V and -40 C (Bulcom
-headroom and trim authority, doc/headroom.md). What is met and what is not
+headroom and trim authority, doc/headroom.md), and the detector's reference
+raised to 9/8 of its sensing pair so that the lock amplitude holds over the
+corners. The function, recovery, delay, power and cancel-loop stability
+rows are met wherever the specification sets them, on the schematic; the
+offset rows are not formed on the
+mismatch samples (doc/attempts/vbp_range.md). What is met and what is not
 is in the table below and in `signoff/pending`.
 
 ## Block diagram
