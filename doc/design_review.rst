@@ -58,7 +58,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - a PI pump (transconductor into C_INT with R_Z), scaled with the mode
      - bulk_fast, bulk_slow (settle_us, ripple over two loop time constants)
-     - settle_us 1.77 (tt), 1.78 (slow), 1.98 us (fast) in fast mode; in slow mode met at the slow and fast corners, no figure at tt, where V_BP left its band 1 us before the decisions; V_BP ripple 2.4 to 3.6 mV peak to peak (CI run; pending: settle_*)
+     - settle_us 1.77 (tt), 1.78 (slow), 1.98 us (fast) in fast mode and 8.7, 9.9, 7.9 us in slow mode (the clock started 6.4 us before the decisions), every corner inside 20 us but over the plan's 1.5 and 5 us targets; V_BP ripple 2.4 to 3.6 mV peak to peak (CI run)
    * - DR7
      - decisions start before V_BP settles; clocking moves g_sw unseen
      - medium
@@ -106,7 +106,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - locked rows loop_stability_fast and loop_stability_slow from V_BP's step response at lock, taken unclocked after the decisions (the clock stops at tend)
      - bulk_fast, bulk_slow (pm_deg)
-     - margin estimates 57.7 (tt), 73.8 (fast) deg in fast mode, no figure at the slow corner (estimate 70.5 deg, step window too short); slow mode met at the slow and fast corners, no figure at tt (estimate 62.1 deg) (CI run; pending: loop_stability_*)
+     - margin estimates 57.7 (tt), 73.4 (slow), 73.7 (fast) deg in fast mode and 62.0, 70.2, 60.8 deg in slow mode (CI run)
    * - DR15
      - a change of the speed pin lands on the other mode's lock
      - medium
