@@ -88,7 +88,7 @@ from the clean-clone CI run that the README's results table names
      - high
      - the detector regulates on the AC amplitude; a separate DC detect handles a latched replica; the replica's own RC feedback holds it at DC
      - bulk runs at the slow corner in each mode with a 3-sigma offset planted on the replica; each mc sample's replica amplitude and V_BP
-     - bulk_offset_fast met at the slow corner (24 mV planted); bulk_offset_slow gave no figure there (its step window was under four loop time constants, 3.5 us; amplitude 18 % under A_ref) (CI run; pending: replica_offset_slow)
+     - the replica's own RC holds it at DC; with 24 mV planted at the slow corner the amplitude stays within 20 % of A_ref in both modes (11.9 % fast, 15.1 % slow; rows replica_offset_*); the mc samples show the replica barely oscillating in some samples at the fast corner, which traces to the replica's mismatch against the core (H2) (CI run)
    * - DR12
      - switched gate charge steps the on-levels, worth the whole G0 window
      - medium
