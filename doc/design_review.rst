@@ -82,7 +82,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - binary search with the step halved every decision; mc and bulk run the slicer with bench phases; settle windows cut to the bulk benches' settling
      - doc/runtimes.md, bench by bench, and the whole CI run
-     - missed: the CI run took 55 minutes on 8 cores and 24,950 core-seconds, the mc bench 63 % of them (doc/runtimes.md; pending: ci_time); cut since the last whole run: the bulk benches' step response unclocked and their latched start moved to short unclocked benches, the planted fault's bench
+     - missed: the CI run of 53fa5f5 took 55 minutes on 8 cores and 24,950 core-seconds, the mc bench 63 % of them (doc/runtimes.md; pending: ci_time); cut since the last whole run: the bulk benches' step response unclocked and their latched start moved to short unclocked benches, the planted fault's bench
    * - DR11
      - the replica's DC offset reads as amplitude and parks V_BP
      - high
