@@ -1,0 +1,167 @@
+# Attempts: the cancelled offset
+
+Rows: offset_tt, offset_slow, offset_fast, memory_tt, memory_slow,
+memory_fast and the offset_reduction goals.
+
+Attempt 1 is the design that the README's CI run measured: cancelled
+offsets with a sigma of 2.81, 2.82 and 8.95 mV at tt, the slow and the fast
+corner against raw sigmas of 6.2, 13.5 and 15.5 mV, some samples reading
+more offset with cancellation on than off, and at the slow corner forced
+decisions at off_mv +- 4 mV wrong in 12 of 20 samples (the pending list).
+
+## Attempt 2: the residual traced
+
+What was run. Scratch decks built from the mc bench: its servo include,
+its slicer harness and the leaf netlists of bias, insw, core, phases and
+srlatch, with the replica and the bulk loop left out and V_BP held by an
+ideal source at its lock (1.078 V at tt; 0.839 V at the slow corner, VDD
+less the 241 mV of the CI run's bulk_fast there). Fast mode, nominal
+devices, 0.3 us of settling with its last 20 decisions clocked, then the
+bench's searches: 12 decisions with oc_en = 0 (raw_mv), one that lets CH
+settle, 12 with oc_en = 1 (off_mv). One threshold shift a run, by alter on
+the PSP instance's delvto as the known-offset bench does, of one sigma of
+that device from the kit's coefficients (3.9 mV um for sg13_lv_nmos, 2.2 mV
+um for sg13_lv_pmos, over the square root of the whole device's W L);
+CH1 by one sigma of its area, 0.2 % (1 % um over 5 um), as an ideal
+0.076 fF beside it. Each figure is the shift from the nominal run (raw
++0.016 mV, off -0.172 mV). The searches end on a grid of 16 to 31 uV, so a
+shift under about 0.03 mV reads as 0.
+
+### Contributions at tt (V_BP held at 1.078 V)
+
+| device | size | sigma of Vt | raw shift | cancelled shift | pair (x 1.41) |
+|---|---|---|---|---|---|
+| M31 latch pull-down | 2u/0.13u | 7.65 mV | +0.87 mV | +0.69 mV | 0.97 mV |
+| M17p S5 p half | 12u/0.13u | 1.76 mV | 0 | +0.34 mV | 0.49 mV |
+| M5 cross-coupled load | 8u/0.3u | 1.42 mV | -1.00 mV | +0.25 mV | 0.35 mV |
+| M1 input device | 4u/0.3u | 3.56 mV | +3.97 mV | -0.16 mV | 0.22 mV |
+| M19p S5 p dummy | 6u/0.13u | 2.49 mV | 0 | -0.16 mV | 0.22 mV |
+| M7 latch pull-up | 2u/0.13u | 4.31 mV | -0.03 mV | -0.16 mV | 0.22 mV |
+| M15 feedback device | 6u/0.3u | 2.91 mV | +4.97 mV | -0.13 mV | 0.18 mV |
+| CH1 area | 25 um2 | 0.2 % | 0 | +0.09 mV | 0.13 mV |
+| Mbl1 bleed source | 8u/1u | 0.78 mV | -0.50 mV | +0.03 mV | 0.04 mV |
+| M3 cascode | 4u/0.13u | 5.41 mV | +1.50 mV | 0 | 0 |
+| M17 S5 n half | 6u/0.13u | 4.42 mV | 0 | 0 | 0 |
+| M19 S5 n dummy | 3u/0.13u | 6.24 mV | 0 | 0 | 0 |
+| M25, M26 equaliser | 1u/0.13u | 10.8, 6.1 mV | 0 | 0 | 0 |
+| Msn, Msp track switches | 1.6u/0.5u, 4.8u/0.3u | 4.36, 1.83 mV | 0 | 0 | 0 (one device across the outputs) |
+| M13, M14 tails | 12u/1u | 1.13 mV | 0 | 0 | 0 (common mode) |
+| Mbs1 bleed switch | 4u/0.13u | 3.05 mV | -0.03 mV | 0 | 0 |
+| insw S1 n, p; S3 n, p | 1u, 2u; 0.5u, 1u /0.13u | 10.8, 4.31; 15.3, 6.1 mV | 0 | 0 | 0 |
+
+Against the plan's budget (Bulcom architecture, Budgets), one sigma, the
+pairs added in quadrature:
+
+| term | budget | traced |
+|---|---|---|
+| loop term (M1, M15, M5 in track, bleeds) | 0.5 mV | 0.45 mV |
+| S5/S6 charge injection (p halves, p dummies, CH) | 0.4 mV | 0.55 mV |
+| input switches | 0.3 mV | under 0.04 mV |
+| latch after the track gain (M31/M32, M7/M8) | 0.3 mV | 1.0 mV |
+| V_BP ripple | 0.1 mV | not planted (V_BP ideal) |
+| all | 0.8 mV | 1.2 mV |
+
+The latch pull-downs are the largest term: the cancel loop does not see
+them (they conduct in latch only), so they are divided only by the gain
+that the outputs have at the start of latch. At the end of track the
+outputs carry 2.7 to 3.0 times the input (fitted over the searches' last
+eight decisions); M31's 7.65 mV reads as 0.69 mV, a division by about 11,
+so the outputs grow further early in latch before M31/M32 take over (not
+traced in detail). The S5
+p half matters and the n half does not: at tt the hold node sits near
+0.6 V, where the n half, whose gate swings to 1.2 V, is barely on and holds
+little channel charge.
+
+The level of V_BP moves the residual little. With 10 mV planted on M1:
+off_mv +0.05, -0.23, -0.67, -0.98 and -1.23 mV at V_BP = 0.95, 1.0, 1.078,
+1.15 and 1.2 V (raw_mv 10.48 to 11.01 mV). Neither this nor any device
+above gives the CI run's 2.81 mV at tt: its excess lies outside what these
+decks hold, with V_BP moving during the searches and the replica's lock
+per sample the candidates left (not traced here); the mobility, width and
+length draws of the kit's mismatch were not planted.
+
+A cheaper read. The differential output at the end of track, fitted
+against the input over the eight decisions of a search that lie within
++-2.5 mV, gives the trip point of the track-phase terms within 0.03 to
+0.08 mV of the search (nominal -0.169 against -0.172 mV; the S5 p half
++0.199 against +0.172; CH1 -0.066 against -0.078; M5 -0.004 against
++0.078), but it cannot see the latch's own offset (M31: -0.62 against
++0.17 mV from the search). Latch devices need the search.
+
+### The slow corner (V_BP held at 0.839 V)
+
+With 10 mV planted on M1 and the input held at zero, the cancelled trip
+point moved every decision: h1 - h2 at the end of cancel read +16.7 and
+-1.3 mV in turn, the decisions alternated 1, 0, 1, 0, and the outputs at the
+end of track read +22 and -28 mV, about +-7.7 mV at the input with the
+corner's track gain of 3.3 (the +-30 mV decisions read +-95 mV there). It
+follows the last decision, not the input: with +-30 mV inputs h1 - h2 kept
+the same alternation. vicm stayed within 14 uV of 0.7 V at the end of every
+cancel, so its 10 kOhm is not the cause.
+
+Cause (waveforms of decisions 4 and 5). In reset the equaliser (1u n, 1u p)
+sits near threshold at the 0.58 V common mode: with G0 its conductance was
+about 20 uS, and the outputs carried the hold nodes' error amplified,
+g_m15 (h1 - h2 error) / (G_eq + G0), 33 to 35 mV with the sign of the last
+decision, flat over the last 0.3 T of reset. S5/S6 closing shares that
+onto CH at once (h1 - h2 stepped by 7 to 11 mV within 0.1 T), and the
+cancel loop, settling with a time constant of about 0.65 ns in the 0.75 T
+that S5/S6 conduct, ends on the other side of its target. The hold nodes'
+own disturbance over latch (the outputs' full swing through S5's off
+capacitance) came back within 1.3 mV by the end of reset.
+
+### The change
+
+The equaliser's halves from 1u to 8u each (cells/core.cir), drawn as two
+4u devices of two fingers with source and drain swapped, and the replica's
+off equaliser to half of them (cells/replica.cir). A single 8u device of
+four fingers moved the nominal cancelled offset from -0.17 to -0.52 mV at
+tt (an even finger count puts more junction on the source side); the
+swapped pair reads -0.17 mV again.
+
+Figures:
+
+- Slow corner, the mc bench's searches and memory block (nmem = 3, forced
+  decisions at off_mv +- 4 mV), V_BP held. Before: with nominal devices
+  h1 - h2 alternated +-8.7 mV through the cancelled search and after it, a
+  decision forced at off_mv + 4 mV came out 0, and off_mv read +1.33 mV
+  (-1.33 mV with 10 mV on M1, whose raw_mv read 23.97 mV). After: h1 - h2
+  moved by +-0.2 mV at most, every forced decision came out right, off_mv
+  read -0.077 mV nominal and -0.016 mV with 10 mV on M1 (raw_mv 14.01 mV,
+  still 40 % over the planted 10 mV there). Both memory searches still
+  ended on one side in both runs: the trip point after the forced
+  decisions lay about 0.1 mV above off_mv, beyond their +-0.125 mV reach
+  from off_mv, so memory_slow would still be withheld.
+- Slow corner, 10 mV on M1, fixed inputs: the reset residue fell from
+  +-33 to +-35 mV to under 0.6 mV; h1 - h2 at the end of cancel held 7.3 to
+  7.7 mV (8.0 and 7.2 right after the +-30 mV decisions, settling back),
+  and at zero input every decision came out the same (q = 0; outputs -4.2
+  to -6.1 mV at the end of track). With 4u halves the alternation was
+  still +-3 mV on h1 - h2 (reset residue +-6 mV).
+- tt, V_BP held: nominal raw +0.016 and off -0.172 mV as before; the S5 p
+  half +0.34, CH1 +0.09 and M5 +0.25 mV as before; with the 8u four-finger
+  version M31 +0.69 and M1 -0.16 mV as before, and the raw reading of the
+  3.56 mV on M1 fell from 3.97 to 3.59 mV (the stronger equaliser holds the
+  outputs while oc_en = 0).
+- stb: 88.0 deg at tt, 58.1 deg at the slow corner (fast mode, V_BP at
+  VDD; 63.3 at VDD - 0.25 V), 89.1 deg at the fast corner; slow mode 88.0
+  to 89.8 deg.
+- func_fast at tt: see below.
+
+Tried and not kept: M31/M32 at 8u/0.26u (four fingers) with the 4u
+equaliser halved M31's term at tt (+0.34 mV for its 2.70 mV sigma) but
+moved the nominal cancelled offset to -0.42 mV and doubled the slow
+corner's alternation (h1 - h2 +-5.8 mV against +-2.9): their gate charge
+loads the outputs through cancel and track.
+
+### Why it falls short
+
+- At tt the traced residual is 1.2 mV, against the plan's 0.8 mV: the latch
+  pull-downs alone give 0.97 mV for the pair, three times their budget,
+  because the outputs carry only about 3 times the input at the end of
+  track. A longer track window (S1/S2 close late in track, Design
+  failures, 64), or latch devices that load the outputs less per unit of
+  matching, would cut it; neither is done.
+- The S5/S6 p halves and their dummies give 0.55 mV against 0.4.
+- The CI run's 2.81 mV at tt is not explained by these terms; the mc
+  bench was not rerun on this change.
