@@ -40,10 +40,8 @@ M31 outn outp xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, in lat
 M32 outp outn xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, matched to M31
 M33 xl en xf vss sg13_lv_nmos w=2u l=0.13u ; foot switch, on in latch: off in track, so M31/M32 are not in G0
 RF xf vss vss rppd w=0.5u l=29u b=0 ; foot resistor, 15 kOhm: about 20 uA in both modes (vbn units fell to 2.5 uA in slow mode and left q 20 ns late at the fast corner); a rail-to-rail pull-down let the input and feedback pairs conduct backwards from the high output (200 uA in latch), limited they carry at most this
-M25 outp eq outn vss sg13_lv_nmos w=4u l=0.13u ng=2 ; equaliser (n half), one of two, 8u a half: at the slow corner both halves sit near threshold at the 0.58 V common mode; at 1u (and 4u) a half, reset left the hold nodes' error amplified on the outputs, the cancel did not settle it, and the trip point alternated decision by decision (Design failures, 71)
-M25b outn eq outp vss sg13_lv_nmos w=4u l=0.13u ng=2 ; equaliser (n half), the other of two, source and drain swapped: an even finger count puts more junction on the source side, and one 8u device of four fingers moved the offset by 0.34 mV
-M26 outp eq_b outn vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; equaliser (p half), one of two
-M26b outn eq_b outp vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; equaliser (p half), the other of two, swapped as M25b
+M25 outp eq outn vss sg13_lv_nmos w=1u l=0.13u ; equaliser (n half): reset, and cancel with oc_en = 0
+M26 outp eq_b outn vdd sg13_lv_pmos w=1u l=0.13u ; equaliser (p half)
 * ---- bleed sources (Bulcom architecture, Headroom and trim authority)
 Mbl1 outn pb sb1 vdd sg13_lv_pmos w=8u l=1u ng=4 ; bleed source, 4 pb units (20 uA fast): carries most of the output's DC current past M5
 Mbs1 sb1 en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; bleed switch at the supply side, off in latch: the falling output then has the tails' whole current (with the bleed on it had 10 uA and tcq was 3 ns); full gate drive, so its drop is small and copied in the pb diode

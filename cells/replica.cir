@@ -32,10 +32,8 @@ M8 osc_p vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ; as M7, for osc_p
 M31 osc_n osc_p xl vss sg13_lv_nmos w=1u l=0.13u ; cross-coupled pull-down, off as in track (core's M31 halved)
 M32 osc_p osc_n xl vss sg13_lv_nmos w=1u l=0.13u ; as M31, for osc_p
 M33 xl vss vss vss sg13_lv_nmos w=1u l=0.13u ; their foot switch, off (core's M33 halved)
-M25 osc_p vss osc_n vss sg13_lv_nmos w=2u l=0.13u ; equaliser n half, off as in track: half of the core's M25 (one of its 2u fingers)
-M25b osc_n vss osc_p vss sg13_lv_nmos w=2u l=0.13u ; half of the core's M25b, swapped as there
-M26 osc_p vdd osc_n vdd sg13_lv_pmos w=2u l=0.13u ; equaliser p half, off: half of the core's M26
-M26b osc_n vdd osc_p vdd sg13_lv_pmos w=2u l=0.13u ; half of the core's M26b, swapped as there
+M25 osc_p vss osc_n vss sg13_lv_nmos w=0.5u l=0.13u ; equaliser n half, off as in track (core's M25 halved)
+M26 osc_p vdd osc_n vdd sg13_lv_pmos w=0.5u l=0.13u ; equaliser p half, off
 * ---- bleed sources, as in the core
 Mbl1 osc_n pb sb1 vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, half of the core's
 Mbs1 sb1 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, half of the core's, on as in track

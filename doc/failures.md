@@ -72,6 +72,6 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 68 | Slow mode, after the detector redesign: func_slow's V_BP moved 17.8 mV (tt) and 7.1 mV (slow corner) over its decisions, bulk_slow's was still moving at 8.6 us at the slow corner | the windows were set for the earlier loop: 9 us with 10 clocked decisions | tset 12 us with the last 50 decisions clocked in func_slow, bulk_slow and bulk_offset_slow, 12 us in bulk_start_slow |
 | 69 | The planted S5/S6 fault, aimed at stability_fast to save CI time, was not caught (CI run of 53fa5f5) | on the patched copy the stb bench read 0 deg at tt, but at the slow corner in fast mode the broken loop's response never reached -90 deg, so the bench printed ERROR and no figure; a row with a run that gives no value is no catch | the fault aimed back at function_fast_tt (func_fast at tt, wrong decisions) |
 | 70 | bulk_fast at the slow corner, bulk_offset_slow at the slow corner and bulk_slow at tt gave no figures (CI run of 53fa5f5) | step windows under four loop time constants (1.25 us fast at the slow corner, 3.5 us slow with 24 mV planted) and, at tt in slow mode, V_BP leaving its band 1 us before the decisions with 50 clocked | step windows 6 us fast and 16 us slow (unclocked, cheap), bulk_slow and bulk_offset_slow at 14 us with 80 clocked decisions |
-| 71 | At the slow corner in fast mode the cancelled trip point moved every decision: with nominal devices and V_BP held at 0.839 V, h1 - h2 at the end of cancel alternated +-8.7 mV through the mc bench's searches and a decision forced at off_mv + 4 mV came out 0; with 10 mV planted on M1 and zero input the decisions alternated 1, 0, 1, 0 (outputs +22 and -28 mV at the end of track, about +-7.7 mV at the input). The CI run's forced decisions at off_mv +- 4 mV were wrong in 12 of 20 samples (scratch decks from the mc bench) | the equaliser (1u n, 1u p) sits near threshold at the 0.58 V common mode: with G0 it gave about 20 uS, so in reset the outputs carried the hold nodes' error amplified, g_m15 dh / (G_eq + G0), 33 to 35 mV with the sign of the last decision; S5/S6 closing shared that onto CH, and the cancel loop, settling at about 0.65 ns in the 0.75 T that S5/S6 conduct, handed the next decision a hold error of the other sign | equaliser halves of 8u each, as two 4u devices of two fingers with source and drain swapped: reset residue under 0.6 mV, h1 - h2 within 7.2 to 8.0 mV at fixed inputs, no alternation at zero input (4u halves still left +-3 mV on h1 - h2) |
-| 72 | One 8u equaliser device of four fingers moved the nominal cancelled offset at tt from -0.17 to -0.52 mV (scratch mc decks, V_BP held) | an even finger count gives the source side more junction than the drain side, so the outputs' capacitances differ | each half drawn as two devices with source and drain swapped: -0.17 mV again |
-| 73 | The latch pull-downs M31/M32 (2u/0.13u, 7.65 mV sigma) reach the cancelled offset at tt with 0.69 mV a sigma, 0.97 mV for the pair, against the plan's 0.3 mV for the whole latch (scratch mc decks, V_BP held, one delvto planted a run) | they conduct in latch only, so the cancel loop does not see them, and the outputs carry only 2.7 to 3.0 times the input at the end of track | not fixed. Tried: M31/M32 at 8u/0.26u, which halved the term but loaded the outputs, moved the nominal offset by -0.25 mV and doubled the slow corner's alternation of 71 with the 4u equaliser; not kept |
+| 71 | At the slow corner in fast mode the cancelled trip point moved every decision: with nominal devices and V_BP held at 0.839 V, h1 - h2 at the end of cancel alternated +-8.7 mV through the mc bench's searches and a decision forced at off_mv + 4 mV came out 0; with 10 mV planted on M1 and zero input the decisions alternated 1, 0, 1, 0 (outputs +22 and -28 mV at the end of track, about +-7.7 mV at the input). The CI run's forced decisions at off_mv +- 4 mV were wrong in 12 of 20 samples (scratch decks from the mc bench) | the equaliser (1u n, 1u p) sits near threshold at the 0.58 V common mode: with G0 it gave about 20 uS, so in reset the outputs carried the hold nodes' error amplified, g_m15 dh / (G_eq + G0), 33 to 35 mV with the sign of the last decision; S5/S6 closing shared that onto CH, and the cancel loop, settling at about 0.65 ns in the 0.75 T that S5/S6 conduct, handed the next decision a hold error of the other sign | not fixed. Tried: equaliser halves of 8u each, as two 4u devices of two fingers with source and drain swapped: reset residue under 0.6 mV, h1 - h2 within 7.2 to 8.0 mV at fixed inputs, every forced decision right (4u halves still left +-3 mV, 6u +-0.9 mV dying away); but func_fast at the slow corner then decided the 2 mV inputs after 100 mV late (errors 2, tcq 1.903 ns against 0 and 1.803 ns unchanged; 6u: errors 2, tcq 1.879 ns), the equaliser loading the outputs; not kept |
+| 72 | One 8u equaliser device of four fingers (the change tried for 71) moved the nominal cancelled offset at tt from -0.17 to -0.52 mV (scratch mc decks, V_BP held) | an even finger count gives the source side more junction than the drain side, so the outputs' capacitances differ | each half drawn as two devices with source and drain swapped: -0.17 mV again (the change itself was not kept, 71) |
+| 73 | The latch pull-downs M31/M32 (2u/0.13u, 7.65 mV sigma) reach the cancelled offset at tt with 0.69 mV a sigma, 0.97 mV for the pair, against the plan's 0.3 mV for the whole latch (scratch mc decks, V_BP held, one delvto planted a run) | they conduct in latch only, so the cancel loop does not see them, and the outputs carry only 2.7 to 3.0 times the input at the end of track | not fixed. Tried: M31/M32 at 8u/0.26u, which halved the term but loaded the outputs, moved the nominal offset by -0.25 mV and doubled the slow corner's alternation of 71 with 4u equaliser halves; not kept |

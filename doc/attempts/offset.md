@@ -110,16 +110,15 @@ that S5/S6 conduct, ends on the other side of its target. The hold nodes'
 own disturbance over latch (the outputs' full swing through S5's off
 capacitance) came back within 1.3 mV by the end of reset.
 
-### The change
+### The change tried, and why it was not kept
 
-The equaliser's halves from 1u to 8u each (cells/core.cir), drawn as two
-4u devices of two fingers with source and drain swapped, and the replica's
-off equaliser to half of them (cells/replica.cir). A single 8u device of
-four fingers moved the nominal cancelled offset from -0.17 to -0.52 mV at
-tt (an even finger count puts more junction on the source side); the
-swapped pair reads -0.17 mV again.
+The equaliser's halves from 1u to 8u each, drawn as two 4u devices of two
+fingers with source and drain swapped, and the replica's off equaliser to
+half of them. A single 8u device of four fingers had moved the nominal
+cancelled offset from -0.17 to -0.52 mV at tt (an even finger count puts
+more junction on the source side); the swapped pair read -0.17 mV again.
 
-Figures:
+Figures with the 8u halves:
 
 - Slow corner, the mc bench's searches and memory block (nmem = 3, forced
   decisions at off_mv +- 4 mV), V_BP held. Before: with nominal devices
@@ -130,27 +129,43 @@ Figures:
   read -0.077 mV nominal and -0.016 mV with 10 mV on M1 (raw_mv 14.01 mV,
   still 40 % over the planted 10 mV there). Both memory searches still
   ended on one side in both runs: the trip point after the forced
-  decisions lay about 0.1 mV above off_mv, beyond their +-0.125 mV reach
-  from off_mv, so memory_slow would still be withheld.
+  decisions lay about 0.1 mV above off_mv, beyond their +-0.125 mV reach.
 - Slow corner, 10 mV on M1, fixed inputs: the reset residue fell from
-  +-33 to +-35 mV to under 0.6 mV; h1 - h2 at the end of cancel held 7.3 to
-  7.7 mV (8.0 and 7.2 right after the +-30 mV decisions, settling back),
-  and at zero input every decision came out the same (q = 0; outputs -4.2
-  to -6.1 mV at the end of track). With 4u halves the alternation was
-  still +-3 mV on h1 - h2 (reset residue +-6 mV).
-- tt, V_BP held: nominal raw +0.016 and off -0.172 mV as before; the S5 p
-  half +0.34, CH1 +0.09 and M5 +0.25 mV as before; with the 8u four-finger
-  version M31 +0.69 and M1 -0.16 mV as before, and the raw reading of the
-  3.56 mV on M1 fell from 3.97 to 3.59 mV (the stronger equaliser holds the
-  outputs while oc_en = 0).
+  +-33 to +-35 mV to under 0.6 mV, h1 - h2 at the end of cancel held 7.3
+  to 7.7 mV (8.0 and 7.2 right after the +-30 mV decisions, settling
+  back), and at zero input every decision came out the same. With 4u
+  halves the alternation was still +-3 mV on h1 - h2 (reset residue +-6
+  to 8 mV); with 6u halves +-0.9 mV, dying away over some ten decisions;
+  with the p half alone at 8u (n half 1u) +-0.8 mV.
+- tt, V_BP held: nominal raw +0.016 and off -0.172 mV as before, and the
+  S5 p half, CH1 and M5 terms as before; with the four-finger version M31
+  and M1 as before, and the raw reading of 3.56 mV planted on M1 fell from
+  3.97 to 3.59 mV (the stronger equaliser holds the outputs while oc_en =
+  0). Fast corner (V_BP held at 1.285 V), nominal off -0.32 mV and M1's
+  term -0.16 mV.
 - stb: 88.0 deg at tt, 58.1 deg at the slow corner (fast mode, V_BP at
   VDD; 63.3 at VDD - 0.25 V), 89.1 deg at the fast corner; slow mode 88.0
   to 89.8 deg.
-- func_fast at tt: see below.
+- func_fast at tt: 0 errors, err2 0, err1 0, tcq 1.266 ns (1.181 ns in the
+  README's CI run), p_uw 489.7.
+- func_fast at the slow corner: errors 2, err2 2 (the 2 mV decisions after
+  100 mV of the other sign, decisions 7 and 9), tcq 1.903 ns, where the
+  unchanged design, run just after with all else the same, gave errors 0,
+  err2 0 (err1 2 in both) and tcq 1.803 ns. The wrong decisions are late
+  ones: q was wrong at the end of latch and right before the next. The
+  equaliser's overlap and junction load the outputs, and the slow
+  corner's latch had about 0.1 ns to spare for a 2 mV decision. With 6u
+  halves: errors 2, err2 2, tcq 1.879 ns.
 
-Tried and not kept: M31/M32 at 8u/0.26u (four fingers) with the 4u
-equaliser halved M31's term at tt (+0.34 mV for its 2.70 mV sigma) but
-moved the nominal cancelled offset to -0.42 mV and doubled the slow
+So the function rows at the slow corner would be lost to mend the offset
+rows there, and the change is not kept: the core and the replica stand
+as before this attempt. A scratch fixed-input run of the slow corner's
+recovery sequence with bench phase pulses (no sequencer delay) decided
+every 2 and 1 mV decision right with the 8u halves; the whole circuit's
+timing into latch (sequencer and phases) leaves less time, not traced
+further. Tried and not kept either: M31/M32 at 8u/0.26u (four fingers) with 4u
+equaliser halves halved M31's term at tt (+0.34 mV for its 2.70 mV sigma)
+but moved the nominal cancelled offset to -0.42 mV and doubled the slow
 corner's alternation (h1 - h2 +-5.8 mV against +-2.9): their gate charge
 loads the outputs through cancel and track.
 
@@ -163,5 +178,11 @@ loads the outputs through cancel and track.
   failures, 64), or latch devices that load the outputs less per unit of
   matching, would cut it; neither is done.
 - The S5/S6 p halves and their dummies give 0.55 mV against 0.4.
+- At the slow corner the cancelled trip point still alternates decision by
+  decision on the design as it stands (Design failures, 71). A stronger
+  reset that does not load the outputs (a longer reset, or the hold
+  error not amplified onto the outputs in reset), a cancel loop that
+  settles faster there, or more latch time at the slow corner would let
+  the equaliser change stand; none is tried.
 - The CI run's 2.81 mV at tt is not explained by these terms; the mc
-  bench was not rerun on this change.
+  bench was not rerun.
