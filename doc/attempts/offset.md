@@ -67,10 +67,9 @@ that the outputs have at the start of latch. At the end of track the
 outputs carry 2.7 to 3.0 times the input (fitted over the searches' last
 eight decisions); M31's 7.65 mV reads as 0.69 mV, a division by about 11,
 so the outputs grow further early in latch before M31/M32 take over (not
-traced in detail). The S5
-p half matters and the n half does not: at tt the hold node sits near
-0.6 V, where the n half, whose gate swings to 1.2 V, is barely on and holds
-little channel charge.
+traced in detail). The S5 p half matters and the n half does not: at tt
+the hold node sits near 0.6 V, where the n half, whose gate swings to
+1.2 V, is barely on and holds little channel charge.
 
 The level of V_BP moves the residual little. With 10 mV planted on M1:
 off_mv +0.05, -0.23, -0.67, -0.98 and -1.23 mV at V_BP = 0.95, 1.0, 1.078,
@@ -163,8 +162,8 @@ as before this attempt. A scratch fixed-input run of the slow corner's
 recovery sequence with bench phase pulses (no sequencer delay) decided
 every 2 and 1 mV decision right with the 8u halves; the whole circuit's
 timing into latch (sequencer and phases) leaves less time, not traced
-further. Tried and not kept either: M31/M32 at 8u/0.26u (four fingers) with 4u
-equaliser halves halved M31's term at tt (+0.34 mV for its 2.70 mV sigma)
+further. Tried and not kept either: M31/M32 at 8u/0.26u (four fingers)
+with 4u equaliser halves halved M31's term at tt (+0.34 mV for its 2.70 mV sigma)
 but moved the nominal cancelled offset to -0.42 mV and doubled the slow
 corner's alternation (h1 - h2 +-5.8 mV against +-2.9): their gate charge
 loads the outputs through cancel and track.
