@@ -1,13 +1,43 @@
-# Attempts: the cancelled offset
+# Attempts: the residual offset at every corner
 
-Rows: offset_tt, offset_slow, offset_fast, memory_tt, memory_slow,
-memory_fast and the offset_reduction goals.
+Rows: offset_tt, offset_slow, offset_fast (mc.off_mv, sigma of 20 mismatch
+samples a corner, fast mode), the reduction goals offset_reduction_* that
+divide the raw sigma by them, and the mc bench's own rows memory_*,
+replica_amplitude_* and vbp_window_* on the same samples.
 
-Attempt 1 is the design that the README's CI run measured: cancelled
-offsets with a sigma of 2.81, 2.82 and 8.95 mV at tt, the slow and the fast
-corner against raw sigmas of 6.2, 13.5 and 15.5 mV, some samples reading
-more offset with cancellation on than off, and at the slow corner forced
-decisions at off_mv +- 4 mV wrong in 12 of 20 samples (the pending list).
+## Attempt 1: the replica's lock inside its range, then the whole circuit
+
+What was tried. The three attempts at the replica's lock
+(doc/attempts/vbp_range.md) put V_BP's lock inside its range at every corner
+with nominal devices, which the offset rows need first. The mc bench then
+ran as landed: 2.5 us of settling with the last 50 decisions clocked at zero
+input, a 12-step binary search with cancellation held off, one decision to
+settle the hold capacitors, a 12-step search with it on, and 12 decisions of
+memory searches around the cancelled trip point. A sample gives no figure
+when V_BP moves over 5 mV between its first and last decision, when a
+search's decisions all have one sign, or when a forced decision of the
+memory check comes out wrong.
+
+Figures (clean-clone CI run of 783724a, schematic netlists):
+
+| corner | samples with off_mv | sigma of the off_mv printed | raw sigma |
+|---|---|---|---|
+| tt | 9 of 20 | 2.81 mV (11 printed) | 6.2 mV |
+| slow | 0 of 20 | 2.82 mV (12 printed) | 13.5 mV |
+| fast | 13 of 20 | 8.95 mV (20 printed) | 15.5 mV |
+
+Why it fell short. Two faults, found by these runs. V_BP moved 5.2 to 11.9 mV
+over the 37 decisions of the searches in 9 samples at tt and 8 at the slow
+corner: its lock depends on the decisions' overdrive, so the 50 zero-input
+decisions before the searches do not leave it where the searches'
+near-balance decisions hold it (doc/failures.md, 66). And where a figure was
+formed, the cancelled offset was not correlated with the raw one (sample 12
+at tt: raw -3.01 mV, cancelled +5.11 mV), so the residual is set by a term
+that the cancel loop does not see; its source was not traced. At the slow
+corner the trip point also moved by more than 4 mV within a run (forced
+decisions at off_mv +- 4 mV came out wrong in 12 samples). At the fast corner
+several replicas barely oscillate with V_BP at the top of its range
+(pending: replica_mismatch).
 
 ## Attempt 2: the residual traced
 
