@@ -23,7 +23,7 @@ Cvbn vbn vss cap_cmim w=10u l=10u ; vbn decoupling, 150 fF: holds the tail gates
 M3 pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast / 0.625 uA slow
 M4 pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode: pb drives the PMOS unit sources
 M4s sp4 vss vdd vdd sg13_lv_pmos w=1u l=0.13u ; always on: the drop of the core's bleed switches at the same current density, so the bleeds copy pb
-Cpb pb vdd cap_cmim w=8u l=8u ; pb decoupling to vdd, 100 fF
+Cpb pb vdd cap_cmim w=37u l=37u ; pb decoupling to vdd, 2 pF: the core's bleed gates (about 160 fF) kick pb every decision, and at 100 fF the kicks moved pb's mean by 0.15 to 0.35 mV with the decisions' overdrive, which moved V_BP by 13 mV through the replica's bleeds
 * ---- cascode gate: two stacked diodes at 5 uA in both modes (the input pair's needs vary little with mode)
 M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source, 5 uA / 0.625 uA
 M5s ncs pb vdd vdd sg13_lv_pmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 8 x 0.625 = 5 uA

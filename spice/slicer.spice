@@ -6,7 +6,8 @@ xbias  vdd vss ibias spd vbn pb vcas vsn vsp bias
 xph    vdd vss rst can trk lat oc s_vcm s_vcm_b s_in s_in_b eq eq_b fb fb_b chr chr_b sw sw_b en en_b lat_sr phases
 xinsw  vdd vss inp inn vicm gp gn s_vcm s_vcm_b s_in s_in_b insw
 xcore  vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
-xrep   vdd vss vicm vbp spd osc_p osc_n vbn pb vcas vsn vsp replica
+xlev   vdd vss spd vbn pb vsnr vspr onlevels
+xrep   vdd vss vicm vbp spd osc_p osc_n vbn pb vcas vsnr vspr replica
 xloop  vdd vss rst_n spd osc_p osc_n vbp vbn bulkloop
 xsr    vdd vss outp outn lat_sr q qb srlatch
 .ends slicer

@@ -1,0 +1,32 @@
+* onlevels: the replica's track-switch on-levels vsn and vsp, a half-scale copy of the bias cell's.
+* Bulcom architecture, The two loops. The replica is not clocked, so its on-levels come from a chain of
+* their own: on the bias cell's lines, which the core's switch gates draw from every decision, clocking
+* moved vsn by -0.8 mV and vsp by +0.8 mV, and the bulk loop followed through the replica (V_BP about
+* -10 mV). Every device is half of its bias-cell counterpart at the same density and length, so both
+* chains sit at the same levels; vwr is copied whole (5 uA in both modes).
+.ports vdd vss speed vbn pb vsn vsp
+* ---- speed decode
+MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow mode
+MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
+* ---- output common-mode replica xo
+M8 xo xo vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10 ; half of the bias cell's M8, about 33 uA at tt: same density, so xo sits at the bias cell's xo
+M9 xo vbn vss vss sg13_lv_nmos w=2u l=1u ; xo sink, one unit (two in the bias cell)
+* ---- vsn: xo plus the Vgs of an Msn replica diode in fast mode; VSS in slow mode
+M10 vsn g10 vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ; PMOS source into the Msn replica diode, half of the bias cell's M10 (triode, about 7 uA at tt)
+MS4 g10 spdb pb vdd sg13_lv_pmos w=1u l=0.13u ; M10's gate on pb in fast mode
+MS5 g10 speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; M10 off in slow mode
+MS6 vsn spdb vss vss sg13_lv_nmos w=1u l=0.13u ; vsn to VSS in slow mode, as the bias cell's
+M11 vsn vsn xo vss sg13_lv_nmos w=3.6u l=0.5u ng=3 ; Msn replica diode, three 1.2u fingers: half of the bias cell's M11
+Cvsn vsn vss cap_cmim w=10u l=10u ; 150 fF: no clocked load here, it holds the line against the replica's oscillation
+* ---- vsp: xo minus the Vsg of an Msp replica diode
+M12 xo vsp vsp vwr sg13_lv_pmos w=336u l=0.3u ng=168 ; Msp replica diode, half of the bias cell's M12 (weak inversion), well at vwr as there
+M13 vsp vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ; NMOS sink, 7 units (35 uA fast)
+M13s nsp vbn vss vss sg13_lv_nmos w=1u l=1u ; half a unit, joined in slow mode (the bias cell joins one to its 14)
+MS7 nsp spdb vsp vss sg13_lv_nmos w=1u l=0.13u ; slow-mode switch (on when speed = 0)
+Cvsp vsp vss cap_cmim w=10u l=10u ; 150 fF, as Cvsn
+* ---- vwr: VDD - 0.125 V, the well of M12, a whole copy of the bias cell's
+MW1 vwr vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast
+MW2 nwr vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 5 uA in both modes
+MW3 nwr speed vwr vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch, PMOS: vwr sits near VDD
+RWR vwr vdd vss rppd w=0.5u l=48u b=0 ; 25 kOhm: 5 uA drops 0.125 V
+Cwr vwr vdd cap_cmim w=8u l=8u ; holds vwr against the well's coupling to vsp and xo
