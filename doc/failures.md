@@ -72,4 +72,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 68 | Slow mode, after the detector redesign: func_slow's V_BP moved 17.8 mV (tt) and 7.1 mV (slow corner) over its decisions, bulk_slow's was still moving at 8.6 us at the slow corner | the windows were set for the earlier loop: 9 us with 10 clocked decisions | tset 12 us with the last 50 decisions clocked in func_slow, bulk_slow and bulk_offset_slow, 12 us in bulk_start_slow |
 | 69 | The planted S5/S6 fault, aimed at stability_fast to save CI time, was not caught (CI run of 53fa5f5) | on the patched copy the stb bench read 0 deg at tt, but at the slow corner in fast mode the broken loop's response never reached -90 deg, so the bench printed ERROR and no figure; a row with a run that gives no value is no catch | the fault aimed back at function_fast_tt (func_fast at tt, wrong decisions) |
 | 70 | bulk_fast at the slow corner, bulk_offset_slow at the slow corner and bulk_slow at tt gave no figures (CI run of 53fa5f5) | step windows under four loop time constants (1.25 us fast at the slow corner, 3.5 us slow with 24 mV planted) and, at tt in slow mode, V_BP leaving its band 1 us before the decisions with 50 clocked | step windows 6 us fast and 16 us slow (unclocked, cheap), bulk_slow and bulk_offset_slow at 14 us with 80 clocked decisions |
-| 71 | V_BP's lock moved with the clocking and with the decisions' overdrive: against its unclocked lock (1.0712 V), -4.6 mV with +-30 mV decisions and +8.5 mV with decisions at +-0.1 mV, near the trip point (scratch trace of one slicer, nominal devices, tt, fast mode: 2.5 us unclocked, 60 decisions of each, V_BP and the lines averaged over the last 30 decisions of each stretch) | the replica and the bulk loop shared every bias line with the clocked core. With all their lines fed from ideal copies of the unclocked values, V_BP stayed within 0.06 mV; with the core's Msp well on an ideal copy of V_BP instead, it still moved -4.5 and +8.3 mV (the well accounts for 0.1 to 0.2 mV); with vicm alone held, -4.6 mV (no change). pb held alone: -9.7 and -10.2 mV, so pb carried the overdrive-dependent part: the core's bleed gates (about 160 fF) kicked pb's 100 fF every decision, and its mean rose 0.15 mV at +-30 mV and 0.35 mV near balance. The rest, about -10 mV once clocked, came from the on-levels: the core's switch gates draw from them, vsn -0.8 mV, vsp +0.8 mV, xo +0.4 mV | Cpb 2 pF (pb's mean then moves 0.005 mV; V_BP -8.4 and -8.0 mV in the same trace), and the replica's vsn and vsp from a cell of their own (onlevels: a half-scale copy of the bias cell's xo, vsn and vsp chain, unclocked, with its own vwr). Same trace: +0.83 and +0.87 mV at tt, +0.60 and +0.33 mV at the fast corner, +0.27 and +0.48 mV at the slow corner after 12 us unclocked, -0.06 and +0.06 mV in slow mode at tt (40 decisions each). func_fast at tt: 0 errors, 544.5 uW (57 uW more), vsp and vsn clocked shifts 0.27 and 0.33 mV, V_BP step 0.82 mV. The copy's mismatch: vsn's copy minus vsn 1.8 mV sigma, vsp's 2.4 mV (40 seeds, DC of bias and onlevels, tt, fast mode); 1 mV on the core's vsp moves its G0 zero by 6.7 mV of V_BP and 1 mV on vsn by -5.1 mV (g0 deck at tt with a 1 mV source in the line, scratch), so the copy spreads the core's G0 at the lock by about 19 mV of V_BP (4 uS) sigma in fast mode, against about 46 mV estimated from the track switches' own areas (the kit's delvto coefficients, core against replica) |
+| 71 | V_BP's lock moved with the clocking and with the decisions' overdrive: against its unclocked lock (1.0712 V), -4.6 mV with +-30 mV decisions and +8.5 mV with decisions at +-0.1 mV, near the trip point (scratch trace of one slicer, nominal devices, tt, fast mode: 2.5 us unclocked, 60 decisions of each, V_BP and the lines averaged over the last 30 decisions of each stretch) | the replica and the bulk loop shared every bias line with the clocked core. With all their lines fed from ideal copies of the unclocked values, V_BP stayed within 0.06 mV; with the core's Msp well on an ideal copy of V_BP instead, it still moved -4.5 and +8.3 mV (the well accounts for 0.1 to 0.2 mV); with vicm alone held, -4.6 mV (no change). pb held alone: -9.7 and -10.2 mV, so pb carried the overdrive-dependent part: the core's bleed gates (about 160 fF) kicked pb's 100 fF every decision, and its mean rose 0.15 mV at +-30 mV and 0.35 mV near balance. The rest, about -10 mV once clocked, came from the on-levels: the core's switch gates draw from them, vsn -0.8 mV, vsp +0.8 mV, xo +0.4 mV | Cpb 2 pF (pb's mean then moves 0.005 mV; V_BP -8.4 and -8.0 mV in the same trace), and the replica's vsn and vsp from a cell of their own (onlevels: a half-scale copy of the bias cell's xo, vsn and vsp chain, unclocked, with its own vwr). Same trace: +0.83 and +0.87 mV at tt, +0.60 and +0.33 mV at the fast corner, +0.27 and +0.48 mV at the slow corner after 12 us unclocked, -0.06 and +0.06 mV in slow mode at tt (40 decisions each). func_fast at tt: 0 errors, 544.5 uW (57 uW more), vsp and vsn clocked shifts 0.27 and 0.33 mV, V_BP step 0.82 mV; func_slow at tt: 0 errors, 130.7 uW (18 uW more), V_BP step 0.11 mV. The copy's mismatch: vsn's copy minus vsn 1.8 mV sigma, vsp's 2.4 mV (40 seeds, DC of bias and onlevels, tt, fast mode; vsp's 2.7 mV sigma and +0.35 mV mean in slow mode, where its half-unit M13s is narrower than a unit); 1 mV on the core's vsp moves its G0 zero by 6.7 mV of V_BP and 1 mV on vsn by -5.1 mV (g0 deck at tt with a 1 mV source in the line, scratch), so the copy spreads the core's G0 at the lock by about 19 mV of V_BP (4 uS) sigma in fast mode, against about 46 mV estimated from the track switches' own areas (the kit's delvto coefficients, core against replica) |
