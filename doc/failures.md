@@ -75,3 +75,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 71 | At the slow corner in fast mode the cancelled trip point moved every decision: with nominal devices and V_BP held at 0.839 V, h1 - h2 at the end of cancel alternated +-8.7 mV through the mc bench's searches and a decision forced at off_mv + 4 mV came out 0; with 10 mV planted on M1 and zero input the decisions alternated 1, 0, 1, 0 (outputs +22 and -28 mV at the end of track, about +-7.7 mV at the input). The CI run's forced decisions at off_mv +- 4 mV were wrong in 12 of 20 samples (scratch decks from the mc bench) | the equaliser (1u n, 1u p) sits near threshold at the 0.58 V common mode: with G0 it gave about 20 uS, so in reset the outputs carried the hold nodes' error amplified, g_m15 dh / (G_eq + G0), 33 to 35 mV with the sign of the last decision; S5/S6 closing shared that onto CH, and the cancel loop, settling at about 0.65 ns in the 0.75 T that S5/S6 conduct, handed the next decision a hold error of the other sign | not fixed. Tried: equaliser halves of 8u each, as two 4u devices of two fingers with source and drain swapped: reset residue under 0.6 mV, h1 - h2 within 7.2 to 8.0 mV at fixed inputs, every forced decision right (4u halves still left +-3 mV, 6u +-0.9 mV dying away); but func_fast at the slow corner then decided the 2 mV inputs after 100 mV late (errors 2, tcq 1.903 ns against 0 and 1.803 ns unchanged; 6u: errors 2, tcq 1.879 ns), the equaliser loading the outputs; not kept |
 | 72 | One 8u equaliser device of four fingers (the change tried for 71) moved the nominal cancelled offset at tt from -0.17 to -0.52 mV (scratch mc decks, V_BP held) | an even finger count gives the source side more junction than the drain side, so the outputs' capacitances differ | each half drawn as two devices with source and drain swapped: -0.17 mV again (the change itself was not kept, 71) |
 | 73 | The latch pull-downs M31/M32 (2u/0.13u, 7.65 mV sigma) reach the cancelled offset at tt with 0.69 mV a sigma, 0.97 mV for the pair, against the plan's 0.3 mV for the whole latch (scratch mc decks, V_BP held, one delvto planted a run) | they conduct in latch only, so the cancel loop does not see them, and the outputs carry only 2.7 to 3.0 times the input at the end of track | not fixed. Tried: M31/M32 at 8u/0.26u, which halved the term but loaded the outputs, moved the nominal offset by -0.25 mV and doubled the slow corner's alternation of 71 with 4u equaliser halves; not kept |
+| 74 | V_BP's lock moved with the clocking and with the decisions' overdrive: against its unclocked lock (1.0712 V), -4.6 mV with +-30 mV decisions and +8.5 mV with decisions at +-0.1 mV, near the trip point (scratch trace of one slicer, nominal devices, tt, fast mode: 2.5 us unclocked, 60 decisions of each, V_BP and the lines averaged over the last 30 decisions of each stretch) | the replica and the bulk loop shared every bias line with the clocked core. With all their lines fed from ideal copies of the unclocked values, V_BP stayed within 0.06 mV; with the core's Msp well on an ideal copy of V_BP instead, it still moved -4.5 and +8.3 mV (the well accounts for 0.1 to 0.2 mV); with vicm alone held, -4.6 mV (no change). pb held alone: -9.7 and -10.2 mV, so pb carried the overdrive-dependent part: the core's bleed gates (about 160 fF) kicked pb's 100 fF every decision, and its mean rose 0.15 mV at +-30 mV and 0.35 mV near balance. The rest, about -10 mV once clocked, came from the on-levels: the core's switch gates draw from them, vsn -0.8 mV, vsp +0.8 mV, xo +0.4 mV | Cpb 2 pF (pb's mean then moves 0.005 mV; V_BP -8.4 and -8.0 mV in the same trace), and the replica's vsn and vsp from a cell of their own (onlevels: a half-scale copy of the bias cell's xo, vsn and vsp chain, unclocked, with its own vwr). Same trace: +0.83 and +0.87 mV at tt, +0.60 and +0.33 mV at the fast corner, +0.27 and +0.48 mV at the slow corner after 12 us unclocked, -0.06 and +0.06 mV in slow mode at tt (40 decisions each). func_fast at tt: 0 errors, 544.5 uW (57 uW more), vsp and vsn clocked shifts 0.27 and 0.33 mV, V_BP step 0.82 mV; func_slow at tt: 0 errors, 130.7 uW (18 uW more), V_BP step 0.11 mV. The copy's mismatch: vsn's copy minus vsn 1.8 mV sigma, vsp's 2.4 mV (40 seeds, DC of bias and onlevels, tt, fast mode; vsp's 2.7 mV sigma and +0.35 mV mean in slow mode, where its half-unit M13s is narrower than a unit); 1 mV on the core's vsp moves its G0 zero by 6.7 mV of V_BP and 1 mV on vsn by -5.1 mV (g0 deck at tt with a 1 mV source in the line, scratch), so the copy spreads the core's G0 at the lock by about 19 mV of V_BP (4 uS) sigma in fast mode, against about 46 mV estimated from the track switches' own areas (the kit's delvto coefficients, core against replica) |
