@@ -68,19 +68,14 @@ let roff_mv = 1000 * roff
 echo "replica_offset_mv = $&roff_mv"
 tran 10p $&tend2 0 $&tmax uic
 let fail = 0
-let od = v(xdut.osc_p) - v(xdut.osc_n)
 * amplitude over the last tamp before the decisions
 let ta0 = tc0 - tamp
-let omax = -9
-let omin = 9
-meas tran omax max od from=$&ta0 to=$&tc0
-meas tran omin min od from=$&ta0 to=$&tc0
-if (omax lt -8) or (omin gt 8)
-  echo "ERROR: an amplitude measure found nothing"
-  let fail = 1
-end
-let amp_mv = 1000 * (omax - omin) / 2
-let mid_mv = 1000 * (omax + omin) / 2
+let ta1 = tc0
+set oscp = xdut.osc_p
+set oscn = xdut.osc_n
+.endc
+.include amplitude.inc
+.control
 let aref = -1
 meas tran aref find v(arefn) at=$&tc0
 if aref lt 0

@@ -10,7 +10,7 @@ bulk_offset_slow: bulk loop with a 3-sigma offset planted on the replica, slow m
 * with timestep too small at node ibias once clocked and 15 ran; with one
 * slicer, 15 stopped at 0.38 ns (node ibias) and 40 ran (signoff sim at tt).
 .include aref.inc
-.param T=20n spd=0 tset=14u npre=80 nd=8 tamp=1u tw=5u tpm=16u ipm=12n roff=24m tmx=0.5n aref={aref_slow}
+.param T=20n spd=0 tset=14u npre=4 nd=8 tamp=1u tw=2u tpm=16u ipm=12n roff=24m tmx=0.5n aref={aref_slow}
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -10,10 +10,9 @@
 * peak amplitudes over the last tamp; settle_preset_us and settle_latched_us
 * (settle.inc, unclocked). ERROR and no figures when a measure found nothing,
 * a V_BP still moves in the last tamp, or a replica's amplitude is not within
-* 0.5 to 1.5 of A_ref (aref at 27 C scaled with absolute temperature, as in
-* bulk.inc). A_ref is read clocked; unclocked the replica locks at a smaller
-* amplitude (40 against 51 mV at tt, the clock's ripple on the shared bias
-* lines adds to what the detector reads), so the 20 % bar is bulk.inc's.
+* 20 % of A_ref (aref at 27 C scaled with absolute temperature, as in
+* bulk.inc). A_ref is read clocked; since the replica has on-levels of its
+* own (doc/failures.md 74) it reads the same unclocked (60.2 mV at tt).
 voc oc0 vss {vdd}
 vdiff dp vss 10m
 ib2 vdd ibias2 10u
@@ -35,28 +34,28 @@ let ta0 = tc0 - tamp
 let tfin = tc0 - 1n
 let aref = -1
 meas tran aref find v(arefn) at=$&tfin
-let od = v(xdut.osc_p) - v(xdut.osc_n)
-let od2 = v(xdut2.osc_p) - v(xdut2.osc_n)
-let omax = -9
-let omin = 9
-let omax2 = -9
-let omin2 = 9
-meas tran omax max od from=$&ta0 to=$&tfin
-meas tran omin min od from=$&ta0 to=$&tfin
-meas tran omax2 max od2 from=$&ta0 to=$&tfin
-meas tran omin2 min od2 from=$&ta0 to=$&tfin
-if (aref lt 0) or (omax lt -8) or (omin gt 8) or (omax2 lt -8) or (omin2 gt 8)
-  echo "ERROR: an amplitude measure found nothing"
+if aref lt 0
+  echo "ERROR: A_ref read-out found nothing"
   let fail = 1
 end
 let aref_mv = 1000 * aref
-let amp_mv = 1000 * (omax - omin) / 2
-let amp2_mv = 1000 * (omax2 - omin2) / 2
+let ta1 = tfin
+set oscp = xdut2.osc_p
+set oscn = xdut2.osc_n
+.endc
+.include amplitude.inc
+.control
+let amp2_mv = amp_mv
+set oscp = xdut.osc_p
+set oscn = xdut.osc_n
+.endc
+.include amplitude.inc
+.control
 echo "aref_mv = $&aref_mv"
 echo "amp_mv = $&amp_mv"
 echo "amp_latched_start_mv = $&amp2_mv"
-if (amp_mv lt 0.5*aref_mv) or (amp_mv gt 1.5*aref_mv) or (amp2_mv lt 0.5*aref_mv) or (amp2_mv gt 1.5*aref_mv)
-  echo "ERROR: a replica is not oscillating near A_ref (0.5 to 1.5 of it)"
+if (amp_mv lt 0.8*aref_mv) or (amp_mv gt 1.2*aref_mv) or (amp2_mv lt 0.8*aref_mv) or (amp2_mv gt 1.2*aref_mv)
+  echo "ERROR: a replica's amplitude is not within 20 % of A_ref"
   let fail = 1
 end
 let tquiet = tc0 - tamp

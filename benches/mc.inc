@@ -9,7 +9,7 @@
 * wrong (mismatch sample 4 at tt: q = 1 at 0 mV against a trip point above
 * +0.25 mV), and a binary search does not climb back from a wrong early step.
 * After its last step a mode's input sits within s0 2^-(nraw-1) of the trip
-* point (16 uV for s0 = 32 mV, nraw = 12); the search reaches +-2 s0.
+* point (62.5 uV for s0 = 32 mV, nraw = 10); the search reaches +-2 s0.
 * The offset figure is that trip point, in mV with its sign: the
 * differential input at which the slicer balances. A threshold raised by d
 * on the inp-side input device (M1 of the core) reads +d.
@@ -22,12 +22,12 @@
 * at x_oc + pm, each of the second (sdn) one forced to q = 0 at x_oc - pm:
 * nmem steps each, from sm halving (they reach +-2 sm, to sm 2^-(nmem-1)).
 * Their trip points differ by the slicer's memory of its last decision.
-* The deck sets T, spd, tset, s0, nw, nmem, sm and pm. nraw = 12 decisions a
-* mode, against the 14 of design review DR10: every decision lengthens the
-* window over which V_BP must hold within 5 mV, and the memory check needs
-* twelve more; 16 uV is still far below any offset figure's resolution.
+* The deck sets T, spd, tset, s0, nw, nmem, sm and pm. nraw = 10 decisions a
+* mode, against the 14 of design review DR10: each decision costs about 2 s
+* of simulation a run, and a last step of 62.5 uV is still far below any
+* offset figure's resolution.
 * koff is the first decision of the cancelled search.
-.param nraw=12
+.param nraw=10
 .param koff={nraw+nw}
 .param nd={koff+nraw+4*nmem}
 * oc_en: 0 for the first nraw decisions, then 1, switched in the middle of

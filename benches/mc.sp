@@ -2,11 +2,16 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * One mismatch sample a run (Bulcom architecture, "Benches"; design review
 * DR1, DR3, DR10). The slicer with bench phase pulses through kit buffers
 * into its phases cell (slicer_tb.inc); after rst_n, V_BP settles for tset,
-* the phases held in reset but for its last npre decisions, which run
-* clocked. A servo (mc.inc) finds the trip point by binary search: 12
+* the phases held in reset but for its last npre = 4 decisions, which run
+* clocked: the replica and the bulk loop sit on lines that the core's clocking
+* does not load (doc/failures.md 74), so the clock moves V_BP's lock by
+* under 1 mV; its start still steps V_BP by about 2.4 mV for some 0.4 us
+* at tt (pending: clocked_vbp), inside the 5 mV over the decisions.
+* tset: V_BP within 5 mV 1.2 to 2.0 us after release (bulk_start_fast,
+* bulk_fast). A servo (mc.inc) finds the trip point by binary search: 10
 * decisions with oc_en = 0 (raw_mv), then nw = 1 with
-* oc_en = 1 that lets the hold capacitors settle, then 12 with oc_en = 1
-* (off_mv), the step halved every decision from s0 = 32 mV (to 16 uV).
+* oc_en = 1 that lets the hold capacitors settle, then 10 with oc_en = 1
+* (off_mv), the step halved every decision from s0 = 32 mV (to 62.5 uV).
 * Figures, in mV with their sign: raw_mv and off_mv, the differential input
 * at which the slicer balances (a threshold raised by d on the inp-side
 * input device reads +d).
@@ -21,14 +26,15 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * Memory (mc.inc, 4 nmem = 12 decisions after the searches, oc_en = 1):
 * memory_mv, the trip point after a decision forced to 0 (at off_mv - 4 mV)
 * less the trip point after one forced to 1 (at off_mv + 4 mV), each found
-* by a search of nmem steps from sm = 62.5 uV (+-0.125 mV around off_mv, to
-* 16 uV); positive when the slicer favours its last decision. The off search
-* ends inside the band that the memory spans, so a memory under 0.125 mV
-* stays inside the searches' reach; a search that ends outside it also shows
-* an off search that went wrong. Every decision lengthens the window over
-* which V_BP must stay within 5 mV (two samples of 20 at tt moved 5.5 and
-* 5.1 mV over 42 decisions and lost all their figures), so the whole run is
-* kept at 37 decisions. memory_mv is withheld, with ERROR, when a
+* by a search of nmem steps from sm = 0.125 mV (+-0.25 mV around off_mv, to
+* 31 uV); positive when the slicer favours its last decision. The off search
+* ends within 62.5 uV of its trip point, inside the band that the memory
+* searches span, so a memory under about 0.18 mV stays inside their reach; a
+* search that ends outside it also shows an off search that went wrong (with
+* sm = 62.5 uV, 7 of 20 samples at tt ended outside it, signoff sim).
+* Every decision lengthens the window over which V_BP must stay within 5 mV,
+* so the whole run is
+* kept at 33 decisions. memory_mv is withheld, with ERROR, when a
 * forced decision came out wrong or a search's decisions all had one sign
 * (a memory beyond the reach); the other figures are still printed.
 * The replica and V_BP over the last tamp of the settle window, before the
@@ -37,12 +43,13 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * A_ref (aref at 27 C, scaled with absolute temperature as U_T is), and
 * vbp_drop_mv = VDD - V_BP at the first decision.
 .include aref.inc
-.param T=2.5n spd=1 tset=2.5u npre=50 nraw=12 nw=1 nd=37 s0=32m tmx=0.5n nmem=3 sm=0.0625m pm=4m tamp=0.5u aref={aref_fast}
+.param T=2.5n spd=1 tset=2.5u npre=4 nw=1 s0=32m tmx=0.5n nmem=3 sm=0.125m pm=4m tamp=0.5u aref={aref_fast}
 * Time-step control tighter than the configuration's trtol = 40: at 40,
-* mismatch sample 5 at tt stopped with 'timestep too small' (ngspice named
-* node ibias) while the core was still splitting 1.7 ns into a latch; at 15
-* it runs to its end and reads off_mv within 0.3 uV of a run at ngspice's
-* default 7 (scratch copies), for about 25 % more run time.
+* mismatch sample 14 at tt stopped with 'timestep too small' (ngspice named
+* node ibias) 0.4 us into the clocked decisions (signoff sim), as sample 5
+* had on an earlier core; at 15 no sample of the whole runs stopped, and
+* samples 4, 5 and 16 read raw_mv and off_mv within 7 uV of trtol 40 (scratch
+* copies), for about 40 % more run time.
 .option trtol=15
 .include slicer_tb.inc
 .include mc.inc
@@ -152,20 +159,21 @@ if (nq_up eq 0) or (nq_up eq nmem) or (nq_dn eq 0) or (nq_dn eq nmem)
 end
 * the replica and V_BP over the last tamp before the decisions
 let tr0 = tc0 - tamp
-let od = v(xdut.osc_p) - v(xdut.osc_n)
-let omax = -9
-let omin = 9
+let ta0 = tr0
+let ta1 = tc0
+set oscp = xdut.osc_p
+set oscn = xdut.osc_n
+.endc
+.include amplitude.inc
+.control
 let aref = -1
 let vbpa = -1
-meas tran omax max od from=$&tr0 to=$&tc0
-meas tran omin min od from=$&tr0 to=$&tc0
 meas tran aref find v(arefn) at=$&tc0
 meas tran vbpa find v(xdut.vbp) at=$&tc0
-if (omax lt -8) or (omin gt 8) or (aref lt 0) or (vbpa lt 0)
-  echo "ERROR: a measure of the replica or of V_BP found nothing"
+if (aref lt 0) or (vbpa lt 0)
+  echo "ERROR: a measure of A_ref or of V_BP found nothing"
   let fail = 1
 end
-let amp_mv = 1000 * (omax - omin) / 2
 let aref_mv = 1000 * aref
 let amp_ratio = amp_mv / aref_mv
 let vbp_drop_mv = 1000 * (vddv - vbpa)

@@ -18,12 +18,8 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * 10 % by the configuration's row known_offset. A measure that found nothing, a mode whose decisions all had one
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
 * No memory block here (nmem = 0: mc.inc's two searches only).
-.param T=2.5n spd=1 tset=2.5u npre=50 nraw=12 nw=1 nd=25 s0=32m tmx=0.5n dvt=10m nmem=0 sm=0.125m pm=4m
-* Time-step control tighter than the configuration's trtol = 40: at 40,
-* mismatch sample 5 at tt stopped with 'timestep too small' (ngspice named
-* node ibias) while the core was still splitting 1.7 ns into a latch; at 15
-* it runs to its end and reads off_mv within 0.3 uV of a run at ngspice's
-* default 7 (scratch copies), for about 25 % more run time.
+.param T=2.5n spd=1 tset=2.5u npre=4 nw=1 s0=32m tmx=0.5n dvt=10m nmem=0 sm=0.125m pm=4m
+* trtol 15, as the mc deck (see there).
 .option trtol=15
 .include slicer_tb.inc
 .include mc.inc
