@@ -44,13 +44,11 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * vbp_drop_mv = VDD - V_BP at the first decision.
 .include aref.inc
 .param T=2.5n spd=1 tset=2.5u npre=4 nw=1 s0=32m tmx=0.5n nmem=3 sm=0.125m pm=4m tamp=0.5u aref={aref_fast}
-* Time-step control tighter than the configuration's trtol = 40: at 40,
-* mismatch sample 14 at tt stopped with 'timestep too small' (ngspice named
-* node ibias) 0.4 us into the clocked decisions (signoff sim), as sample 5
-* had on an earlier core; at 15 no sample of the whole runs stopped, and
-* samples 4, 5 and 16 read raw_mv and off_mv within 7 uV of trtol 40 (scratch
-* copies), for about 40 % more run time.
-.option trtol=15
+* The configuration's trtol 40: scratch copies of mismatch samples 4, 5 and
+* 16 at tt read raw_mv and off_mv within 7 uV of trtol 15 in 28 % less time.
+* At 40, and at 15 too, some samples stopped with 'timestep too small' at node
+* ibias early in the clocked decisions until the configuration added rshunt
+* (doc/failures.md 75).
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice

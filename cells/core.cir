@@ -39,7 +39,7 @@ M12 g8 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds M8 off outside latch
 M31 outn outp xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, in latch only: with g_m5 at 7 uA the outputs split by VDD/2 only 1.7 ns into latch
 M32 outp outn xl vss sg13_lv_nmos w=2u l=0.13u ; cross-coupled pull-down, matched to M31
 M33 xl en xf vss sg13_lv_nmos w=2u l=0.13u ; foot switch, on in latch: off in track, so M31/M32 are not in G0
-RF xf vss vss rppd w=0.5u l=29u b=0 ; foot resistor, 15 kOhm: about 20 uA in both modes (vbn units fell to 2.5 uA in slow mode and left q 20 ns late at the fast corner); a rail-to-rail pull-down let the input and feedback pairs conduct backwards from the high output (200 uA in latch), limited they carry at most this
+RF xf vss vss rppd w=0.5u l=19u b=0 ; foot resistor, 10 kOhm: about 30 uA in both modes. At 15 kOhm, once the replica's on-levels no longer followed the clocking, the slow corner's 2 mV decision after 100 mV came out late (doc/failures.md 77); vbn units fell to 2.5 uA in slow mode and left q 20 ns late at the fast corner; a rail-to-rail pull-down let the input and feedback pairs conduct backwards from the high output (200 uA in latch), limited they carry at most this
 M25 outp eq outn vss sg13_lv_nmos w=1u l=0.13u ; equaliser (n half): reset, and cancel with oc_en = 0
 M26 outp eq_b outn vdd sg13_lv_pmos w=1u l=0.13u ; equaliser (p half)
 * ---- bleed sources (Bulcom architecture, Headroom and trim authority)

@@ -215,3 +215,39 @@ loads the outputs through cancel and track.
   the equaliser change stand; none is tried.
 - The CI run's 2.81 mV at tt is not explained by these terms; the mc
   bench was not rerun.
+
+## Attempt 3: V_BP held still through the searches
+
+What was tried. The replica's on-levels from an unclocked half-scale copy
+of their chain and pb's decoupling raised to 2 pF (doc/failures.md 74), so
+that V_BP's lock no longer follows the clocking or the decisions'
+overdrive; the mc bench then clocks 4 decisions before its searches instead
+of 50, searches 10 steps a mode, and reaches +-0.25 mV in its memory
+searches. Nothing in the core changed (attempt 2's equaliser change was not
+kept).
+
+Figures (clean-clone CI run of f45fa8f, schematic netlists, trtol 15 in the
+mc deck; one sample at tt and one at the slow corner stopped with 'timestep
+too small', doc/failures.md 75):
+
+| corner | samples with off_mv | sigma of off_mv | raw sigma | V_BP over the decisions |
+|---|---|---|---|---|
+| tt | 19 of 20 | 2.28 mV (-2.31 to +5.68 mV) | 8.08 mV | 1.87 mV at most |
+| slow | 0 of 20 (19 printed) | 1.44 mV printed | 13.36 mV | 4.44 mV at most |
+| fast | 19 of 20 | 8.26 mV (-15.9 to +17.3 mV) | 13.91 mV | 1.84 mV at most |
+
+Why it fell short. V_BP now holds still in every sample (under 2 mV at tt
+and at the fast corner), so what remains is the circuit's own. At tt the
+residual, 2.28 mV, is about twice what attempt 2 traced device by device
+(1.2 mV with V_BP held at the nominal lock): each sample's replica locks
+its own V_BP, so its core sits at its own G0, and the latch term, the
+largest traced, is divided by a track gain that depends on that G0; this
+was not traced further. At the slow corner every sample printed a cancelled
+offset (sigma 1.44 mV, inside 2 mV), but every sample's memory searches
+ended on one side, so no figure stands: the cancelled trip point alternates
+with the last decision there (doc/failures.md 71), which attempt 2's
+equaliser cured at the cost of the slow corner's recovery decisions. At the
+fast corner several replicas barely oscillate with V_BP at its top
+(amp_ratio down to 0.001): the replica's mismatch against the core (pending:
+replica_mismatch) leaves those cores far from G0 = 0, and the residual
+follows.
