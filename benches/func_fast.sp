@@ -12,7 +12,7 @@ func_fast: whole slicer (bulcom), 100 MS/s: function, recovery, delay, power
 * corners (bulk_start_fast, bulk_fast). npre = 4: the replica and the bulk loop sit on lines that the core's clocking
 * does not load (doc/failures.md 74), so the clock moves V_BP's lock by
 * under 1 mV; its start still steps V_BP by about 2.4 mV for some 0.4 us
-* at tt (pending: clocked_vbp), inside the 5 mV over the decisions.
+* at tt, inside the 5 mV over the decisions.
 * tmx 0.25 ns: the step cap of the clock-to-q timing.
 .param T=2.5n spd=1 oc=1 tset=2.5u npre=4 nd=18 tmx=0.25n kdelay=14 ndelay=4
 * vdiff for decision k, held from tk(k) to tk(k+1)

@@ -9,7 +9,8 @@ reading (DR1 to DR10), the second round on the revised plan (DR11 to DR15
 and its cases S1 to S3), and the review of the headroom change (H1 to H4,
 Bulcom headroom and trim authority). W1 to W5 are what a reading and a run
 of the landed first cut found; W6 is what a run of the function bench at the
-slow corner found. Unless a line says otherwise, a result is
+slow corner found; W7 to W10 are what the traces of V_BP's lock and of the
+cancelled offset, and the CI runs after them, found. Unless a line says otherwise, a result is
 from the clean-clone CI run that the README's results table names
 (schematic netlists; no block is drawn yet).
 
@@ -64,7 +65,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - V_BP read at the first and last decision of every whole-circuit bench, in one include (benches/vbp_step.inc)
      - rows vbp_steady_func_fast, vbp_steady_func_slow; mc and bulk end with ERROR beyond 5 mV
-     - V_BP moved under 2 mV over the decisions in both function benches at every corner (CI run); in the mc bench it moved over 5 mV in 9 (tt) and 8 (slow corner) of 20 samples: V_BP's lock depends on the decisions' overdrive (pending: clocked_vbp)
+     - V_BP moved under 2.5 mV over the decisions in both function benches at every corner, and under 2.0 mV over the mc searches at tt and at the fast corner and 4.2 mV at the slow corner (CI run), once the replica had on-levels of its own (W7)
    * - DR8
      - the core's outputs rest at the SR latch's threshold and glitch q before the decision
      - medium
@@ -82,7 +83,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - binary search with the step halved every decision; mc and bulk run the slicer with bench phases; settle windows cut to the bulk benches' settling
      - doc/runtimes.md, bench by bench, and the whole CI run
-     - missed: the CI run of 53fa5f5 took 55 minutes on 8 cores and 24,950 core-seconds, the mc bench 63 % of them (doc/runtimes.md; pending: ci_time); cut since the last whole run: the bulk benches' step response unclocked and their latched start moved to short unclocked benches, the planted fault's bench
+     - missed: the CI run took 39 minutes on 8 cores and about 15,200 core-seconds (24,950 and 55 minutes in the run of 53fa5f5), the mc bench 7,496 of them (doc/runtimes.md; pending: ci_time); cut since: four clocked decisions before the measured ones instead of 50 to 100 (W7), searches of 10 steps
    * - DR11
      - the replica's DC offset reads as amplitude and parks V_BP
      - high
@@ -167,6 +168,30 @@ from the clean-clone CI run that the README's results table names
      - each input is applied after the latch before it has ended and held through its own latch (benches/bulcom_tb.inc), as the mc and bulk benches did; the datasheet states the hold; opening S1/S2 at latch start is not tried
      - func_fast at the slow corner (row function_fast)
      - function_fast met at every corner (CI run; doc/failures.md 64, 65)
+   * - W7
+     - V_BP's lock followed the clocking and the decisions' overdrive (-4.6 mV with +-30 mV decisions, +8.5 mV near balance, at tt): the replica shared pb and the switch on-levels with the clocked core, so the mc searches lost their figures and every bench clocked 50 to 100 decisions before its measured ones
+     - high
+     - the replica's on-levels from an unclocked half-scale copy of their chain (cell onlevels), pb decoupled by 2 pF; the benches clock 4 decisions before the measured ones
+     - scratch trace of one slicer with each line held in turn (doc/failures.md 74); vbp_step of the mc, func and bulk benches
+     - V_BP's clocked lock within 0.9 mV of its unclocked one at the three corners (scratch); V_BP moved under 2.0 mV over the mc searches at tt and at the fast corner and under 4.3 mV at the slow corner (CI run); a step of about 2.4 mV remains when the clock starts
+   * - W8
+     - at the slow corner the cancelled trip point alternates with the last decision (h1 - h2 +-8.7 mV at the end of cancel): the equaliser, near threshold at the 0.58 V common mode, leaves 33 to 35 mV of the last decision on the outputs for the cancel to take up
+     - high
+     - not fixed: equaliser halves of 6u and 8u stop the alternation but load the outputs, and the slow corner's 2 mV recovery decisions then come out late (func_fast errors 2)
+     - scratch mc decks with V_BP held (doc/failures.md 71, 72; doc/attempts/offset.md, attempt 2); mc at the slow corner (memory_slow, offset_slow)
+     - memory searches end on one side in every sample at the slow corner, so no offset_slow figure stands (pending: offset_slow, memory_slow)
+   * - W9
+     - the latch pull-downs M31/M32 reach the cancelled offset with 0.97 mV sigma for the pair, against 0.3 mV budgeted for the whole latch: the cancel loop does not see them and the outputs carry only 2.7 to 3 times the input at the end of track
+     - medium
+     - not fixed: 8u/0.26u pull-downs halved the term but moved the nominal offset and doubled the slow corner's alternation (W8)
+     - scratch mc decks, one device's threshold shifted at a time (doc/attempts/offset.md, attempt 2)
+     - the traced terms add up to 1.2 mV at tt against the plan's 0.8 mV; the mc bench reads 2.6 mV at tt (pending: offset_tt)
+   * - W10
+     - with V_BP no longer following the clocking (W7), the slow corner's 2 mV decision after 100 mV of the other sign came out late: the core had locked where it regenerated in track there, which had hidden a latch with no time to spare
+     - high
+     - foot resistor of the latch pull-downs 10 kOhm (15 before): about 30 uA in latch
+     - func_fast at the slow corner (rows function_fast, recovery_2mv_fast; doc/failures.md 77)
+     - errors 0, err2 0 at every corner (CI run)
    * - H1
      - slow mode at the slow corner leaves about 2 uS of margin, and C/tau_RC was not scaled with the mode
      - high

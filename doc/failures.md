@@ -67,7 +67,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 63 | vsn moved 1.06 mV from its clock-held value at tt after 60 (func_fast; limit 1) | two terms of opposite sign: Msn's gates draw about 0.3 uA from vsn, and the vsp line's clocked injection lowers M8's current and lifts xo and vsn; with M8 at 70 uA the lift fell and the draw remained. With the vsn line doubled (8 units) the lift won at the slow corner: 0.94 mV there, 0.32 mV at tt | vsn line at 6 units (M10 and M11 1.5 times wider, the same density) and M9 at two units so that M8 keeps its current: 0.53 mV at tt (signoff sim), 0.60 mV at the slow corner and 0.73 mV at the fast corner (func_fast's deck, scratch copies) |
 | 64 | func_fast at the slow corner: wrong decisions (3 of 18 in the CI run; after 60 to 63 decisions 1, 3 and 4, and 13 for err1, signoff sim), read as regeneration in track (track_ratio 8379) | each wrong decision is followed by an input of the other sign, which the bench applies 0.3 T after that decision's latch edge; at the slow corner the latch starts about 0.7 ns after the clk4 edge (sw falls, en rises), and S1/S2 stay closed through latch (Bulcom architecture, Phases), so the new input drives the input pair into a latch that has not split (decision 1 of the CI run's deck: outputs 14 mV apart the right way at the latch's start, gp - gn went from -3 to +29.7 mV as the +30 mV input arrived, and the latch went positive). The track ratio is the same delay: S1/S2 close about 1.7 ns after the track edge there, so the outputs do not move between 0.3 T and 0.65 T and the ratio divides by nearly zero. The core's G0 at the lock is about +10 uS there (op and .ac) | not fixed (on the pending list). Tried: the input tail cut in latch by a series switch (4u/0.13u, gate en_b), scratch func_fast at the slow corner: clock-to-q 1.65 ns against 1.96, but 2 wrong decisions (the +-3 mV ones): the reset leaves 25 to 35 mV on the outputs there (equaliser halves near threshold at a 0.58 V common mode), the cancel, still ringing, hands track a 6 mV residue of the other sign, and with the tail off in latch nothing after track moves the outputs the right way; not kept |
 | 65 | func_fast's wrong decisions at the slow corner (64) | the bench applied each input 0.3 T after the previous decision's latch edge, inside that latch (S1/S2 conduct through latch) | the function benches apply decision k's input 0.3 T after edge 2+4k, the end of the latch before it, and hold it through its own latch, as the mc and bulk benches already did; the datasheet states the hold. func_fast at the slow corner then read errors 0, err2 0, err1 2 (signoff sim, merged design) |
-| 66 | mc at tt, 3 mismatch samples: V_BP moved 6.4, 10.5 and 12.3 mV over the decisions, no figures (signoff sim) | the clocked decisions before tc0 had been given +-30 mV to shorten the run; once the searches' decisions near balance began, V_BP moved about 10 mV (V_BP printed every 50 ns, sample 2): the on-level lines' load depends on how long the latch takes to split, and the replica follows them | back to zero input before tc0 (near balance, as the searches); that V_BP depends on the decisions' overdrive is on the pending list (clocked_vbp) |
+| 66 | mc at tt, 3 mismatch samples: V_BP moved 6.4, 10.5 and 12.3 mV over the decisions, no figures (signoff sim) | the clocked decisions before tc0 had been given +-30 mV to shorten the run; once the searches' decisions near balance began, V_BP moved about 10 mV (V_BP printed every 50 ns, sample 2): the on-level lines' load depends on how long the latch takes to split, and the replica follows them | back to zero input before tc0 (near balance, as the searches); that V_BP depends on the decisions' overdrive was on the pending list (clocked_vbp), mended in 74 |
 | 67 | bulk_slow at tt stopped at 0.38 ns, timestep too small at node ibias, once the latched-start slicer had moved to its own bench | trtol 15 in the deck, which two slicers had needed | the slow bulk decks run at the configuration's trtol 40 |
 | 68 | Slow mode, after the detector redesign: func_slow's V_BP moved 17.8 mV (tt) and 7.1 mV (slow corner) over its decisions, bulk_slow's was still moving at 8.6 us at the slow corner | the windows were set for the earlier loop: 9 us with 10 clocked decisions | tset 12 us with the last 50 decisions clocked in func_slow, bulk_slow and bulk_offset_slow, 12 us in bulk_start_slow |
 | 69 | The planted S5/S6 fault, aimed at stability_fast to save CI time, was not caught (CI run of 53fa5f5) | on the patched copy the stb bench read 0 deg at tt, but at the slow corner in fast mode the broken loop's response never reached -90 deg, so the bench printed ERROR and no figure; a row with a run that gives no value is no catch | the fault aimed back at function_fast_tt (func_fast at tt, wrong decisions) |
@@ -76,6 +76,6 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 72 | One 8u equaliser device of four fingers (the change tried for 71) moved the nominal cancelled offset at tt from -0.17 to -0.52 mV (scratch mc decks, V_BP held) | an even finger count gives the source side more junction than the drain side, so the outputs' capacitances differ | each half drawn as two devices with source and drain swapped: -0.17 mV again (the change itself was not kept, 71) |
 | 73 | The latch pull-downs M31/M32 (2u/0.13u, 7.65 mV sigma) reach the cancelled offset at tt with 0.69 mV a sigma, 0.97 mV for the pair, against the plan's 0.3 mV for the whole latch (scratch mc decks, V_BP held, one delvto planted a run) | they conduct in latch only, so the cancel loop does not see them, and the outputs carry only 2.7 to 3.0 times the input at the end of track | not fixed. Tried: M31/M32 at 8u/0.26u, which halved the term but loaded the outputs, moved the nominal offset by -0.25 mV and doubled the slow corner's alternation of 71 with 4u equaliser halves; not kept |
 | 74 | V_BP's lock moved with the clocking and with the decisions' overdrive: against its unclocked lock (1.0712 V), -4.6 mV with +-30 mV decisions and +8.5 mV with decisions at +-0.1 mV, near the trip point (scratch trace of one slicer, nominal devices, tt, fast mode: 2.5 us unclocked, 60 decisions of each, V_BP and the lines averaged over the last 30 decisions of each stretch) | the replica and the bulk loop shared every bias line with the clocked core. With all their lines fed from ideal copies of the unclocked values, V_BP stayed within 0.06 mV; with the core's Msp well on an ideal copy of V_BP instead, it still moved -4.5 and +8.3 mV (the well accounts for 0.1 to 0.2 mV); with vicm alone held, -4.6 mV (no change). pb held alone: -9.7 and -10.2 mV, so pb carried the overdrive-dependent part: the core's bleed gates (about 160 fF) kicked pb's 100 fF every decision, and its mean rose 0.15 mV at +-30 mV and 0.35 mV near balance. The rest, about -10 mV once clocked, came from the on-levels: the core's switch gates draw from them, vsn -0.8 mV, vsp +0.8 mV, xo +0.4 mV | Cpb 2 pF (pb's mean then moves 0.005 mV; V_BP -8.4 and -8.0 mV in the same trace), and the replica's vsn and vsp from a cell of their own (onlevels: a half-scale copy of the bias cell's xo, vsn and vsp chain, unclocked, with its own vwr). Same trace: +0.83 and +0.87 mV at tt, +0.60 and +0.33 mV at the fast corner, +0.27 and +0.48 mV at the slow corner after 12 us unclocked, -0.06 and +0.06 mV in slow mode at tt (40 decisions each). func_fast at tt: 0 errors, 544.5 uW (57 uW more), vsp and vsn clocked shifts 0.27 and 0.33 mV, V_BP step 0.82 mV; func_slow at tt: 0 errors, 130.7 uW (18 uW more), V_BP step 0.11 mV. The copy's mismatch: vsn's copy minus vsn 1.8 mV sigma, vsp's 2.4 mV (40 seeds, DC of bias and onlevels, tt, fast mode; vsp's 2.7 mV sigma and +0.35 mV mean in slow mode, where its half-unit M13s is narrower than a unit); 1 mV on the core's vsp moves its G0 zero by 6.7 mV of V_BP and 1 mV on vsn by -5.1 mV (g0 deck at tt with a 1 mV source in the line, scratch), so the copy spreads the core's G0 at the lock by about 19 mV of V_BP (4 uS) sigma in fast mode, against about 46 mV estimated from the track switches' own areas (the kit's delvto coefficients, core against replica) |
-| 75 | Mismatch samples stopped with 'timestep too small' at node ibias early in their clocked decisions: sample 14 at tt at the configuration's trtol 40 (signoff sim), then samples 16 at tt and 11 at the slow corner at trtol 15 (clean-clone CI run of f45fa8f), once the decks clocked 4 decisions before the searches instead of 50 | not traced to a device: each failing run, changed in almost any way (a resistor on ibias, 20 clocked decisions), ran on, so it is the time-step sequence that meets a near-singular step in latch; trtol 15 does not prevent it | the configuration's options add rshunt = 1e12 (1 TOhm from every node to ground): the three failing runs ran to their ends with it, at trtol 15 and 40 (scratch copies; off_mv within 5 uV between the two for slow sample 11, 0.12 mV for tt sample 14); the mc decks at trtol 40 |
+| 75 | Mismatch samples stopped with 'timestep too small' at node ibias in the latch of a near-balance decision: sample 14 at tt at the configuration's trtol 40 (signoff sim), samples 16 at tt and 11 at the slow corner at trtol 15 (clean-clone CI run of f45fa8f), samples 5 and 14 at tt at trtol 40 with rshunt 1e12 (CI run of f9470a0), once the decks clocked 4 decisions before the searches instead of 50 | not traced to a device: a failing run changed in almost any way (a resistor on ibias, 20 clocked decisions, rshunt 1e12) ran on, so the time-step sequence meets a step that does not converge; sample 14 stopped at the same 3.0867 us with itl4 = 100 and with maxord = 2 (scratch copies) | not fixed (pending: timestep_stops). rshunt 1e12 (1 TOhm from every node to ground) stays in the configuration's options: it let the three runs of the first two rows finish, but not the others; rshunt 1e9 let sample 14 finish, but 1 nS at every node loads the bulk loop's integrator and the replica's RC, so it is not used; the mc decks at trtol 40 |
 | 76 | The memory searches ended outside their reach in 7 of 20 samples at tt once the offset searches were cut to 10 steps (mc, signoff sim) | the off search then ends up to 62.5 uV from its trip point, and the memory searches reached only +-0.125 mV around it, against a memory of about -0.06 mV | the memory searches from sm = 0.125 mV (+-0.25 mV, to 31 uV) |
 | 77 | func_fast at the slow corner: the 2 mV decision after 100 mV of the other sign came out late (q 0.24 V at the end of latch, right before the next; errors 1, err2 1), where it had been right (clean-clone CI run of f45fa8f; scratch copies with 20 and 50 clocked decisions before the decisions, and with Msp at 7 and 8 fingers, the same) | with the replica's on-levels on their own copy (74) the core no longer locks where it regenerated in track at the slow corner (track_ratio 16 to 22 against 62 before), so a small decision after a large one has less signal at the start of latch, and the latch, whose pull-downs draw about 20 uA through the 15 kOhm foot, had no time to spare there (the 1 mV decisions were already late before) | foot resistor 10 kOhm (about 30 uA): errors 0, err2 0, err1 1 at the slow corner (scratch copy of that run's deck) and errors 0 at tt with p_uw 546 (a 5 kOhm foot gave the same at the slow corner) |
