@@ -251,3 +251,10 @@ fast corner several replicas barely oscillate with V_BP at its top
 (amp_ratio down to 0.001): the replica's mismatch against the core (pending:
 replica_mismatch) leaves those cores far from G0 = 0, and the residual
 follows.
+
+The next CI run (f9470a0), with the latch's foot resistor at 10 kOhm for
+the slow corner's recovery decisions (doc/failures.md 77), trtol 40 in the
+mc deck and rshunt in the configuration, read 2.58 mV at tt over 18 samples
+(two stopped, doc/failures.md 75), 9.02 mV at the fast corner over 20, and
+at the slow corner again no figure (19 of 20 samples with a memory search on
+one side; 1.60 mV printed).
