@@ -33,7 +33,10 @@ run of 53fa5f5: the replica's on-levels of its own (doc/failures.md 74) let
 every bench clock 4 decisions before its measured ones instead of 50 to
 100, and the mc bench's searches were cut to 10 steps a mode. The
 specification's aim of 30 minutes on 8 cores, and about 10,000
-core-seconds for a 2-core machine, is still missed (pending: ci_time).
+core-seconds for a 2-core machine, is still missed (pending: ci_time). The
+next clean-clone CI run, of bdf8036 (documents and comments changed only),
+had the machine to itself: 37 minutes (10:13:41 to 10:50:11 UTC) and about
+14,000 core-seconds.
 signoff starts the mc bench's 60 runs before the bulk benches, so the
 slow-mode bulk runs, 5 to 10 minutes each, end the run on a few cores, and
 the planted fault's run follows the whole specification on one core.
