@@ -7,7 +7,8 @@ bulk_offset_fast: bulk loop with a 3-sigma offset planted on the replica, fast m
 * A DC-coupled detector would read this offset as amplitude; the AC detector must still hold the
 * amplitude within 20 % of A_ref (amp_err_pct).
 .include aref.inc
-.param T=2.5n spd=1 tset=2.5u npre=4 nd=8 tamp=0.2u tw=1u tpm=6u ipm=50n roff=24m tmx=0.5n aref={aref_fast}
+.include windows.inc
+.param T=2.5n spd=1 tset={tsf} npre=4 nd=8 tamp=0.2u tw=1u tpm={tpf} ipm=50n roff=24m tmx={tmf} aref={aref_fast}
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

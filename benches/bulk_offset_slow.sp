@@ -6,11 +6,9 @@ bulk_offset_slow: bulk loop with a 3-sigma offset planted on the replica, slow m
 * sigma = sqrt(2 (2.52^2 + 4.11^2 + 2.84^2)) = 7.9 mV, 3 sigma 24 mV. An estimate, not a mismatch run.
 * A DC-coupled detector would read this offset as amplitude; the AC detector must still hold the
 * amplitude within 20 % of A_ref (amp_err_pct).
-* The configuration's trtol = 40: with two slicers in the deck, 40 stopped
-* with timestep too small at node ibias once clocked and 15 ran; with one
-* slicer, 15 stopped at 0.38 ns (node ibias) and 40 ran (signoff sim at tt).
 .include aref.inc
-.param T=20n spd=0 tset=14u npre=4 nd=8 tamp=1u tw=2u tpm=16u ipm=12n roff=24m tmx=0.5n aref={aref_slow}
+.include windows.inc
+.param T=20n spd=0 tset={tss} npre=4 nd=8 tamp=1u tw=2u tpm={tps} ipm=12n roff=24m tmx={tms} aref={aref_slow}
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -8,13 +8,14 @@ func_fast: whole slicer (bulcom), 100 MS/s: function, recovery, delay, power
 * Checks and figures: decide.inc. The deck then writes the waveforms and the
 * delay decisions' window (kdelay, ndelay) for benches/tcq.py, which times
 * clk4 to q there.
-* tset 2.5 us: V_BP within 5 mV 1.2 to 2.0 us after release at the three
-* corners (bulk_start_fast, bulk_fast). npre = 4: the replica and the bulk loop sit on lines that the core's clocking
+* tset: windows.inc. npre = 4: the replica and the bulk loop sit on lines that the core's clocking
 * does not load (doc/failures.md 74), so the clock moves V_BP's lock by
 * under 1 mV; its start still steps V_BP by about 2.4 mV for some 0.4 us
 * at tt, inside the 5 mV over the decisions.
-* tmx 0.25 ns: the step cap of the clock-to-q timing.
-.param T=2.5n spd=1 oc=1 tset=2.5u npre=4 nd=18 tmx=0.25n kdelay=14 ndelay=4
+* tmx: the step cap of the clock-to-q timing (0.5 ns read tcq_ns at tt within
+* 0.1 ps of 0.25 ns).
+.include windows.inc
+.param T=2.5n spd=1 oc=1 tset={tsf} npre=4 nd=18 tmx={tmd} kdelay=14 ndelay=4
 * vdiff for decision k, held from tk(k) to tk(k+1)
 vdiff dp vss PWL(0 3m {4*T-20p} 3m {4*T} -3m {8*T-20p} -3m {8*T} 30m {12*T-20p} 30m {12*T} -30m
 + {16*T-20p} -30m {16*T} 300m {20*T-20p} 300m {20*T} -300m {24*T-20p} -300m {24*T} -100m

@@ -5,16 +5,11 @@ func_slow: whole slicer (bulcom), 12.5 MS/s at 1/8 bias: function, recovery, pow
 *   6-9    recovery at 2 mV: -100, +2, +100, -2 mV (err2)
 *   10-13  recovery at 1 mV: -100, +1, +100, -1 mV (err1, not in errors)
 * Checks and figures: decide.inc.
-* tset 12 us: V_BP within 5 mV 2.9 to 9.9 us after release at the three
-* corners (bulk_start_slow, bulk_slow). npre = 4: the replica and the bulk
+* tset: windows.inc. npre = 4: the replica and the bulk
 * loop sit on lines that the core's clocking does not load (doc/failures.md
 * 74); the clock's start steps V_BP by about 3 mV for some 1 us at tt.
-* tmx 1 ns: at 2 ns this deck stopped, timestep too small, at the slow and
-* fast corners a few decisions in.
-* trtol 15 over the configuration's 40: at 40 this deck stopped with timestep
-* too small at node ibias once clocked (signoff sim at tt)
-.option trtol=15
-.param T=20n spd=0 oc=1 tset=12u npre=4 nd=14 tmx=1n
+.include windows.inc
+.param T=20n spd=0 oc=1 tset={tss} npre=4 nd=14 tmx={tms}
 * vdiff for decision k, held from tk(k) to tk(k+1)
 vdiff dp vss PWL(0 3m {4*T-20p} 3m {4*T} -3m {8*T-20p} -3m {8*T} 30m {12*T-20p} 30m {12*T} -30m
 + {16*T-20p} -30m {16*T} 300m {20*T-20p} 300m {20*T} -300m {24*T-20p} -300m {24*T} -100m

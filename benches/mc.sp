@@ -7,8 +7,7 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * does not load (doc/failures.md 74), so the clock moves V_BP's lock by
 * under 1 mV; its start still steps V_BP by about 2.4 mV for some 0.4 us
 * at tt, inside the 5 mV over the decisions.
-* tset: V_BP within 5 mV 1.2 to 2.0 us after release (bulk_start_fast,
-* bulk_fast). A servo (mc.inc) finds the trip point by binary search: 10
+* tset and the step cap: windows.inc. A servo (mc.inc) finds the trip point by binary search: 10
 * decisions with oc_en = 0 (raw_mv), then nw = 1 with
 * oc_en = 1 that lets the hold capacitors settle, then 10 with oc_en = 1
 * (off_mv), the step halved every decision from s0 = 32 mV (to 62.5 uV).
@@ -43,11 +42,12 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 * A_ref (aref at 27 C, scaled with absolute temperature as U_T is), and
 * vbp_drop_mv = VDD - V_BP at the first decision.
 .include aref.inc
-.param T=2.5n spd=1 tset=2.5u npre=4 nw=1 s0=32m tmx=0.5n nmem=3 sm=0.125m pm=4m tamp=0.5u aref={aref_fast}
+.include windows.inc
+.param T=2.5n spd=1 tset={tsf} npre=4 nw=1 s0=32m tmx={tmf} nmem=3 sm=0.125m pm=4m tamp=0.5u aref={aref_fast}
 * The configuration's trtol 40: scratch copies of mismatch samples 4, 5 and
 * 16 at tt read raw_mv and off_mv within 7 uV of trtol 15 in 28 % less time.
-* At 40 and at 15 alike, two or three samples of 60 stop with 'timestep too
-* small' at node ibias in a near-balance latch (doc/failures.md 75).
+* A 1 ns step cap read the nominal figures at tt within 0.3 uV of 0.5 ns
+* (raw_mv, off_mv, memory_mv; amp_mv within 0.02 mV) with 20 % fewer points.
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice

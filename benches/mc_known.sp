@@ -18,7 +18,8 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * 10 % by the configuration's row known_offset. A measure that found nothing, a mode whose decisions all had one
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
 * No memory block here (nmem = 0: mc.inc's two searches only).
-.param T=2.5n spd=1 tset=2.5u npre=4 nw=1 s0=32m tmx=0.5n dvt=10m nmem=0 sm=0.125m pm=4m
+.include windows.inc
+.param T=2.5n spd=1 tset={tsf} npre=4 nw=1 s0=32m tmx={tmf} dvt=10m nmem=0 sm=0.125m pm=4m
 * The configuration's trtol 40, as the mc deck (see there).
 .include slicer_tb.inc
 .include mc.inc
