@@ -1,5 +1,5 @@
 bulk_offset_fast: bulk loop with a 3-sigma offset planted on the replica, fast mode (design review DR11)
-* The bulk_fast deck (windows and A_ref as there) with 8 decisions and roff = 24 mV as delvto on the
+* The bulk_fast deck (A_ref and step cap as there; the settle and step windows of the slow corner, where it runs) with 8 decisions and roff = 24 mV as delvto on the
 * replica's M1. The replica's input-referred offset sigma, from the kit's mismatch
 * parameters (delvto sigma 3.9 mV um / sqrt(W L) NMOS, 2.2 mV um PMOS): M1/M2 8u x 0.3u 2.52 mV each (the replica's first cut; its input pair is now 2u and no longer in the oscillation),
 * M15/M16 3u x 0.3u 4.11 mV each, M5/M6 2u x 0.3u 2.84 mV each; with g_m15/g_m1 and g_m5/g_m1 taken as 1,
@@ -8,7 +8,7 @@ bulk_offset_fast: bulk loop with a 3-sigma offset planted on the replica, fast m
 * amplitude within 20 % of A_ref (amp_err_pct).
 .include aref.inc
 .include windows.inc
-.param T=2.5n spd=1 tset={tsf} npre=4 nd=8 tamp=0.2u tw=1u tpm={tpf} ipm=50n roff=24m tmx={tmf} aref={aref_fast}
+.param T=2.5n spd=1 tset=2.5u npre=4 nd=8 tamp=0.2u tw=1u tpm=6u ipm=50n roff=24m tmx={tmf} aref={aref_fast}
 .include slicer_tb.inc
 .include bulk.inc
 .include ../spice/slicer.spice

@@ -9,7 +9,7 @@ func_slow: whole slicer (bulcom), 12.5 MS/s at 1/8 bias: function, recovery, pow
 * loop sit on lines that the core's clocking does not load (doc/failures.md
 * 74); the clock's start steps V_BP by about 3 mV for some 1 us at tt.
 .include windows.inc
-.param T=20n spd=0 oc=1 tset={tss} npre=4 nd=14 tmx={tms}
+.param T=20n spd=0 oc=1 tset={tss} npre=4 nd=14 tmx={tmc}
 * vdiff for decision k, held from tk(k) to tk(k+1)
 vdiff dp vss PWL(0 3m {4*T-20p} 3m {4*T} -3m {8*T-20p} -3m {8*T} 30m {12*T-20p} 30m {12*T} -30m
 + {16*T-20p} -30m {16*T} 300m {20*T-20p} 300m {20*T} -300m {24*T-20p} -300m {24*T} -100m
