@@ -6,7 +6,12 @@
 * alone counts; err2 for 1.5 to 2.5 mV (counted in errors too).
 * track_ratio: v(T)/v(T/2) of the core's differential output over track at
 * under 5 mV, each referred to its value at the start of track; under 2 means
-* G0 > 0 (no regeneration in track).
+* G0 > 0 (no regeneration in track). Track is timed from S1/S2's closing
+* edge (the phases cell's s_in rising through VDD/2), which comes 0.94 ns
+* after the clk4 edge that starts track at tt, to 0.02 T before the edge
+* that starts latch; T/2 is the middle of that window (Bulcom design
+* review, DR19: a window timed from the clk4 edge took its first sample
+* before S1/S2 had closed).
 * p_uw: mean of VDD x I(vdd) over whole decisions (ibias included).
 * V_BP at the first and last decision and vbp_step_mv: vbp_step.inc; rows of
 * the configuration hold vbp_step_mv to 5 mV.
@@ -17,7 +22,7 @@
 * A measure that found nothing ends the run with ERROR and no figures.
 .control
 set num_threads=1
-save q qb qclk clk4 xdut.trk xdut.lat xdut.xsl.outp xdut.xsl.outn xdut.xsl.vbp xdut.xsl.vsp xdut.xsl.vsn dp vdd#branch
+save q qb qclk clk4 xdut.trk xdut.lat xdut.xsl.s_in xdut.xsl.outp xdut.xsl.outn xdut.xsl.vbp xdut.xsl.vsp xdut.xsl.vsn dp vdd#branch
 * points stored from half a period before clk4's first edge
 let tstore = tclk - 0.5*T
 tran 10p $&tend $&tstore $&tmax uic
@@ -71,9 +76,17 @@ while k lt nd
     echo "decision $&k: vin=$&vin q=$&qa at the end of latch, $&qc before the next: wrong"
   end
   if abs(vin) lt 5m
-    let t0 = tc0 + (3+4*k)*T + 0.3*T
-    let tm = tc0 + (3+4*k)*T + 0.65*T
+    let ts0 = tc0 + (3+4*k)*T
+    let ts1 = ts0 + T
+    let t0 = -1
+    meas tran t0 when v(xdut.xsl.s_in)=$&half rise=1 from=$&ts0 to=$&ts1
+    if t0 lt ts0
+      echo "ERROR: decision $&k: S1/S2's closing edge (s_in rising) not found"
+      let fail = 1
+      let t0 = ts0
+    end
     let t1 = tc0 + (4+4*k)*T - 0.02*T
+    let tm = (t0 + t1) / 2
     meas tran o0 find od at=$&t0
     meas tran oh find od at=$&tm
     meas tran o1 find od at=$&t1

@@ -49,6 +49,19 @@
 * T(0) = g_m15/G0 is printed as loop_gain (negative: G0 < 0, the track state
 * regenerates; under 1 in magnitude: no unity crossing).
 *
+* Time constant of the cancel loop (Bulcom architecture, The two loops:
+* tau = C_c / (G0 + g_m15), C_c = C_out + CH + C_gs15), from the same
+* fitted response: D's first-order coefficient over D(0), which is
+* C_c / (G0 + g_m15) with C_c = C_o + C_h + G0 R C_h. At -90 deg the real
+* part of D is zero, so tau = 1 / (2 pi f90 q90). Printed beside it, as
+* information, the decay time constant of the slower closed-loop pole of
+* the fitted two-pole response: 2 Q / w0 where the poles are complex
+* (Q > 0.5), else that of the slower real pole; this is the envelope of
+* the settling, longer than tau for Q above 1/sqrt(2). tau_fast_ns and
+* tau_slow_ns are the larger of the two V_BP ends; the row that holds the
+* cancel window against 5 tau at the slow corner divides the phases
+* bench's fb_on_ns by tau_fast_ns.
+*
 * Cases: speed = 1 (100 MS/s) and 0 (12.5 MS/s), V_BP = VDD - 0.25 V and VDD
 * (a bench source through 10 kOhm: a bench-set condition here).
 * pm_fast_deg and pm_slow_deg are the worst of the two V_BP ends; pm_rr_*
@@ -128,6 +141,10 @@ let pmres = vector(4)
 let rrres = vector(4)
 let t0res = vector(4)
 let errs = vector(4)
+let taures = vector(4)
+let tdecres = vector(4)
+let taures = 0 * taures
+let tdecres = 0 * tdecres
 let nerr = 0
 let k = 0
 let hv1 = 0
@@ -208,6 +225,9 @@ foreach sp 1 0
       let hpmax = vecmax(hp) * 180/pi
       echo "case speed=$sp vbp=vdd-$dv: closed loop UNSTABLE (H(0) sign or phase of H up to $&hpmax deg: right-half-plane poles); margin 0"
       let pm = 0
+      * no settling: the time constants read 1 s, which fails any window
+      let const.taures[k] = 1
+      let const.tdecres[k] = 1
     else
       if i90 < 1
         echo "stb ERROR: speed=$sp vbp=vdd-$dv: the phase of H does not reach -90 deg below 100 GHz"
@@ -230,6 +250,18 @@ foreach sp 1 0
           let qq = qpk
         end
         let pm = 180/pi * atan(sqrt((sqrt(1 + 4*qq^4) + 1) / (2*qq^4)))
+        * the loop's time constant C_c / (G0 + g_m15), and the slower pole's decay
+        let w90 = 2*pi*f90
+        let tau1 = 1 / (w90 * q90)
+        if q90 > 0.5
+          let tdec = 2 * q90 / w90
+        else
+          let tdec = 1 / (w90 * (1/(2*q90) - sqrt(1/(4*q90^2) - 1)))
+        end
+        let const.taures[k] = tau1
+        let const.tdecres[k] = tdec
+        let tau1n = tau1 * 1e9
+        let tdecn = tdec * 1e9
         * information: departure from the fitted two-pole response up to 2 f90
         let x = f / f90
         let hmod = 1 / ((1 - x^2) + j(x / q90))
@@ -239,6 +271,7 @@ foreach sp 1 0
         let f90m = f90/1e6
         echo "case speed=$sp vbp=vdd-$dv: f90 = $&f90m MHz, Q at -90 deg $&q90, Q from the peak of H $&qpk (0: no peak), two-pole pm = $&pm deg"
         echo "  two-pole fit up to 2 f90: worst phase error $&ephase deg, magnitude error $&emag dB (information)"
+        echo "  tau = C_c/(G0 + g_m15) = $&tau1n ns; the slower closed-loop pole decays with $&tdecn ns (information)"
       end
     end
     * information: the same estimate from the peaking of |v_o/i| (S5 zero in it)
@@ -325,6 +358,20 @@ if errs[0] + errs[1] eq 0
   echo "pm_fast_deg = $&pm_fast"
   echo "pm_rr_fast_deg = $&rr_fast"
   echo "loop_gain_fast = $&t0f"
+  let tauf_lo = taures[0] * 1e9
+  let tauf_hi = taures[1] * 1e9
+  let tau_fast_ns = tauf_lo
+  if tauf_hi > tau_fast_ns
+    let tau_fast_ns = tauf_hi
+  end
+  let tdec_fast_ns = tdecres[0] * 1e9
+  if tdecres[1] * 1e9 > tdec_fast_ns
+    let tdec_fast_ns = tdecres[1] * 1e9
+  end
+  echo "tau_fast_vbplo_ns = $&tauf_lo"
+  echo "tau_fast_vbphi_ns = $&tauf_hi"
+  echo "tau_fast_ns = $&tau_fast_ns"
+  echo "tau_decay_fast_ns = $&tdec_fast_ns"
 else
   echo "stb ERROR: a reading is missing at 100 MS/s; pm_fast_deg not printed"
 end
@@ -348,6 +395,20 @@ if errs[2] + errs[3] eq 0
   echo "pm_slow_deg = $&pm_slow"
   echo "pm_rr_slow_deg = $&rr_slow"
   echo "loop_gain_slow = $&t0s"
+  let taus_lo = taures[2] * 1e9
+  let taus_hi = taures[3] * 1e9
+  let tau_slow_ns = taus_lo
+  if taus_hi > tau_slow_ns
+    let tau_slow_ns = taus_hi
+  end
+  let tdec_slow_ns = tdecres[2] * 1e9
+  if tdecres[3] * 1e9 > tdec_slow_ns
+    let tdec_slow_ns = tdecres[3] * 1e9
+  end
+  echo "tau_slow_vbplo_ns = $&taus_lo"
+  echo "tau_slow_vbphi_ns = $&taus_hi"
+  echo "tau_slow_ns = $&tau_slow_ns"
+  echo "tau_decay_slow_ns = $&tdec_slow_ns"
 else
   echo "stb ERROR: a reading is missing at 12.5 MS/s; pm_slow_deg not printed"
 end
