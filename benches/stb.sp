@@ -60,7 +60,14 @@
 * the settling, longer than tau for Q above 1/sqrt(2). tau_fast_ns and
 * tau_slow_ns are the larger of the two V_BP ends; the row that holds the
 * cancel window against 5 tau at the slow corner divides the phases
-* bench's fb_on_ns by tau_fast_ns.
+* bench's fb_on_ns by tau_fast_ns. Checked in time on a scratch copy of
+* this deck at the slow corner (0.4 fC differential into the outputs, V_BP
+* = VDD - 0.2385 V, where the mc bench locks): the hold nodes rang at about
+* 290 MHz and decayed with 0.61 ns, as the fit gives. In the mc bench's
+* clocked cancel at the slow corner (cancel started in mid reset, scratch
+* copies, nominal devices) they decayed with about 1.1 ns, with the common
+* mode still settling from S5/S6's closing: tau_fast_ns under-reads the
+* clocked loop there.
 *
 * Cases: speed = 1 (100 MS/s) and 0 (12.5 MS/s), V_BP = VDD - 0.25 V and VDD
 * (a bench source through 10 kOhm: a bench-set condition here).
