@@ -17,7 +17,9 @@ phases: break-before-make gaps of the switch controls, seq + phases at 400 MHz
 * Prints gap_<name>_ps, their minimum gap_min_ps, lat_sr_delay_ps (lat
 * rising to lat_sr rising), clk4 -> lat and clk4 -> latch drivers, clk4
 * -> S5/S6 closed and clk4 -> S1/S2 closed (the part of cancel and of
-* track that the sequence takes), clk4 -> qclk, supply power p_uw, the
+* track that the sequence takes), fb_on_ns (S5/S6 closed, from the earlier
+* of fb and fb_b turning them on to the later turning them off: the cancel
+* loop's window, design review DR19), clk4 -> qclk, supply power p_uw, the
 * depth of any glitch on a held output, and spd_errors. A measure that
 * finds no edge prints ERROR and makes gap_min_ps = -1.
 
@@ -271,6 +273,8 @@ meas tran ivdd avg i(vdd) from=11n to=31n
 let p_uw = -1e6*ivdd*2*vh
 * what the gaps take from cancel and track: clk4 to S5/S6 closed, to S1/S2 closed
 let clk_fb_ps = 1e12*(mn(a_fb_r, a_fbb_f) - a_clk4_r)
+* S5/S6's conduction: on at the earlier of fb and fb_b, off at the later
+let fb_on_ns = 1e9*(mx(b_fb_f, b_fbb_r) - mn(a_fb_r, a_fbb_f))
 let clk_sin_ps = 1e12*(mn(b_sin_r, b_sinb_f) - b_clk4_r)
 let clk_latdrv_ps = 1e12*(mx(mx(c_sw_f, c_swb_r), mx(c_en_r, c_enb_f)) - c_clk4_r)
 
@@ -322,6 +326,7 @@ echo "clk_latdrv_ps = $&clk_latdrv_ps"
 echo "clk_qclk_ps = $&clk_qclk_ps"
 echo "p_uw = $&p_uw"
 echo "clk_fb_ps = $&clk_fb_ps"
+echo "fb_on_ns = $&fb_on_ns"
 echo "clk_sin_ps = $&clk_sin_ps"
 echo "glitch_pct = $&glitch_pct"
 echo "spd_errors = $&spd_errors"
