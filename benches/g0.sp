@@ -16,7 +16,10 @@
 * where G0 crosses zero, as VDD - V_BP in mV by linear interpolation
 * (g0_zero_MODE_mv, printed only where G0 changes sign inside the range),
 * VDD less vsn at mid-range V_BP (vsn_headroom_MODE_mv: the Msn on-level's
-* PMOS source needs it),
+* PMOS source needs it), the input device M1's V_DS less its V_DSsat and the
+* cascode M3's, at mid-range V_BP (m1_vds_margin_MODE_mv, m3_vds_margin_MODE_mv:
+* the pair in saturation, design review DR17; the replica's M1 shares vcas and
+* the tail's level),
 * and the two modes' difference (zero_diff_mv), a stand-in for the
 * difference of the replica's locks (design review DR15).
 * Not in this bench: the replica, whose lock is read by the bulk benches.
@@ -28,7 +31,7 @@ ib vdd ibias 10u
 rib vdd ibias 10meg
 vspd sp0 vss {spd*vdd}
 xbsp speed sp0 vdd vss sg13g2_buf_1
-xbias vdd vss ibias speed vbn pb vcas vsn vsp bias
+xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp bias
 vcm vcm0 vss 0.7
 rcm vcm0 vicm 10k
 rgp vicm gp 1k
@@ -91,6 +94,10 @@ foreach sp 1 0
       echo "vsn_$mode$_v = $&vsnv"
       let vsnh = (vddv - vsnv) * 1000
       echo "vsn_headroom_$mode$_mv = $&vsnh"
+      let m1m = 1000 * (@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss])
+      let m3m = 1000 * (@n.xdut.xm3.nsg13_lv_nmos[vds] - @n.xdut.xm3.nsg13_lv_nmos[vdss])
+      echo "m1_vds_margin_$mode$_mv = $&m1m"
+      echo "m3_vds_margin_$mode$_mv = $&m3m"
     end
     ac lin 1 1k 1k
     let const.g0v[i] = 1e6 * real(1 / (v(outp) - v(outn))) - 200

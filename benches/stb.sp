@@ -71,7 +71,7 @@ rib vdd ibias 10meg
 vspd sp0 vss {spd*vdd}
 xbsp speed sp0 vdd vss sg13g2_buf_1
 * bias nets from the bias cell
-xbias vdd vss ibias speed vbn pb vcas vsn vsp bias
+xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp bias
 
 * vicm 0.7 V through 10 kOhm; the gates held at vicm as the input switches
 * do in cancel (1 kOhm each for S3/S4)

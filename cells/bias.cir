@@ -1,14 +1,16 @@
 * bias: bias nets of the core and replica from the 10 uA ibias pin, scaled by speed.
 * vbn: NMOS unit (2u/1u) gate line, 5 uA a unit in fast mode (speed 1) and 0.625 uA in slow mode (speed 0),
 * because the ibias diode is 2 units in fast mode and 16 units in slow mode.
-* vcas: cascode gate, two stacked diodes at 5 uA in both modes: about vicm + Vdsat (0.8 V) in both modes.
+* vcas: cascode gate, referred to vicm (design review DR17): a follower copy of the input device (gate at vicm) sets
+* the tail's level, a poly drop and a diode copy of the cascode stack on it, about 5 uA in both modes, so the input
+* pair keeps V_DS at least V_DSsat + 50 mV at every corner while the tail rises with the corner.
 * vsn, vsp: on-levels of the track switches Msn/Msp, taken from a replica of the core's output common mode
 * (node xo, the M5 replica diode) so that g_sw follows gm5 over corners and modes. The clocked switch gates
 * draw charge from these lines every decision (design review DR12); the lines run at 6 (vsn) and 14 (vsp) units
 * so that clocking moves them by under 1 mV, and the static replica sees what the clocked core sees.
 * In slow mode vsn is VSS: Msn is off in both core and replica and Msp alone sets g_sw (its line gets one more unit).
 * Each output is decoupled by a cap_cmim of at least 100 times the gate it switches.
-.ports vdd vss ibias speed vbn pb vcas vsn vsp
+.ports vdd vss ibias speed vicm vbn pb vcas vsn vsp
 * ---- speed decode
 MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow mode
 MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
@@ -24,12 +26,16 @@ M3 pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast / 0.625 uA slow
 M4 pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode: pb drives the PMOS unit sources
 M4s sp4 vss vdd vdd sg13_lv_pmos w=1u l=0.13u ; always on: the drop of the core's bleed switches at the same current density, so the bleeds copy pb
 Cpb pb vdd cap_cmim w=37u l=37u ; pb decoupling to vdd, 2 pF: the core's bleed gates (about 160 fF) kick pb every decision, and at 100 fF the kicks moved pb's mean by 0.15 to 0.35 mV with the decisions' overdrive, which moved V_BP by 13 mV through the replica's bleeds
-* ---- cascode gate: two stacked diodes at 5 uA in both modes (the input pair's needs vary little with mode)
-M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source, 5 uA / 0.625 uA
+* ---- cascode gate referred to vicm: vcas = vicm - V_GS1 + I R + V_GS3, 5 uA in both modes (the input pair's needs vary little with mode)
+M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source into the stack, 5 uA / 0.625 uA: with vcas 0.09 to 0.23 V below VDD it runs in triode, 3.7/4.9/6.0 uA fast mode (slow/tt/fast), so the drop rises with the corner as V_DSsat does
 M5s ncs pb vdd vdd sg13_lv_pmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 8 x 0.625 = 5 uA
 MS3 ncs speed vcas vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch (on when speed = 0)
-M6 vcas vcas x1 vss sg13_lv_nmos w=2u l=1u ; upper diode (with body effect): Vgs about Vt, little Vov
-M7 x1 x1 vss vss sg13_lv_nmos w=1u l=1u ; lower diode, narrower: lifts vcas to about 0.85 V at tt so the input pair keeps Vds near its Vdsat
+M6 vcas vcas cr vss sg13_lv_nmos w=1u l=0.13u ; diode copy of the cascode M3 (its L; half a finger's width, so 4/3 of a finger's current density, which lifts vcas by a few tens of mV): its source sits near the core's c1, so its V_GS and body bias follow M3's
+RC cr tr vss rppd w=0.5u l=72u b=0 ; the drop that sets M1's V_DS, 37 kOhm (0.15/0.18/0.20 V, slow/tt/fast): a triode NMOS in its place (gate at vcas or VDD) doubled its drop from the slow to the fast corner, against 1.4 times for V_DSsat, and left the slow corner short; V_DS1 - V_DSsat 64/97/124 mV fast mode, cascode V_DS - V_DSsat 96 mV or more (scratch op)
+M7 vdd vicm tr vss sg13_lv_nmos w=2u l=0.3u ; follower copy of an input finger, gate at vicm: tr = vicm - V_GS1 sits at the core's tail t1 and rises with the corner as t1 does
+M14 tr vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; stack sink, two units (10 uA fast): the stack's 5 uA and 5 uA for the follower M7
+M14s ncb vbn vss vss sg13_lv_nmos w=28u l=1u ng=14 ; 14 more units, joined in slow mode: 16 x 0.625 = 10 uA
+MS8 ncb spdb tr vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch (on when speed = 0)
 Cvcas vcas vss cap_cmim w=10u l=10u ; vcas decoupling, 150 fF: cascode gates see the output swing through Cgd
 * ---- output common-mode replica xo: M5 of the core at its density
 M8 xo xo vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 ; replica of M5 (8u/0.3u at 7 uA): with I_n (6 units) in, I_p (14) and M9 (2) out it carries about 70 uA at tt, the density of the first cut's xo; xo = VDD - Vsg5, the output CM
