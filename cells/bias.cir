@@ -36,7 +36,7 @@ M7 vdd vicm tr vss sg13_lv_nmos w=2u l=0.3u ; follower copy of an input finger, 
 M14 tr vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; stack sink, two units (10 uA fast): the stack's 5 uA and 5 uA for the follower M7
 M14s ncb vbn vss vss sg13_lv_nmos w=28u l=1u ng=14 ; 14 more units, joined in slow mode: 16 x 0.625 = 10 uA
 MS8 ncb spdb tr vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch (on when speed = 0)
-Cvcas vcas vss cap_cmim w=10u l=10u ; vcas decoupling, 150 fF: cascode gates see the output swing through Cgd
+Cvcas vcas vss cap_cmim w=26u l=26u ; vcas decoupling, 1 pF: cascode gates see the output swing through Cgd; with the vicm-referred stack (about 50 kOhm) 150 fF left the slow corner's 2 mV decision after 100 mV late (func_fast, errors 1, err2 1), 1 pF made it right (errors 0, err2 0, tcq 1.806 ns)
 * ---- output common-mode replica xo: M5 of the core at its density
 M8 xo xo vdd vdd sg13_lv_pmos w=40u l=0.3u ng=20 ; replica of M5 (8u/0.3u at 7 uA): with I_n (6 units) in, I_p (14) and M9 (2) out it carries about 70 uA at tt, the density of the first cut's xo; xo = VDD - Vsg5, the output CM
 M9 xo vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; xo sink, two units: with I_n at 6 units M8 keeps its current
