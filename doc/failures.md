@@ -83,3 +83,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 79 | V_BP stayed within a few mV of VDD for about 0.5 us after rst_n's release before it moved toward its lock (nominal, tt, fast mode; V_BP and vint printed every 50 ns in a scratch copy of the mc deck); settle 1.1 us | at release MK4 lets tr fall from VDD, and the r pair's gate capacitance (about 0.3 pF against 75 fF from lpp and lpn to ground) drags lpp and lpn down with it, so tr undershoots by about 0.27 V and the pump reads no amplitude: vint fell to 0.48 V, 0.37 V below its lock, and had to climb back before V_BP moved | tried, not kept: the lp ties opened some 0.3 us after release (a slow inverter and 250 fF on their gates). Fast mode settled in 0.91 us instead of 1.1 at tt (bulk_start_fast), but slow mode in 5.03 us instead of 4.15 (bulk_start_slow; 5.29 us with the ties held four times longer), so the preset's dead zone stands |
 | 80 | Cancel started from clk4's falling edge in mid reset gave S5/S6 3.35 ns at the slow corner (5.8 times stb's tau of 0.574 ns), but mc there (nominal devices) read a memory over +0.37 mV with the sign of the last decision (about -0.2 mV before) and func_fast there made a wrong 2 mV decision after 100 mV (errors 1, err2 1) (signoff sim) | at the slow corner the equaliser turns on 1.19 ns after the reset edge, behind the SR latch's enable, so a mid-reset cancel left it on 0.9 ns instead of 2.15 ns and S5/S6 closed on 13 to 16 mV of residue instead of 5 to 7 mV; the clocked loop also decays with about 1.1 ns, not the core's 0.61 ns, while the outputs' common mode settles from S5/S6's closing | undone (the cancel window's attempt 1, doc/attempts/cancel_window.md); the goal cancel_settling_slow stays open |
 | 81 | track_ratio, timed from S1/S2's closing edge instead of clk4's, read 2.11 at tt and 2.39 at the slow corner (func_fast) and 2.41 at the slow corner (func_slow), over the 2 that marks G0 > 0 (signoff sim) | it had been timed from the clk4 edge that starts track, 0.94 ns before S1/S2 close at tt, so its first sample fell before the input reached the gates and the ratio read low | timing mended; the core's G0 at the lock, read this way, is at or below zero at tt and the slow corner (pending: track_gain) |
+| 82 | The input pair ran in triode: M1's V_DS 0.094 V against V_DSsat 0.146 V at tt and 0.051 V against 0.185 V at the fast corner (op of bias and core in track) | vcas came from two diodes on VSS, so it fell with the corner while the pair's source rose with it | vcas = vicm - V_GS of a copy of M1 + I R (rppd, 37 kOhm) + V_GS of a diode copy of M3: g0 reads M1's margin over V_DSsat at 64 to 124 mV in fast mode and 118 to 218 mV in slow mode over the three corners (rows input_pair_saturation_*) |
+| 83 | With that stack and 150 fF on vcas, func_fast at the slow corner decided the +2 mV input after -100 mV late (errors 1, err2 1) (signoff sim) | vcas now has about 50 kOhm of source impedance, so the cascodes' gate charge from the outputs' swing moved it within a decision | vcas decoupling 1 pF: errors 0, err2 0, tcq_ns 1.806 at the slow corner |
+| 84 | The S5/S6 p halves' gates driven between VDD and a line vfp that tracks the hold common mode: stb read 50.9 deg at the slow corner (57.7 before) and func_fast there made a wrong decision; with 18u halves 58.5 deg, but the 2 mV decision after -100 mV stayed wrong (signoff sim) | at the slow corner vfp cannot reach VSS: its sink runs in triode and the returned gate charge lifts it by 10 to 30 mV, so the p halves lose conduction where the n halves are weak too | not kept (the S5/S6 charge's attempt 1, doc/attempts/s5s6_charge.md; branch s5s6-charge-attempt) |
+| 85 | The S5/S6 halves and dummies drawn as separate instances, gates unchanged, left func_fast's 2 mV decision after -100 mV late at the slow corner (q 0.35 V at the end of latch) (signoff sim) | that decision has almost no margin at the slow corner (77, 83): a small change in the hold nodes' charge flips it | not kept |
