@@ -39,7 +39,33 @@ M10 vsn g10 vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ; PMOS source into the Msn repl
 MS4 g10 spdb pb vdd sg13_lv_pmos w=1u l=0.13u ; M10's gate on pb in fast mode
 MS5 g10 speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; M10 off in slow mode
 MS6 vsn spdb vss vss sg13_lv_nmos w=1u l=0.13u ; vsn to VSS in slow mode: at 1/8 bias, an on-level 0.1 V below VDD leaves Msn 0.15 to 0.31 V of V_GS over the corners (output CM 0.67 to 1.07 V), too little to carry g_sw, so Msn is held off
-M11 vsn vsn xo vss sg13_lv_nmos w=7.2u l=0.5u ng=6 ; Msn replica diode, six 1.2u fingers at M10's current: the same L as Msn and the density the line had at 4 units
+* M11 is a 2 x 12 series-parallel array of 1.2u/0.5u fingers, one draw each, as the replica's on-level copy
+* (onlevels): the same composite diode in both chains, so the two vsn lines sit at one level (a stacked diode
+* sat 4 mV above the single one at tt, scratch lock runs), and four times the area of the six fingers it replaces.
+M11au vsn vsn n111 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 1 upper: a 1.2u/0.5u finger at M10's current; 2 x 12 array, the W/L of six fingers (the density the line had at 4 units), the same L as Msn
+M11al n111 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 1 lower, own draw
+M11bu vsn vsn n112 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 2 upper, matched to M11au
+M11bl n112 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 2 lower, own draw
+M11cu vsn vsn n113 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 3 upper, matched to M11au
+M11cl n113 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 3 lower, own draw
+M11du vsn vsn n114 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 4 upper, matched to M11au
+M11dl n114 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 4 lower, own draw
+M11eu vsn vsn n115 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 5 upper, matched to M11au
+M11el n115 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 5 lower, own draw
+M11fu vsn vsn n116 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 6 upper, matched to M11au
+M11fl n116 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 6 lower, own draw
+M11gu vsn vsn n117 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 7 upper, matched to M11au
+M11gl n117 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 7 lower, own draw
+M11hu vsn vsn n118 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 8 upper, matched to M11au
+M11hl n118 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 8 lower, own draw
+M11iu vsn vsn n119 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 9 upper, matched to M11au
+M11il n119 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 9 lower, own draw
+M11ju vsn vsn n1110 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 10 upper, matched to M11au
+M11jl n1110 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 10 lower, own draw
+M11ku vsn vsn n1111 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 11 upper, matched to M11au
+M11kl n1111 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 11 lower, own draw
+M11lu vsn vsn n1112 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 12 upper, matched to M11au
+M11ll n1112 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 12 lower, own draw
 Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
 * ---- vsp: xo minus the Vsg of an Msp replica diode
 M12 xo vsp vsp vwr sg13_lv_pmos w=672u l=0.3u ng=336 ; Msp replica diode, 14 units at 1/60 of Msp's density (240u at 5 units before): deep in weak inversion; its well at vwr gives it Msp's body bias at mid-range V_BP, so V_BP trims Msp against it

@@ -40,8 +40,23 @@ Mbs1 sb1 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, half of the core'
 Mbl2 osc_p pb sb2 vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, matched to Mbl1
 Mbs2 sb2 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, matched to Mbs1
 * ---- track switches: on at the core's on-levels, Msp's n-well on V_BP
-Msn osc_p vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, one finger of the core's Msn (two of 0.8u), gate at its on-level vsn: off in slow mode, where vsn is VSS, as the core's
-Msp osc_p vsp osc_n vbp sg13_lv_pmos w=1.6u l=0.3u ng=2 ; track switch: two 0.8u fingers against the core's six, half of it divided by 1 + k, k = 0.5; n-well on V_BP
+* Msn and Msp are series-parallel arrays of the core's fingers (Bulcom architecture, Matching, track gain and
+* the cancel window): two in series and two (Msn) or four (Msp) in parallel keep each switch's W/L and
+* finger while each instance gets its own draw, at four times the area of the single devices they replace
+* (one 0.8u/0.5u Msn, 6.2 mV sigma of Vt, moved the lock by 7.7 mV of V_BP a mV). Series halves share the
+* output common mode as source level, so the stack's triode conductance is one finger's.
+Msn1a osc_p vsn sn1 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 1 upper: a 0.8u/0.5u finger of the core's Msn; 2 x 2 array, 4 times one finger's area, W/L of one finger (off in slow mode, where vsn is VSS, as the core's)
+Msn1b sn1 vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 1 lower: own draw, matched to Msn1a
+Msn2a osc_p vsn sn2 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 2 upper: a 0.8u/0.5u finger of the core's Msn; 2 x 2 array, 4 times one finger's area, W/L of one finger
+Msn2b sn2 vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 2 lower: own draw, matched to Msn2a
+Msp1a osc_p vsp sp1 vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 1 upper: a 0.8u/0.3u finger of the core's Msp; 2 x 4 array, W/L of the two fingers it replaces (1.6u/0.3u: half the core's divided by 1 + k, k = 0.5), 4 times their area; n-well on V_BP
+Msp1b sp1 vsp osc_n vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 1 lower: own draw, matched to Msp1a; n-well on V_BP
+Msp2a osc_p vsp sp2 vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 2 upper: a 0.8u/0.3u finger of the core's Msp; 2 x 4 array, W/L of the two fingers it replaces (1.6u/0.3u: half the core's divided by 1 + k, k = 0.5), 4 times their area; n-well on V_BP
+Msp2b sp2 vsp osc_n vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 2 lower: own draw, matched to Msp2a; n-well on V_BP
+Msp3a osc_p vsp sp3 vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 3 upper: a 0.8u/0.3u finger of the core's Msp; 2 x 4 array, W/L of the two fingers it replaces (1.6u/0.3u: half the core's divided by 1 + k, k = 0.5), 4 times their area; n-well on V_BP
+Msp3b sp3 vsp osc_n vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 3 lower: own draw, matched to Msp3a; n-well on V_BP
+Msp4a osc_p vsp sp4 vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 4 upper: a 0.8u/0.3u finger of the core's Msp; 2 x 4 array, W/L of the two fingers it replaces (1.6u/0.3u: half the core's divided by 1 + k, k = 0.5), 4 times their area; n-well on V_BP
+Msp4b sp4 vsp osc_n vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 4 lower: own draw, matched to Msp4a; n-well on V_BP
 * ---- RC from each output to its own feedback gate: tau 7.5 ns fast, 8 times that slow
 R1 osc_n r1 vss rppd w=0.5u l=48u b=23 ; R_f 600 kOhm in fast mode: loads the output by 1/R_f, a part of the onset; at 300 kOhm the replica did not reach A_ref (60 mV) at the fast corner with V_BP at VDD
 R1b r1 h1 vss rhigh w=0.5u l=48u b=15 ; 2.1 MOhm more in slow mode (2.7 MOhm, 4.5 times fast): at 8 times (4.8 MOhm) the replica grew for about 3 us at the slow corner before V_BP moved (scratch)
