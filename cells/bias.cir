@@ -22,9 +22,19 @@ MS1 nsl spdb ibias vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch n half (8.75
 MS2 nsl speed ibias vdd sg13_lv_pmos w=2u l=0.13u ; slow-mode switch p half
 Cvbn vbn vss cap_cmim w=10u l=10u ; vbn decoupling, 150 fF: holds the tail gates against drain kick
 * ---- PMOS reference: one unit into a PMOS diode
-M3 pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast / 0.625 uA slow
-M4 pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode: pb drives the PMOS unit sources
-M4s sp4 vss vdd vdd sg13_lv_pmos w=1u l=0.13u ; always on: the drop of the core's bleed switches at the same current density, so the bleeds copy pb
+* pb sets every bleed, and each output's M5 carries the tails' current less the bleed's: with one unit (M3)
+* into one PMOS diode (M4), 1 mV on M3 moved the replica's lock by 21 mV of V_BP and 1 mV on M4 by 11 mV
+* (scratch lock runs at tt, fast mode), some 60 and 18 mV sigma. Four units into four diodes, each its own
+* instance, halve both (20 uA fast, 2.5 uA slow).
+M3a pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one of four units, 5 uA fast / 0.625 uA slow each: its own draw
+M3b pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
+M3c pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
+M3d pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
+M4a pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode, one of four 2u/1u units at one unit's current each: pb at the density of the bleeds' units
+M4b pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
+M4c pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
+M4d pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
+M4s sp4 vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; always on, four times the former 1u at four times the current: the drop of the core's bleed switches at the same current density, so the bleeds copy pb
 Cpb pb vdd cap_cmim w=37u l=37u ; pb decoupling to vdd, 2 pF: the core's bleed gates (about 160 fF) kick pb every decision, and at 100 fF the kicks moved pb's mean by 0.15 to 0.35 mV with the decisions' overdrive, which moved V_BP by 13 mV through the replica's bleeds
 * ---- cascode gate referred to vicm: vcas = vicm - V_GS1 + I R + V_GS3, 5 uA in both modes (the input pair's needs vary little with mode)
 M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source into the stack, 5 uA / 0.625 uA: with vcas 0.09 to 0.23 V below VDD it runs in triode, 3.7/4.9/6.0 uA fast mode (slow/tt/fast), so the drop rises with the corner as V_DSsat does

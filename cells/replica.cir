@@ -41,14 +41,19 @@ Mbl2 osc_p pb sb2 vdd sg13_lv_pmos w=4u l=1u ng=2 ; bleed source, matched to Mbl
 Mbs2 sb2 vss vdd vdd sg13_lv_pmos w=2u l=0.13u ; bleed switch, matched to Mbs1
 * ---- track switches: on at the core's on-levels, Msp's n-well on V_BP
 * Msn and Msp are series-parallel arrays of the core's fingers (Bulcom architecture, Matching, track gain and
-* the cancel window): two in series and two (Msn) or four (Msp) in parallel keep each switch's W/L and
-* finger while each instance gets its own draw, at four times the area of the single devices they replace
+* the cancel window): three by three (Msn) and two in series by four in parallel (Msp) keep each switch's W/L
+* and finger while each instance gets its own draw, at nine and four times the area of the devices they replace
 * (one 0.8u/0.5u Msn, 6.2 mV sigma of Vt, moved the lock by 7.7 mV of V_BP a mV). Series halves share the
 * output common mode as source level, so the stack's triode conductance is one finger's.
-Msn1a osc_p vsn sn1 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 1 upper: a 0.8u/0.5u finger of the core's Msn; 2 x 2 array, 4 times one finger's area, W/L of one finger (off in slow mode, where vsn is VSS, as the core's)
-Msn1b sn1 vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 1 lower: own draw, matched to Msn1a
-Msn2a osc_p vsn sn2 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 2 upper: a 0.8u/0.5u finger of the core's Msn; 2 x 2 array, 4 times one finger's area, W/L of one finger
-Msn2b sn2 vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 2 lower: own draw, matched to Msn2a
+Msn1a osc_p vsn sn11 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 1 upper: a 0.8u/0.5u finger of the core's Msn; 3 x 3 array, W/L of one finger at 9 times its area (1 mV on one draw of a 2 x 2 array's finger moved the lock by 1.6 mV, scratch lock runs); off in slow mode, where vsn is VSS, as the core's
+Msn1b sn11 vsn sn12 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 1, middle: own draw, matched to Msn1a
+Msn1c sn12 vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 1, lower: own draw, matched to Msn1a
+Msn2a osc_p vsn sn21 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 2, upper: own draw, matched to Msn1a
+Msn2b sn21 vsn sn22 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 2, middle: own draw, matched to Msn1a
+Msn2c sn22 vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 2, lower: own draw, matched to Msn1a
+Msn3a osc_p vsn sn31 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 3, upper: own draw, matched to Msn1a
+Msn3b sn31 vsn sn32 vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 3, middle: own draw, matched to Msn1a
+Msn3c sn32 vsn osc_n vss sg13_lv_nmos w=0.8u l=0.5u ; track switch, branch 3, lower: own draw, matched to Msn1a
 Msp1a osc_p vsp sp1 vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 1 upper: a 0.8u/0.3u finger of the core's Msp; 2 x 4 array, W/L of the two fingers it replaces (1.6u/0.3u: half the core's divided by 1 + k, k = 0.5), 4 times their area; n-well on V_BP
 Msp1b sp1 vsp osc_n vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 1 lower: own draw, matched to Msp1a; n-well on V_BP
 Msp2a osc_p vsp sp2 vbp sg13_lv_pmos w=0.8u l=0.3u ; track switch, branch 2 upper: a 0.8u/0.3u finger of the core's Msp; 2 x 4 array, W/L of the two fingers it replaces (1.6u/0.3u: half the core's divided by 1 + k, k = 0.5), 4 times their area; n-well on V_BP
