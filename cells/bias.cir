@@ -24,17 +24,25 @@ Cvbn vbn vss cap_cmim w=10u l=10u ; vbn decoupling, 150 fF: holds the tail gates
 * ---- PMOS reference: one unit into a PMOS diode
 * pb sets every bleed, and each output's M5 carries the tails' current less the bleed's: with one unit (M3)
 * into one PMOS diode (M4), 1 mV on M3 moved the replica's lock by 21 mV of V_BP and 1 mV on M4 by 11 mV
-* (scratch lock runs at tt, fast mode), some 60 and 18 mV sigma. Four units into four diodes, each its own
-* instance, halve both (20 uA fast, 2.5 uA slow).
-M3a pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one of four units, 5 uA fast / 0.625 uA slow each: its own draw
+* (scratch lock runs at tt, fast mode), some 60 and 18 mV sigma. Eight units into eight diodes, each its own
+* instance, cut both by 2.8 (40 uA fast, 5 uA slow; 35 uA and 4.4 uA more than one unit).
+M3a pb vbn vss vss sg13_lv_nmos w=2u l=1u ; one of eight units, 5 uA fast / 0.625 uA slow each: its own draw
 M3b pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
 M3c pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
 M3d pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
-M4a pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode, one of four 2u/1u units at one unit's current each: pb at the density of the bleeds' units
+M3e pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
+M3f pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
+M3g pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
+M3h pb vbn vss vss sg13_lv_nmos w=2u l=1u ; unit, matched to M3a
+M4a pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode, one of eight 2u/1u units at one unit's current each: pb at the density of the bleeds' units
 M4b pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
 M4c pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
 M4d pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
-M4s sp4 vss vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; always on, four times the former 1u at four times the current: the drop of the core's bleed switches at the same current density, so the bleeds copy pb
+M4e pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
+M4f pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
+M4g pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
+M4h pb pb sp4 vdd sg13_lv_pmos w=2u l=1u ; PMOS diode unit, matched to M4a
+M4s sp4 vss vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; always on, eight times the former 1u at eight times the current: the drop of the core's bleed switches at the same current density, so the bleeds copy pb
 Cpb pb vdd cap_cmim w=37u l=37u ; pb decoupling to vdd, 2 pF: the core's bleed gates (about 160 fF) kick pb every decision, and at 100 fF the kicks moved pb's mean by 0.15 to 0.35 mV with the decisions' overdrive, which moved V_BP by 13 mV through the replica's bleeds
 * ---- cascode gate referred to vicm: vcas = vicm - V_GS1 + I R + V_GS3, 5 uA in both modes (the input pair's needs vary little with mode)
 M5 vcas pb vdd vdd sg13_lv_pmos w=2u l=1u ; PMOS unit source into the stack, 5 uA / 0.625 uA: with vcas 0.09 to 0.23 V below VDD it runs in triode, 3.7/4.9/6.0 uA fast mode (slow/tt/fast), so the drop rises with the corner as V_DSsat does
@@ -89,9 +97,12 @@ M13 vsp vbn vss vss sg13_lv_nmos w=28u l=1u ng=14 ; NMOS sink, I_p = 14 units (7
 M13s nsp vbn vss vss sg13_lv_nmos w=2u l=1u ; one more unit, joined in slow mode (15 x 0.625 uA): with Msn off there, Msp carries all of g_sw, so its on-level sits lower
 MS7 nsp spdb vsp vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch (on when speed = 0)
 Cvsp vsp vss cap_cmim w=26u l=26u ; vsp decoupling, 1 pF: over 100 times Msp's gate (10 fF)
-* ---- vwr: VDD - 0.125 V, the well of Msp's replica diode (mid-range V_BP)
+* ---- vwr: the well of Msp's replica diode, VDD - 0.11 V fast and VDD - 0.165 V slow: a lower well lowers the
+* diode's |Vt|, lifts vsp and weakens Msp, so the lock moves down; each mode's lock is centred in V_BP's range
+* with it (scratch lock runs of bias, onlevels, replica and bulk loop: 15 mV higher in fast mode moved the
+* locks 17 mV up, 40 mV lower in slow mode 50 mV down)
 MW1 vwr vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast
-MW2 nwr vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 5 uA in both modes
+MW2 nwr vbn vss vss sg13_lv_nmos w=22u l=1u ng=11 ; 11 more units, joined in slow mode: 7.5 uA slow (12 x 0.625), 5 uA fast
 MW3 nwr speed vwr vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch, PMOS: vwr sits near VDD
-RWR vwr vdd vss rppd w=0.5u l=48u b=0 ; 25 kOhm: 5 uA drops 0.125 V (+-20 % with the poly)
+RWR vwr vdd vss rppd w=0.5u l=42u b=0 ; 22 kOhm: 5 uA drops 0.11 V in fast mode, 7.5 uA 0.165 V in slow mode (+-20 % with the poly)
 Cwr vwr vdd cap_cmim w=8u l=8u ; holds vwr against the well's coupling to vsp and xo

@@ -40,9 +40,9 @@ M13 vsp vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ; NMOS sink, 7 units (35 uA fas
 M13s nsp vbn vss vss sg13_lv_nmos w=1u l=1u ; half a unit, joined in slow mode (the bias cell joins one to its 14)
 MS7 nsp spdb vsp vss sg13_lv_nmos w=1u l=0.13u ; slow-mode switch (on when speed = 0)
 Cvsp vsp vss cap_cmim w=10u l=10u ; 150 fF, as Cvsn
-* ---- vwr: VDD - 0.125 V, the well of M12, a whole copy of the bias cell's
+* ---- vwr: VDD - 0.11 V fast, VDD - 0.165 V slow, the well of M12, a whole copy of the bias cell's
 MW1 vwr vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast
-MW2 nwr vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 5 uA in both modes
+MW2 nwr vbn vss vss sg13_lv_nmos w=22u l=1u ng=11 ; 11 more units, joined in slow mode: 7.5 uA slow (12 x 0.625), 5 uA fast
 MW3 nwr speed vwr vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch, PMOS: vwr sits near VDD
-RWR vwr vdd vss rppd w=0.5u l=48u b=0 ; 25 kOhm: 5 uA drops 0.125 V
+RWR vwr vdd vss rppd w=0.5u l=42u b=0 ; 22 kOhm: 5 uA drops 0.11 V in fast mode, 7.5 uA 0.165 V in slow mode
 Cwr vwr vdd cap_cmim w=8u l=8u ; holds vwr against the well's coupling to vsp and xo
