@@ -21,7 +21,7 @@ M2 nsl vbn vss vss sg13_lv_nmos w=28u l=1u ng=14 ; 14 more units, joined in slow
 MS1 nsl spdb ibias vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch n half (8.75 uA, mV drop)
 MS2 nsl speed ibias vdd sg13_lv_pmos w=2u l=0.13u ; slow-mode switch p half
 Cvbn vbn vss cap_cmim w=10u l=10u ; vbn decoupling, 150 fF: holds the tail gates against drain kick
-* ---- PMOS reference: one unit into a PMOS diode
+* ---- PMOS reference: eight units into eight PMOS diodes
 * pb sets every bleed, and each output's M5 carries the tails' current less the bleed's: with one unit (M3)
 * into one PMOS diode (M4), 1 mV on M3 moved the replica's lock by 21 mV of V_BP and 1 mV on M4 by 11 mV
 * (scratch lock runs at tt, fast mode), some 60 and 18 mV sigma. Eight units into eight diodes, each its own
@@ -63,33 +63,34 @@ M10 vsn g10 vdd vdd sg13_lv_pmos w=12u l=1u ng=6 ; PMOS source into the Msn repl
 MS4 g10 spdb pb vdd sg13_lv_pmos w=1u l=0.13u ; M10's gate on pb in fast mode
 MS5 g10 speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; M10 off in slow mode
 MS6 vsn spdb vss vss sg13_lv_nmos w=1u l=0.13u ; vsn to VSS in slow mode: at 1/8 bias, an on-level 0.1 V below VDD leaves Msn 0.15 to 0.31 V of V_GS over the corners (output CM 0.67 to 1.07 V), too little to carry g_sw, so Msn is held off
-* M11 is a 2 x 12 series-parallel array of 1.2u/0.5u fingers, one draw each, as the replica's on-level copy
-* (onlevels): the same composite diode in both chains, so the two vsn lines sit at one level (a stacked diode
-* sat 4 mV above the single one at tt, scratch lock runs), and four times the area of the six fingers it replaces.
-M11au vsn vsn n111 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 1 upper: a 1.2u/0.5u finger at M10's current; 2 x 12 array, the W/L of six fingers (the density the line had at 4 units), the same L as Msn
-M11al n111 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 1 lower, own draw
-M11bu vsn vsn n112 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 2 upper, matched to M11au
-M11bl n112 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 2 lower, own draw
-M11cu vsn vsn n113 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 3 upper, matched to M11au
-M11cl n113 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 3 lower, own draw
-M11du vsn vsn n114 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 4 upper, matched to M11au
-M11dl n114 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 4 lower, own draw
-M11eu vsn vsn n115 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 5 upper, matched to M11au
-M11el n115 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 5 lower, own draw
-M11fu vsn vsn n116 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 6 upper, matched to M11au
-M11fl n116 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 6 lower, own draw
-M11gu vsn vsn n117 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 7 upper, matched to M11au
-M11gl n117 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 7 lower, own draw
-M11hu vsn vsn n118 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 8 upper, matched to M11au
-M11hl n118 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 8 lower, own draw
-M11iu vsn vsn n119 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 9 upper, matched to M11au
-M11il n119 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 9 lower, own draw
-M11ju vsn vsn n1110 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 10 upper, matched to M11au
-M11jl n1110 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 10 lower, own draw
-M11ku vsn vsn n1111 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 11 upper, matched to M11au
-M11kl n1111 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 11 lower, own draw
-M11lu vsn vsn n1112 vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 12 upper, matched to M11au
-M11ll n1112 vsn xo vss sg13_lv_nmos w=1.2u l=0.5u ; Msn replica diode, branch 12 lower, own draw
+* M11 is a 2 x 12 series-parallel array of 1.4u/0.5u fingers, one draw each, as the replica's on-level copy
+* (onlevels): the same composite diode in both chains, so the two vsn lines sit at one level. Fingers of 1.4u,
+* not 1.2u: a stack of 1.2u fingers sat 4 mV above the single diode at tt (scratch lock runs), which vsn's
+* headroom cannot spare; with 1.4u vsn is where it was. Four times the area of the six fingers it replaces.
+M11au vsn vsn n111 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 1 upper: a 1.4u/0.5u finger at M10's current; 2 x 12 array, the W/L of six fingers (the density the line had at 4 units), the same L as Msn
+M11al n111 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 1 lower, own draw
+M11bu vsn vsn n112 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 2 upper, matched to M11au
+M11bl n112 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 2 lower, own draw
+M11cu vsn vsn n113 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 3 upper, matched to M11au
+M11cl n113 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 3 lower, own draw
+M11du vsn vsn n114 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 4 upper, matched to M11au
+M11dl n114 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 4 lower, own draw
+M11eu vsn vsn n115 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 5 upper, matched to M11au
+M11el n115 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 5 lower, own draw
+M11fu vsn vsn n116 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 6 upper, matched to M11au
+M11fl n116 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 6 lower, own draw
+M11gu vsn vsn n117 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 7 upper, matched to M11au
+M11gl n117 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 7 lower, own draw
+M11hu vsn vsn n118 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 8 upper, matched to M11au
+M11hl n118 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 8 lower, own draw
+M11iu vsn vsn n119 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 9 upper, matched to M11au
+M11il n119 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 9 lower, own draw
+M11ju vsn vsn n1110 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 10 upper, matched to M11au
+M11jl n1110 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 10 lower, own draw
+M11ku vsn vsn n1111 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 11 upper, matched to M11au
+M11kl n1111 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 11 lower, own draw
+M11lu vsn vsn n1112 vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 12 upper, matched to M11au
+M11ll n1112 vsn xo vss sg13_lv_nmos w=1.4u l=0.5u ; Msn replica diode, branch 12 lower, own draw
 Cvsn vsn vss cap_cmim w=26u l=26u ; vsn decoupling, 1 pF: over 100 times Msn's gate (5 fF)
 * ---- vsp: xo minus the Vsg of an Msp replica diode
 M12 xo vsp vsp vwr sg13_lv_pmos w=672u l=0.3u ng=336 ; Msp replica diode, 14 units at 1/60 of Msp's density (240u at 5 units before): deep in weak inversion; its well at vwr gives it Msp's body bias at mid-range V_BP, so V_BP trims Msp against it
@@ -97,12 +98,14 @@ M13 vsp vbn vss vss sg13_lv_nmos w=28u l=1u ng=14 ; NMOS sink, I_p = 14 units (7
 M13s nsp vbn vss vss sg13_lv_nmos w=2u l=1u ; one more unit, joined in slow mode (15 x 0.625 uA): with Msn off there, Msp carries all of g_sw, so its on-level sits lower
 MS7 nsp spdb vsp vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch (on when speed = 0)
 Cvsp vsp vss cap_cmim w=26u l=26u ; vsp decoupling, 1 pF: over 100 times Msp's gate (10 fF)
-* ---- vwr: the well of Msp's replica diode, VDD - 0.11 V fast and VDD - 0.165 V slow: a lower well lowers the
+* ---- vwr: the well of Msp's replica diode, VDD - 0.085 V fast and VDD - 0.16 V slow: a lower well lowers the
 * diode's |Vt|, lifts vsp and weakens Msp, so the lock moves down; each mode's lock is centred in V_BP's range
 * with it (scratch lock runs of bias, onlevels, replica and bulk loop: 15 mV higher in fast mode moved the
 * locks 17 mV up, 40 mV lower in slow mode 50 mV down)
 MW1 vwr vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast
-MW2 nwr vbn vss vss sg13_lv_nmos w=22u l=1u ng=11 ; 11 more units, joined in slow mode: 7.5 uA slow (12 x 0.625), 5 uA fast
+MW2 nwr vbn vss vss sg13_lv_nmos w=14u l=1u ng=7 ; 7 more units, joined in slow mode: 5 uA in both modes
 MW3 nwr speed vwr vdd sg13_lv_pmos w=1u l=0.13u ; slow-mode switch, PMOS: vwr sits near VDD
-RWR vwr vdd vss rppd w=0.5u l=42u b=0 ; 22 kOhm: 5 uA drops 0.11 V in fast mode, 7.5 uA 0.165 V in slow mode (+-20 % with the poly)
+RWR vwm vdd vss rppd w=0.5u l=31u b=0 ; 16 kOhm: 5 uA drops 0.08 V in fast mode (+-20 % with the poly)
+RWS vwr vwm vss rppd w=0.5u l=31u b=0 ; 16 kOhm more in slow mode: 0.16 V there
+MWS vwr spdb vwm vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; shorts RWS in fast mode (gate at VSS there); about 1 kOhm, 5 mV at 5 uA
 Cwr vwr vdd cap_cmim w=8u l=8u ; holds vwr against the well's coupling to vsp and xo

@@ -15,6 +15,11 @@
 MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow mode
 MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
 * ---- input pair with cascodes, gates at vicm as the core's are
+* The tails are the largest terms left in the lock's spread: 1 mV on M13 or M14 moves it by 14 mV of V_BP (M5
+* carries the tails' current less the bleed's), about 22 mV sigma each. Four times their area did not copy
+* the vbn unit's current (scratch lock runs at tt, fast mode): as 2 x 6 arrays of units, with the bleeds as
+* 2 x 4 arrays, they carried less and the lock moved 80 mV up (in slow mode to VDD); as 12u/2u devices they
+* carried more and the lock fell past the floor. They stay units until the vbn line has a longer unit.
 M13 t1 vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; input tail 15 uA: three 2u/1u units of the vbn line (half the core's six)
 M1 c1 vicm t1 vss sg13_lv_nmos w=2u l=0.3u ; input device, half of the core's M1 (one of its two fingers)
 M2 c2 vicm t1 vss sg13_lv_nmos w=2u l=0.3u ; input device, matched to M1
