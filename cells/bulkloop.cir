@@ -31,12 +31,12 @@
 * undegenerated the loop gain is some 4 times the 1.02 design's: at 3.75 / 1.03 uA V_BP's step response
 * overshot by 45 % fast and 30 % slow (bulk benches at tt, margin estimates 28 and 39 deg); at 1 / 0.5 uA
 * V_BP was still moving 3 us after release fast and 10 us slow at the slow corner (scratch).
-* Nominal locks (scratch runs of bias, replica and bulk loop, drop VDD - V_BP, amplitude, and its ratio to
-* the tt amplitude scaled with absolute temperature): fast mode 117 mV and 60.1 mV at tt, 225 mV and
-* 48.7 mV (1.04) at the slow corner, 13 mV and 64.2 mV (0.90) at the fast corner; slow mode 86 mV and
-* 54.6 mV at tt, 39 mV and 41.8 mV (0.99), 64 mV and 64.4 mV (0.99). The clocked slicer reads 12 % more
-* at tt (bulk benches: 67.1 and 61.5 mV). The spread of the lock over corners is the replica's and the
-* core's (Bulcom headroom and trim authority), not the detector's.
+* Nominal locks (scratch runs of bias, on-levels, replica and bulk loop, unclocked, drop VDD - V_BP and
+* amplitude): fast mode 101 mV and 59.8 mV at tt, 197 mV and 46.8 mV at the slow corner, 58 mV and 69.9 mV
+* at the fast corner; slow mode 166 mV and 57.0 mV, 85 mV and 43.6 mV, 171 mV and 68.4 mV. Mismatch (the
+* same deck, fast mode, 20 samples a corner): 39 mV sigma at tt, 33 mV at the fast corner. 1 mV on one
+* pump input (MO1) moves the lock 15 mV and on one s-pair device 7.6 mV, about 10 mV sigma in all; the
+* rest is the replica's and its bias lines' (Bulcom headroom and trim authority), not the detector's.
 * Preset (rst_n low): vint is held at the steering pair's source tb, where MA is off and V_BP sits at the
 * top of its range, the oscillating side of any lock inside the range; lpp and lpn are tied together at the
 * outputs' common mode; ts, tr and cg are pulled to VDD, so at release the pairs pull ts and tr down to
