@@ -87,3 +87,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 83 | With that stack and 150 fF on vcas, func_fast at the slow corner decided the +2 mV input after -100 mV late (errors 1, err2 1) (signoff sim) | vcas now has about 50 kOhm of source impedance, so the cascodes' gate charge from the outputs' swing moved it within a decision | vcas decoupling 1 pF: errors 0, err2 0, tcq_ns 1.806 at the slow corner |
 | 84 | The S5/S6 p halves' gates driven between VDD and a line vfp that tracks the hold common mode: stb read 50.9 deg at the slow corner (57.7 before) and func_fast there made a wrong decision; with 18u halves 58.5 deg, but the 2 mV decision after -100 mV stayed wrong (signoff sim) | at the slow corner vfp cannot reach VSS: its sink runs in triode and the returned gate charge lifts it by 10 to 30 mV, so the p halves lose conduction where the n halves are weak too | not kept (the S5/S6 charge's attempt 1, doc/attempts/s5s6_charge.md; branch s5s6-charge-attempt) |
 | 85 | The S5/S6 halves and dummies drawn as separate instances, gates unchanged, left func_fast's 2 mV decision after -100 mV late at the slow corner (q 0.35 V at the end of latch) (signoff sim) | that decision has almost no margin at the slow corner (77, 83): a small change in the hold nodes' charge flips it | not kept |
+| 86 | Cancel from clk4's falling edge with the equaliser's off edge held back by a kit delay cell (fb_on_ns 3.03 at the slow corner, 5.3 tau; the equaliser on 1.25 ns): func_fast at the slow corner errors 2, err2 2, err1 2, and mc there gave no memory figure; scratch copies with 1 mV memory searches read +1.50 mV (-1.00 mV with the sequencer as it stands) | S5/S6 close on 12 to 15 mV of residue with the sign of the last decision, a floor that the equaliser reaches in about 0.37 ns; the cancel loop rings (about 17 % overshoot) and leaves about 0.9 mV when S5/S6 open | undone (the cancel window's attempt 2, doc/attempts/cancel_window.md; branch cancel-window-attempt-2) |

@@ -44,3 +44,43 @@ where the core alone, kicked by 0.4 fC at the lock's V_BP, decays with
 0.61 ns as stb's fit says. So five of stb's time constants do not settle
 the clocked loop, and a window that meets the goal need not settle. The
 change was undone in its own commit; the bench figures and rows stayed.
+
+## Attempt 2: mid-reset cancel with the equaliser's off edge held back
+
+What was tried. The sequencer and the benches' phase pulses as in attempt
+1, and in the phases cell the equaliser's off edge held back by a kit delay
+cell (the equaliser still turns on from rst at once), so that part of the
+half period went back to the equaliser. Its turn-on, 1.1 ns after the reset
+edge behind the SR latch's enable, cannot be shortened much: the gap from
+that enable falling to the equaliser turning on is 145 ps at the fast
+corner, so one stage fewer would break the 100 ps that the gaps need, and
+the path from lat to the enable saves at most about 0.1 ns. The edge that
+starts latch still passed one flop and one driver. Kept on the branch
+cancel-window-attempt-2, not merged.
+
+Figures. S5/S6 conducted 3.03 ns at the slow corner (5.3 tau; 3.30 ns at
+tt, 3.43 ns at the fast corner), the equaliser about 1.25 ns; the least gap
+stayed 142 ps and spd_errors 0. func_fast at the slow corner made two wrong
+decisions (errors 2, err2 2, err1 2; tcq_ns 1.840), at tt none (tcq_ns
+1.046, p_uw 575). mc at the slow corner with nominal devices gave no memory
+figure (a memory search beyond its reach). Scratch copies of that deck with
+searches of 1 mV steps read a memory of +1.50 mV with this timing and -1.00
+mV with the sequencer as it stands (trtol 7 and 40 alike).
+
+Why it fell short. At the slow corner the reset leaves a floor, not a slow
+tail: with this timing the outputs are 12 to 15 mV apart, with the sign of
+the last decision, when S5/S6 close, and the equaliser reaches that level
+within about 0.37 ns, so more equaliser time barely lowers it (with the
+sequencer as it stands the level is still falling, 20, 11, then 4 to 8 mV at
+S5/S6's closing). The cancel loop then rings: the outputs cross zero about
+1.25 ns after S5/S6 close, overshoot by about 17 %, and are still 0.9 mV
+apart when S5/S6 open. The memory changes sign with the window but stays
+near 1 mV either way, against the 0.1 mV that the memory rows allow. A
+window of five of stb's time constants does not settle this loop: the
+reset's residue must fall about fifteenfold, or the loop be damped, before a
+longer window helps. The change was undone in its own commit.
+
+The memory that the mc bench's own searches read at the slow corner
+(about -0.2 mV, nominal) lies at the edge of their reach (+-0.25 mV around
+the cancelled trip point); the 1 mV searches above read -1.0 mV, so the
+slow corner's memory is larger than the bench can show.
