@@ -5,8 +5,8 @@
 * ERROR, since V_BP is then still moving).
 * tsf, tss: V_BP's settle window after rst_n, fast and slow mode: the bulk
 * benches' settle_us at that corner (fast mode 1.26, 1.89 and 1.27 us at tt,
-* slow and fast; slow mode 3.32, 6.08 and 2.93 us; signoff sim on the design
-* that the README's run names) and about 0.7 us (fast) and 2 to 3 us (slow)
+* slow and fast; slow mode 3.32, 6.08 and 2.93 us; signoff sim of commit
+* 85ebf1e) and about 0.7 us (fast) and 2 to 3 us (slow)
 * for the amplitude windows and the mismatch samples' locks.
 * tpf, tps: the bulk benches' step window, over four of the loop time
 * constants that they read at that corner (loop_tau_us: fast mode 0.125,
