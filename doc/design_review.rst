@@ -7,7 +7,9 @@ run that covers it. The plan was reviewed three times by reviewers who had
 no part in it and got only the specification and the plan: the first
 reading (DR1 to DR10), the second round on the revised plan (DR11 to DR15
 and its cases S1 to S3), and the review of the headroom change (H1 to H4,
-Bulcom headroom and trim authority). W1 to W5 are what a reading and a run
+Bulcom headroom and trim authority). A third round (DR16 to DR20) was one
+reviewer's reading and scratch runs of the landed design after the corners
+work, whose figures were rerun here. W1 to W5 are what a reading and a run
 of the landed first cut found; W6 is what a run of the function bench at the
 slow corner found; W7 to W10 are what the traces of V_BP's lock and of the
 cancelled offset, and the CI runs after them, found. Unless a line says otherwise, a result is
@@ -114,6 +116,36 @@ from the clean-clone CI run that the README's results table names
      - the g0 bench prints where G0 crosses zero in each mode and their difference; re-lock time measured outside CI
      - g0 (zero_diff_mv); make target for the speed toggle
      - make toggle at tt on the design before the detector's 9/8 pair: 100 to 12.5 MS/s re-locked in 2.72 us with no wrong decision; 12.5 to 100 MS/s no wrong decision, but V_BP undershot to 160 mV below VDD and had not settled 2 us after the toggle (doc/toggle.md; pending: speed_toggle); zero_diff_mv printed by the g0 bench
+   * - DR16
+     - the kit draws each MOS instance's length (2 nm sigma) and width (4 nm) whatever its area; the S5/S6 p halves and p dummies put about 40 mV of channel charge on CH after the cancel loop opens, 1.7 mV (tt) and 7.4 mV (fast corner) sigma input-referred, most of the measured residual
+     - high
+     - not fixed. The input pair's cascode referred to vicm (DR17) lowered the p devices' term to 1.45 mV at tt and 2.87 mV at the fast corner (length plants traced device by device). The p halves' gate low level from a line that tracks the hold common mode, with the halves as separate instances, cut it to about 0.2 mV, but that line cannot reach VSS at the slow corner, where the p halves then lose conduction and the 2 mV recovery decision after 100 mV came out wrong; separate instances alone flipped the same decision. Attempt recorded (doc/attempts/s5s6_charge.md), branch s5s6-charge-attempt
+     - scratch traces with l and w planted by alter beside delvto; stb and func_fast at the slow corner on the attempt; mc (rows offset_*)
+     - pending: s5s6_charge; offset rows as the CI run reads them (doc/attempts/offset.md, attempt 4)
+   * - DR17
+     - the input pair ran in triode at tt and at the fast corner (vcas from diodes on VSS): M1's V_DS 0.050 V against V_DSsat 0.185 V at the fast corner, track gain 1.73
+     - high
+     - vcas = vicm - V_GS of a copy of M1 + I R + V_GS of a diode copy of M3, decoupled by 1 pF (150 fF left the slow corner's 2 mV recovery decision late)
+     - g0 prints M1's and M3's V_DS margins over V_DSsat (rows input_pair_saturation_fast, input_pair_saturation_slow, at least 50 mV)
+     - met: M1's margin 98, 64 and 124 mV in fast mode and 169, 118 and 218 mV in slow mode at tt, slow and fast (signoff sim of g0 on the merged design; CI run)
+   * - DR18
+     - the replica's own switches spread its lock about 60 mV sigma of V_BP, wider than the range allows; the nominal locks sat 31 mV below VDD at the fast corner and 10 mV above the floor at the slow corner, and the CI run pinned 5 of 20 samples at each end
+     - high
+     - the replica's Msn and Msp and the Msn on-level diodes as series-parallel arrays of separate instances of the core's finger, at four times their area or more; pb from several units into several diodes; vwr set per mode so that each mode's nominal lock is centred
+     - bulk_fast and bulk_slow at every corner (nominal locks); mc rows vbp_window_* and replica_amplitude_*, and the lock's sigma printed at each corner (rows lock_sigma_*)
+     - nominal locks (bulk benches, signoff sim of the merged design) 101, 200 and 59 mV below VDD in fast mode and 166, 84 and 171 mV in slow mode at tt, slow and fast; the sigmas as the CI run prints them
+   * - DR19
+     - S5/S6 conduct 2.1 ns at the slow corner against the cancel loop's tau of 0.57 ns (3.6 tau), so the reset's residue, with the sign of the last decision, reaches the next decision as memory
+     - high
+     - not fixed after two attempts (doc/attempts/cancel_window.md). A mid-reset cancel start gave 3.35 ns, and with the equaliser's off edge held back 3.03 ns (5.3 tau), but both left a larger memory and wrong 2 mV recovery decisions at the slow corner: the equaliser reaches a floor of 12 to 15 mV within 0.37 ns, and the clocked loop rings (17 % overshoot), so five of stb's time constants do not settle it. track_ratio is now timed from S1/S2's closing edge
+     - phases prints S5/S6's conduction time (fb_on_ns), stb the loop's tau (tau_fast_ns); the goal cancel_settling_slow divides them (at least 5); mc rows memory_slow and offset_slow
+     - 2.08 / 0.58 = 3.6 at the slow corner (CI run); pending: goal cancel_settling_slow, memory_slow, offset_slow
+   * - DR20
+     - the sign-off's simulations took about 14,000 core-seconds and 37 minutes on 8 cores, 117 minutes on 2 before the extraction and the model are added; most of it settling windows set by the slowest corner
+     - high
+     - settle and step windows by corner and mode in one include (benches/windows.inc) from the bulk benches' settle_us and loop_tau_us; step caps 1 ns in fast mode and 2 ns in slow mode (0.5 ns for func_fast's timing, 1 ns for func_slow); the time-step stops at node ibias traced to an always-on NMOS at V_DS = 0 in the bias cell and removed, which the larger caps needed
+     - doc/runtimes.md, bench by bench, from the clean-clone CI run
+     - as doc/runtimes.md gives it for the CI run (pending: ci_time where over)
    * - S1
      - in slow mode a DC-coupled detector reads the replica's offset as amplitude and stops the loop
      - high
