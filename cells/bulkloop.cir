@@ -34,7 +34,7 @@
 * Nominal locks (scratch runs of bias, on-levels, replica and bulk loop, unclocked, drop VDD - V_BP and
 * amplitude): fast mode 101 mV and 59.8 mV at tt, 197 mV and 46.8 mV at the slow corner, 58 mV and 69.9 mV
 * at the fast corner; slow mode 166 mV and 57.0 mV, 85 mV and 43.6 mV, 171 mV and 68.4 mV. Mismatch (the
-* same deck, fast mode, 20 samples a corner): 39 mV sigma at tt, 33 mV at the fast corner. 1 mV on one
+* same deck, fast mode): 43 mV sigma at tt (20 samples), 29 mV at the fast corner (12). 1 mV on one
 * pump input (MO1) moves the lock 15 mV and on one s-pair device 7.6 mV, about 10 mV sigma in all; the
 * rest is the replica's and its bias lines' (Bulcom headroom and trim authority), not the detector's.
 * Preset (rst_n low): vint is held at the steering pair's source tb, where MA is off and V_BP sits at the
