@@ -284,7 +284,7 @@ yet.
 ## Documents
 
 - doc/design_review.rst: the review table, one line for each case that a
-  review found (DR1 to DR15, S1 to S3, W1 to W10, H1 to H4), with its
+  review found (DR1 to DR20, S1 to S3, W1 to W10, H1 to H4), with its
   severity, its fix and the test or run that covers it.
 - doc/headroom.md: the changed part of the plan (headroom and trim
   authority).
@@ -292,6 +292,8 @@ yet.
 - doc/toggle.md: the speed pin toggled after lock.
 - doc/failures.md: each design failure met, with its cause and fix.
 - doc/runtimes.md: each bench's run time at one corner, and CI's.
-- doc/attempts/: recorded attempts at rows out of reach (three on the
-  replica's lock over corners and mismatch, doc/attempts/vbp_range.md, and
-  three on the residual offset, doc/attempts/offset.md).
+- doc/attempts/: recorded attempts at rows out of reach: three on the
+  replica's lock over corners and mismatch (doc/attempts/vbp_range.md), four
+  on the residual offset (doc/attempts/offset.md), one on the S5/S6 charge
+  (doc/attempts/s5s6_charge.md) and two on the cancel window at the slow
+  corner (doc/attempts/cancel_window.md).
