@@ -88,3 +88,6 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 84 | The S5/S6 p halves' gates driven between VDD and a line vfp that tracks the hold common mode: stb read 50.9 deg at the slow corner (57.7 before) and func_fast there made a wrong decision; with 18u halves 58.5 deg, but the 2 mV decision after -100 mV stayed wrong (signoff sim) | at the slow corner vfp cannot reach VSS: its sink runs in triode and the returned gate charge lifts it by 10 to 30 mV, so the p halves lose conduction where the n halves are weak too | not kept (the S5/S6 charge's attempt 1, doc/attempts/s5s6_charge.md; branch s5s6-charge-attempt) |
 | 85 | The S5/S6 halves and dummies drawn as separate instances, gates unchanged, left func_fast's 2 mV decision after -100 mV late at the slow corner (q 0.35 V at the end of latch) (signoff sim) | that decision has almost no margin at the slow corner (77, 83): a small change in the hold nodes' charge flips it | not kept |
 | 86 | Cancel from clk4's falling edge with the equaliser's off edge held back by a kit delay cell (fb_on_ns 3.03 at the slow corner, 5.3 tau; the equaliser on 1.25 ns): func_fast at the slow corner errors 2, err2 2, err1 2, and mc there gave no memory figure; scratch copies with 1 mV memory searches read +1.50 mV (-1.00 mV with the sequencer as it stands) | S5/S6 close on 12 to 15 mV of residue with the sign of the last decision, a floor that the equaliser reaches in about 0.37 ns; the cancel loop rings (about 17 % overshoot) and leaves about 0.9 mV when S5/S6 open | undone (the cancel window's attempt 2, doc/attempts/cancel_window.md; branch cancel-window-attempt-2) |
+| 87 | The replica's lock spread about 60 mV sigma of V_BP, and its fast-mode corners spanned 31 to 240 mV (scratch lock deck of bias, onlevels, replica and bulk loop) | per mV of Vt the lock moved 21 mV for the single pb unit, 14 mV for each replica tail, 11 mV for the pb diode and 7.7 mV for the replica's single Msn finger; at the slow corner vsp (0.075 V, sink in triode) and vsn (41 mV under VDD) sit at their rails | Msn 3 x 3 and Msp 2 x 4 arrays of the core's fingers, the Msn on-level diodes as arrays of 1.4u fingers, pb from 8 units, vwr by mode: sigma 43 mV at tt (20 samples), 29 mV at the fast corner (12); corners 58 to 197 mV fast, 85 to 171 mV slow; the 25 mV margin with 3 sigma is still not met (vbp_range attempt 4) |
+| 88 | Replica tails at four times their area: as 2 x 6 arrays of 2u/1u units the lock moved 80 mV up and slow mode was pinned at VDD; as 12u/2u devices it fell past the floor (scratch lock runs, tt) | a stack of two 1u units carries less than one unit, and a device twice as long carries more: neither copies the vbn unit's current | the tails stay single units until the vbn line has a longer unit |
+| 89 | A 2 x 6 stack of 1.2u/0.5u fingers as Msn's on-level diode sat 4 mV above the single diode (vsn_headroom_fast 50.5 to 46.4 mV, g0 at tt) | the stack's fingers ran at a higher density than the single diode's | fingers of 1.4u in both chains: 50.59 mV |

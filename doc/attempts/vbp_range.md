@@ -199,3 +199,50 @@ loop_stability_* are met at every corner (V_BP 132, 241 and 35 mV below VDD
 in fast mode at tt, slow and fast, 113, 41 and 108 mV in slow mode); the offset rows, the reduction
 goals and the mismatch rows (replica_amplitude_*, vbp_window_*, memory_*)
 stay on signoff/pending as unmet with these figures.
+
+## Attempt 4: the lock's spread over mismatch (design review DR18)
+
+What was tried. The replica's Msn as a 3 x 3 array of the core's 0.8u/0.5u
+finger and its Msp as 2 in series by 4 in parallel of the 0.8u/0.3u
+finger: each keeps its W/L, at nine and four times the area, and each
+instance gets its own draw of Vt, length and width. The Msn on-level
+diodes as arrays of separate 1.4u/0.5u fingers in both chains (2 x 6 in
+onlevels, 2 x 12 in the bias cell), Msp's on-level diode as four separate
+instances. A scratch lock deck (bias, onlevels, replica and bulk loop only,
+through signoff sim with its models) then planted 1 mV on one device's gate
+at a time: the lock moved 21.4 mV per mV for the single pb unit (bias M3),
+11.3 mV for the pb diode (M4), 14 mV for each replica tail, 7.7 mV for the
+replica's old single Msn finger (0.65 mV per finger of the array). pb now
+comes from eight separate units into eight diodes (35 uA more in fast mode,
+4.4 uA more in slow mode). vwr, the well of Msp's on-level diode, sits
+85 mV below VDD in fast mode and 160 mV in slow mode (a 16 kOhm segment
+shorted in fast mode), which centres each mode's lock and moves the core
+with the replica, so the core's G0 at the lock stays near 10 uS (fast) and
+2 uS (slow) at tt.
+
+Figures (scratch lock deck, schematic netlists; VDD - V_BP):
+
+| design | fast mode tt / slow / fast | slow mode tt / slow / fast |
+|---|---|---|
+| before | 128.7 / 238.6 / 31.1 mV | 108.8 / 40.4 / 108.1 mV |
+| after | 101.0 / 196.9 / 58.3 mV | 165.8 / 85.0 / 171.4 mV |
+
+The lock's sigma in fast mode: about 55 mV at tt before (4 samples), 61 mV
+with the arrays of Msn and Msp alone (12 samples), 43.4 mV at tt (20
+samples, 9 to 188 mV) and 29.0 mV at the fast corner (12 samples) after
+every change. The bulk benches on the merged design read 101, 200 and 59
+mV in fast mode and 166, 84 and 171 mV in slow mode at tt, slow and fast.
+
+Why it falls short. The corners' spread plus three sigma must stay 25 mV
+inside the range: in fast mode that asks a sigma of about 10 mV, against
+43 mV. What remains is the replica's tails and pb unit (the lock reads
+M5's current, the tails' current less the bleed's): 1 mV on a tail moves
+the lock 14 mV (about 22 mV sigma each), and pb about 21 mV. Tails at four
+times the area did not copy the vbn unit's current (2 x 6 arrays of units
+moved the lock 80 mV up and pinned slow mode at VDD; 12u/2u devices took it
+past the floor), so the next step is a longer vbn unit for the whole line.
+At the slow corner in fast mode both on-level lines sit at their rails (vsp
+0.075 V with its sink in triode, vsn 41 mV under VDD): an ideal sink moved
+that lock from 211 to 96 mV, so the output common mode must be re-derived
+or the sink hold its current at 50 mV. The detector and the pump add about
+10 mV sigma.
