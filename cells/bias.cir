@@ -16,7 +16,7 @@ MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow 
 MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
 * ---- ibias diode: 2 units always, 14 more in slow mode (ratio 8)
 M1 ibias vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; ibias diode (gate through R0), 2 units of 2u/1u: 5 uA a unit in fast mode
-R0 ibias vbn vss rppd w=0.5u l=10u b=0 ; 5 kOhm to the diode's gate, no DC current: isolates vbn from the pin. An always-on NMOS here sat at V_DS = 0 and stopped mismatch runs (timestep too small at ibias, doc/failures.md 75)
+R0 ibias vbn vss rppd w=0.5u l=10u b=0 ; 5 kOhm to the diode's gate, no DC current: isolates vbn from the pin (an always-on NMOS here sat at V_DS = 0, doc/failures.md 78)
 M2 nsl vbn vss vss sg13_lv_nmos w=28u l=1u ng=14 ; 14 more units, joined in slow mode: 10 uA over 16 units
 MS1 nsl spdb ibias vss sg13_lv_nmos w=2u l=0.13u ; slow-mode switch n half (8.75 uA, mV drop)
 MS2 nsl speed ibias vdd sg13_lv_pmos w=2u l=0.13u ; slow-mode switch p half

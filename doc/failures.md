@@ -79,7 +79,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 75 | Mismatch samples stopped with 'timestep too small' at node ibias in the latch of a near-balance decision: sample 14 at tt at the configuration's trtol 40 (signoff sim), samples 16 at tt and 11 at the slow corner at trtol 15 (clean-clone CI run of f45fa8f), samples 5 and 14 at tt at trtol 40 with rshunt 1e12 (CI run of f9470a0), once the decks clocked 4 decisions before the searches instead of 50 | not traced to a device: a failing run changed in almost any way (a resistor on ibias, 20 clocked decisions, rshunt 1e12) ran on, so the time-step sequence meets a step that does not converge; sample 14 stopped at the same 3.0867 us with itl4 = 100 and with maxord = 2 (scratch copies) | traced and fixed in 78. rshunt 1e12 (1 TOhm from every node to ground) stays in the configuration's options: it let the three runs of the first two rows finish, but not the others; rshunt 1e9 let sample 14 finish, but 1 nS at every node loads the bulk loop's integrator and the replica's RC, so it is not used; the mc decks at trtol 40 |
 | 76 | The memory searches ended outside their reach in 7 of 20 samples at tt once the offset searches were cut to 10 steps (mc, signoff sim) | the off search then ends up to 62.5 uV from its trip point, and the memory searches reached only +-0.125 mV around it, against a memory of about -0.06 mV | the memory searches from sm = 0.125 mV (+-0.25 mV, to 31 uV) |
 | 77 | func_fast at the slow corner: the 2 mV decision after 100 mV of the other sign came out late (q 0.24 V at the end of latch, right before the next; errors 1, err2 1), where it had been right (clean-clone CI run of f45fa8f; scratch copies with 20 and 50 clocked decisions before the decisions, and with Msp at 7 and 8 fingers, the same) | with the replica's on-levels on their own copy (74) the core no longer locks where it regenerated in track at the slow corner (track_ratio 16 to 22 against 62 before), so a small decision after a large one has less signal at the start of latch, and the latch, whose pull-downs draw about 20 uA through the 15 kOhm foot, had no time to spare there (the 1 mV decisions were already late before) | foot resistor 10 kOhm (about 30 uA): errors 0, err2 0, err1 1 at the slow corner (scratch copy of that run's deck) and errors 0 at tt with p_uw 546 (a 5 kOhm foot gave the same at the slow corner) |
-| 78 | Mismatch samples 5 and 14 at tt (the seeds of 75) stopped again at 3.13 and 3.09 us, 'timestep too small' at node ibias, in scratch copies of the mc deck on the design of f9470a0 | the bias cell's M0, an always-on NMOS from ibias to vbn that closed the ibias diode through its channel: it carries no DC current, so it sits at V_DS = 0, where its drain and source change roles at every kick of vbn from the clocked tails; the Newton iteration at node ibias then failed to converge | M0 replaced by a 5 kOhm poly resistor (R0): both samples ran to their end (scratch copies), and with the same change func_slow at tt ran with the configuration's trtol 40 and a 2 ns step cap, which had stopped at node ibias before (22, 36, 47, 67) |
+| 78 | Mismatch samples 5 and 14 at tt (the seeds of 75) stopped again at 3.13 and 3.09 us, 'timestep too small' at node ibias, in scratch copies of the mc deck on the design of f9470a0 | not found. The bias cell's M0, an always-on NMOS from ibias to vbn with no DC current, sits at V_DS = 0, and both samples ran to their end with a 5 kOhm poly resistor in its place; but in the next clean-clone CI run (237d078, with 1 ns step caps) 5 of 60 samples stopped at node ibias or at a kit buffer's inner node, and a copy of one of them (tt sample 2) ran through once only its stop time was changed: the stop follows the exact time-step sequence, so a change that makes one run finish shows nothing (as 75 says) | M0 stays replaced by the resistor (R0), which isolates vbn as well and has no V_DS = 0 device; the stops are not fixed (pending: timestep_stops) |
 | 79 | V_BP stayed within a few mV of VDD for about 0.5 us after rst_n's release before it moved toward its lock (nominal, tt, fast mode; V_BP and vint printed every 50 ns in a scratch copy of the mc deck); settle 1.1 us | at release MK4 lets tr fall from VDD, and the r pair's gate capacitance (about 0.3 pF against 75 fF from lpp and lpn to ground) drags lpp and lpn down with it, so tr undershoots by about 0.27 V and the pump reads no amplitude: vint fell to 0.48 V, 0.37 V below its lock, and had to climb back before V_BP moved | tried, not kept: the lp ties opened some 0.3 us after release (a slow inverter and 250 fF on their gates). Fast mode settled in 0.91 us instead of 1.1 at tt (bulk_start_fast), but slow mode in 5.03 us instead of 4.15 (bulk_start_slow; 5.29 us with the ties held four times longer), so the preset's dead zone stands |
 | 80 | Cancel started from clk4's falling edge in mid reset gave S5/S6 3.35 ns at the slow corner (5.8 times stb's tau of 0.574 ns), but mc there (nominal devices) read a memory over +0.37 mV with the sign of the last decision (about -0.2 mV before) and func_fast there made a wrong 2 mV decision after 100 mV (errors 1, err2 1) (signoff sim) | at the slow corner the equaliser turns on 1.19 ns after the reset edge, behind the SR latch's enable, so a mid-reset cancel left it on 0.9 ns instead of 2.15 ns and S5/S6 closed on 13 to 16 mV of residue instead of 5 to 7 mV; the clocked loop also decays with about 1.1 ns, not the core's 0.61 ns, while the outputs' common mode settles from S5/S6's closing | undone (the cancel window's attempt 1, doc/attempts/cancel_window.md); the goal cancel_settling_slow stays open |
 | 81 | track_ratio, timed from S1/S2's closing edge instead of clk4's, read 2.11 at tt and 2.39 at the slow corner (func_fast) and 2.41 at the slow corner (func_slow), over the 2 that marks G0 > 0 (signoff sim) | it had been timed from the clk4 edge that starts track, 0.94 ns before S1/S2 close at tt, so its first sample fell before the input reached the gates and the ratio read low | timing mended; the core's G0 at the lock, read this way, is at or below zero at tt and the slow corner (pending: track_gain) |
