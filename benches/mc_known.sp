@@ -19,7 +19,7 @@ mc_known: known-answer run of the mc bench, a deliberate input-device threshold 
 * sign, or V_BP moving over 5 mV ends the deck with ERROR and exit 1.
 * No memory block here (nmem = 0: mc.inc's two searches only).
 .include windows.inc
-.param T=2.5n spd=1 tset={tsf} npre=4 nw=1 s0=32m tmx={tmf} dvt=10m nmem=0 sm=0.125m pm=4m
+.param T=2.5n spd=1 tset={tsf} npre=4 nw=1 s0=32m tmx={tmm} dvt=10m nmem=0 sm=0.125m pm=4m
 * The configuration's trtol 40, as the mc deck (see there).
 .include slicer_tb.inc
 .include mc.inc

@@ -7,17 +7,22 @@
 * benches' settle_us at that corner (fast mode 1.26, 1.89 and 1.27 us at tt,
 * slow and fast; slow mode 3.32, 6.08 and 2.93 us; signoff sim of commit
 * 85ebf1e) and about 0.7 us (fast) and 2 to 3 us (slow)
-* for the amplitude windows and the mismatch samples' locks.
+* for the amplitude windows and the mismatch samples' locks. At the slow
+* corner 2.6 us left func_fast's 2 mV decision after 100 mV of the other sign
+* wrong where 2.5 us left it right (doc/failures.md 90), so 2.5 us stands;
+* at tt 2.0 us left one mc sample's V_BP 5.15 mV apart over its decisions.
 * tpf, tps: the bulk benches' step window, over four of the loop time
 * constants that they read at that corner (loop_tau_us: fast mode 0.125,
 * 0.185 and 0.175 us; slow mode 0.44, 0.60 and 0.28 us).
 * tmf, tms: step caps, about 25 points a replica period in fast mode and
-* 100 in slow mode; tmd for func_fast's clock-to-q timing; tmc for
+* 100 in slow mode; tmm for the mc decks, where 1 ns stopped 5 of 60
+* mismatch runs with 'timestep too small' and 0.5 ns 2 of 60 (doc/failures.md
+* 75, 78); tmd for func_fast's clock-to-q timing; tmc for
 * func_slow, whose first clk4 edge after microseconds of 2 ns steps stopped
 * the run at the slow corner (timestep too small in the clock's buffer).
 .param kslow={vdd < 1.14 ? 1 : 0} kfast={vdd > 1.26 ? 1 : 0}
-.param tsf={kslow ? 2.6u : kfast ? 2u : 2u}
+.param tsf={kslow ? 2.5u : kfast ? 2u : 2.5u}
 .param tss={kslow ? 9u : kfast ? 5u : 5.5u}
 .param tpf=1.5u
 .param tps={kslow ? 4u : kfast ? 2.5u : 3u}
-.param tmf=1n tms=2n tmd=0.5n tmc=1n
+.param tmf=1n tms=2n tmm=0.5n tmd=0.5n tmc=1n

@@ -91,3 +91,5 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 87 | The replica's lock spread about 60 mV sigma of V_BP, and its fast-mode corners spanned 31 to 240 mV (scratch lock deck of bias, onlevels, replica and bulk loop) | per mV of Vt the lock moved 21 mV for the single pb unit, 14 mV for each replica tail, 11 mV for the pb diode and 7.7 mV for the replica's single Msn finger; at the slow corner vsp (0.075 V, sink in triode) and vsn (41 mV under VDD) sit at their rails | Msn 3 x 3 and Msp 2 x 4 arrays of the core's fingers, the Msn on-level diodes as arrays of 1.4u fingers, pb from 8 units, vwr by mode: sigma 43 mV at tt (20 samples), 29 mV at the fast corner (12); corners 58 to 197 mV fast, 85 to 171 mV slow; the 25 mV margin with 3 sigma is still not met (vbp_range attempt 4) |
 | 88 | Replica tails at four times their area: as 2 x 6 arrays of 2u/1u units the lock moved 80 mV up and slow mode was pinned at VDD; as 12u/2u devices it fell past the floor (scratch lock runs, tt) | a stack of two 1u units carries less than one unit, and a device twice as long carries more: neither copies the vbn unit's current | the tails stay single units until the vbn line has a longer unit |
 | 89 | A 2 x 6 stack of 1.2u/0.5u fingers as Msn's on-level diode sat 4 mV above the single diode (vsn_headroom_fast 50.5 to 46.4 mV, g0 at tt) | the stack's fingers ran at a higher density than the single diode's | fingers of 1.4u in both chains: 50.59 mV |
+| 90 | func_fast at the slow corner decided the 2 mV input after 100 mV of the other sign wrong (errors 1, err2 1) in the clean-clone CI run of 237d078, with a settle window of 2.6 us; with 2.5 us on the same design it was right (signoff sim) | the slow corner's 2 mV recovery decision has almost no margin (77, 83, 85): the settle window moves V_BP's state at the decisions by a fraction of a mV, and that is enough to flip it | the window back at 2.5 us, where the rows were met before; the margin itself is not mended (pending: recovery_margin_slow) |
+| 91 | bulk_offset_slow at the slow corner: V_BP still moving after 13.3 us, no figure (CI run of 237d078) | with the replica's arrays and the centred locks, V_BP settles 13.7 us after release there with 24 mV planted on the replica | settle window 20 us for that deck |
