@@ -62,3 +62,25 @@ the core's track operating point was not the balanced one (G0 near zero
 leaves the op free to latch; the stb bench has a keeper resistor for this,
 the noise bench has not). The phases bench's runs at the crossings were
 still running when this was written and are not recorded here.
+
+## The input pair's saturation and G0's zero (g0 bench, present design)
+
+`signoff sim crossings/bulcom.toml g0 --corner CROSSING` at each crossing on
+the design with vcas referred to vicm and the replica's arrays (commit
+da1b3c9, schematic netlists). M1's margin is its V_DS over V_DSsat at
+mid-range V_BP (at least 50 mV asked, Bulcom design review DR17); G0's zero
+is where the core's G0 crosses zero, in mV below VDD.
+
+| crossing | M1 margin, fast mode | M1 margin, slow mode | G0's zero, fast mode | G0's zero, slow mode |
+|---|---|---|---|---|
+| ss_cold | 64.2 mV | 117.7 mV | 130.9 mV | 63.3 mV |
+| ff_hot_low | 2.5 mV | 63.0 mV | 30.3 mV | 175.4 mV |
+| ss_hot_high | 145.5 mV | 228.6 mV | 65.9 mV | 121.3 mV |
+| ss_mos_bcs_rc | 91.4 mV | 160.0 mV | 54.1 mV | 51.5 mV |
+| ff_mos_wcs_rc | 107.1 mV | 180.3 mV | 32.0 mV | 190.0 mV |
+
+At ff, 1.08 V and 85 C the input pair has almost no margin in fast mode
+(2.5 mV): the low supply and the fast devices' low V_GS there leave the
+vicm-referred stack too high for the pair's tail (pending:
+input_pair_ff_hot_low). G0 now crosses zero inside V_BP's range at every
+crossing in both modes, where at ff_hot_low it stayed positive before.
