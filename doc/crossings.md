@@ -80,7 +80,7 @@ is where the core's G0 crosses zero, in mV below VDD.
 | ff_mos_wcs_rc | 107.1 mV | 180.3 mV | 32.0 mV | 190.0 mV |
 
 At ff, 1.08 V and 85 C the input pair has almost no margin in fast mode
-(2.5 mV): the low supply and the fast devices' low V_GS there leave the
-vicm-referred stack too high for the pair's tail (pending:
-input_pair_ff_hot_low). G0 now crosses zero inside V_BP's range at every
+(2.5 mV). Not traced: the stack's PMOS source runs in triode with vcas 0.1
+to 0.2 V below VDD, so at 1.08 V it may carry less current and the stack's
+I R drop falls (pending: input_pair_ff_hot_low). G0 now crosses zero inside V_BP's range at every
 crossing in both modes, where at ff_hot_low it stayed positive before.
