@@ -258,3 +258,55 @@ mc deck and rshunt in the configuration, read 2.58 mV at tt over 18 samples
 (two stopped, doc/failures.md 75), 9.02 mV at the fast corner over 20, and
 at the slow corner again no figure (19 of 20 samples with a memory search on
 one side; 1.60 mV printed).
+
+## Attempt 4: the third review's repairs
+
+What was tried. The repairs of the third design review (DR16 to DR20) on
+the schematic: the input pair's cascode referred to vicm, so that M1 keeps
+its V_DS 64 to 124 mV over V_DSsat at the three corners in fast mode (DR17);
+the replica's Msn, Msp and Msn on-level diodes as arrays of separate
+fingers, pb from eight units, and each mode's lock centred through vwr
+(DR18, vbp_range attempt 4); the bias cell's always-on NMOS at V_DS = 0
+replaced by a resistor. The S5/S6 charge (DR16) and the cancel window at
+the slow corner (DR19) were tried and not kept (doc/attempts/s5s6_charge.md,
+doc/attempts/cancel_window.md), so the core's S5/S6, its dummies and the
+sequencer's timing are as in attempt 3.
+
+Traced terms, one sigma input-referred, fast mode (scratch traces with l
+planted by alter, nominal devices, V_BP held near the lock; the S5/S6
+charge's attempt 1 has the table), beside the plan's budget (Bulcom
+architecture, Budgets):
+
+| term | tt | fast corner | budget |
+|---|---|---|---|
+| S5/S6 p halves and p dummies, length draw | 1.45 mV | 2.87 mV | 0.4 mV (S5/S6 charge) |
+| latch pull-downs M31/M32, length draw | 0.27 mV | 0.28 mV | 0.3 mV (latch after the track gain) |
+
+Figures (clean-clone CI run of da1b3c9, schematic netlists, 20 mismatch
+samples a corner):
+
+| corner | samples with off_mv | sigma of off_mv | raw sigma | lock sigma (VDD - V_BP) |
+|---|---|---|---|---|
+| tt | 19 of 20 | 1.53 mV (-2.81 to +3.69 mV) | 5.73 mV | 36.2 mV (17 to 153 mV) |
+| slow | 0 of 20 (16 printed) | 0.71 mV printed | 12.83 mV printed | 41.0 mV (123 to 247 mV, 17 printed) |
+| fast | 20 of 20 | 2.61 mV (-4.45 to +6.20 mV) | 6.01 mV | 30.1 mV (4.7 to 108 mV) |
+
+The sigmas here are the sample standard deviations of the figures that each
+run printed; signoff's own figure for each row is in the README's table.
+The memory rows: at tt every sample that ran read -0.063 to 0.000 mV; at
+the fast corner -0.063 to +0.0002 mV (memory_fast met); at the slow corner
+every sample's memory search ended on one side (memory_slow and with it
+every slow-corner mc row give no figure).
+
+Why it falls short. At tt the cancelled offset of the 19 samples that ran,
+1.53 mV, is inside the 2 mV limit, but sample 8 stopped with 'timestep too
+small' at node ibias (pending: timestep_stops), so the row has no figure;
+its reduction, 5.73 / 1.53 = 3.7, is still short of 4, since the raw offset
+fell with the saturated input pair (7.69 mV in attempt 3) as much as the
+cancelled one. At the fast corner the residual, 2.61 mV, is what the S5/S6
+p devices' term (2.87 mV traced) predicts, and it is divided by no loop
+gain: it needs the S5/S6 repair that could not be kept without breaking the
+slow corner's 2 mV recovery decision. At the slow corner the cancelled trip
+point still follows the last decision (the cancel window, DR19), and three
+samples stopped on time steps. So the offset rows stay on signoff/pending
+with these figures.
