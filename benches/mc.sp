@@ -46,9 +46,8 @@ mc: offset with cancellation held off (raw_mv) and on (off_mv), slicer, 100 MS/s
 .param T=2.5n spd=1 tset={tsf} npre=4 nw=1 s0=32m tmx={tmm} nmem=3 sm=0.125m pm=4m tamp=0.5u aref={aref_fast}
 * The configuration's trtol 40: scratch copies of mismatch samples 4, 5 and
 * 16 at tt read raw_mv and off_mv within 7 uV of trtol 15 in 28 % less time.
-* A 1 ns step cap read the nominal figures at tt within 0.3 uV of 0.5 ns
-* (raw_mv, off_mv, memory_mv; amp_mv within 0.02 mV) with 20 % fewer points,
-* but stopped more runs (windows.inc).
+* The step cap: windows.inc (1 ns read the nominal figures at tt within
+* 2.6 uV of 0.5 ns, scratch copies).
 .include slicer_tb.inc
 .include mc.inc
 .include ../spice/slicer.spice

@@ -15,9 +15,12 @@
 * constants that they read at that corner (loop_tau_us: fast mode 0.125,
 * 0.185 and 0.175 us; slow mode 0.44, 0.60 and 0.28 us).
 * tmf, tms: step caps, about 25 points a replica period in fast mode and
-* 100 in slow mode; tmm for the mc decks, where 1 ns stopped 5 of 60
-* mismatch runs with 'timestep too small' and 0.5 ns 2 of 60 (doc/failures.md
-* 75, 78); tmd for func_fast's clock-to-q timing; tmc for
+* 100 in slow mode; tmm for the mc decks: 1 ns, since 0.5 ns stopped as many
+* mismatch runs with 'timestep too small' (2 of 60, then 4 of 60 in the CI
+* run of da1b3c9, against 5 of 60 at 1 ns; doc/failures.md 75, 78, 92) and a
+* nominal run at tt took 12684 points against 9891 (172 s against 146 s;
+* raw_mv, off_mv and memory_mv within 2.6 uV, amp_ratio 1.000 against
+* 0.993); tmd for func_fast's clock-to-q timing; tmc for
 * func_slow, whose first clk4 edge after microseconds of 2 ns steps stopped
 * the run at the slow corner (timestep too small in the clock's buffer).
 .param kslow={vdd < 1.14 ? 1 : 0} kfast={vdd > 1.26 ? 1 : 0}
@@ -25,4 +28,4 @@
 .param tss={kslow ? 9u : kfast ? 5u : 5.5u}
 .param tpf=1.5u
 .param tps={kslow ? 4u : kfast ? 2.5u : 3u}
-.param tmf=1n tms=2n tmm=0.5n tmd=0.5n tmc=1n
+.param tmf=1n tms=2n tmm=1n tmd=0.5n tmc=1n

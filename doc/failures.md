@@ -76,7 +76,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 72 | One 8u equaliser device of four fingers (the change tried for 71) moved the nominal cancelled offset at tt from -0.17 to -0.52 mV (scratch mc decks, V_BP held) | an even finger count gives the source side more junction than the drain side, so the outputs' capacitances differ | each half drawn as two devices with source and drain swapped: -0.17 mV again (the change itself was not kept, 71) |
 | 73 | The latch pull-downs M31/M32 (2u/0.13u, 7.65 mV sigma) reach the cancelled offset at tt with 0.69 mV a sigma, 0.97 mV for the pair, against the plan's 0.3 mV for the whole latch (scratch mc decks, V_BP held, one delvto planted a run) | they conduct in latch only, so the cancel loop does not see them, and the outputs carry only 2.7 to 3.0 times the input at the end of track | not fixed. Tried: M31/M32 at 8u/0.26u, which halved the term but loaded the outputs, moved the nominal offset by -0.25 mV and doubled the slow corner's alternation of 71 with 4u equaliser halves; not kept |
 | 74 | V_BP's lock moved with the clocking and with the decisions' overdrive: against its unclocked lock (1.0712 V), -4.6 mV with +-30 mV decisions and +8.5 mV with decisions at +-0.1 mV, near the trip point (scratch trace of one slicer, nominal devices, tt, fast mode: 2.5 us unclocked, 60 decisions of each, V_BP and the lines averaged over the last 30 decisions of each stretch) | the replica and the bulk loop shared every bias line with the clocked core. With all their lines fed from ideal copies of the unclocked values, V_BP stayed within 0.06 mV; with the core's Msp well on an ideal copy of V_BP instead, it still moved -4.5 and +8.3 mV (the well accounts for 0.1 to 0.2 mV); with vicm alone held, -4.6 mV (no change). pb held alone: -9.7 and -10.2 mV, so pb carried the overdrive-dependent part: the core's bleed gates (about 160 fF) kicked pb's 100 fF every decision, and its mean rose 0.15 mV at +-30 mV and 0.35 mV near balance. The rest, about -10 mV once clocked, came from the on-levels: the core's switch gates draw from them, vsn -0.8 mV, vsp +0.8 mV, xo +0.4 mV | Cpb 2 pF (pb's mean then moves 0.005 mV; V_BP -8.4 and -8.0 mV in the same trace), and the replica's vsn and vsp from a cell of their own (onlevels: a half-scale copy of the bias cell's xo, vsn and vsp chain, unclocked, with its own vwr). Same trace: +0.83 and +0.87 mV at tt, +0.60 and +0.33 mV at the fast corner, +0.27 and +0.48 mV at the slow corner after 12 us unclocked, -0.06 and +0.06 mV in slow mode at tt (40 decisions each). func_fast at tt: 0 errors, 544.5 uW (57 uW more), vsp and vsn clocked shifts 0.27 and 0.33 mV, V_BP step 0.82 mV; func_slow at tt: 0 errors, 130.7 uW (18 uW more), V_BP step 0.11 mV. The copy's mismatch: vsn's copy minus vsn 1.8 mV sigma, vsp's 2.4 mV (40 seeds, DC of bias and onlevels, tt, fast mode; vsp's 2.7 mV sigma and +0.35 mV mean in slow mode, where its half-unit M13s is narrower than a unit); 1 mV on the core's vsp moves its G0 zero by 6.7 mV of V_BP and 1 mV on vsn by -5.1 mV (g0 deck at tt with a 1 mV source in the line, scratch), so the copy spreads the core's G0 at the lock by about 19 mV of V_BP (4 uS) sigma in fast mode, against about 46 mV estimated from the track switches' own areas (the kit's delvto coefficients, core against replica) |
-| 75 | Mismatch samples stopped with 'timestep too small' at node ibias in the latch of a near-balance decision: sample 14 at tt at the configuration's trtol 40 (signoff sim), samples 16 at tt and 11 at the slow corner at trtol 15 (clean-clone CI run of f45fa8f), samples 5 and 14 at tt at trtol 40 with rshunt 1e12 (CI run of f9470a0), once the decks clocked 4 decisions before the searches instead of 50 | not traced to a device: a failing run changed in almost any way (a resistor on ibias, 20 clocked decisions, rshunt 1e12) ran on, so the time-step sequence meets a step that does not converge; sample 14 stopped at the same 3.0867 us with itl4 = 100 and with maxord = 2 (scratch copies) | traced and fixed in 78. rshunt 1e12 (1 TOhm from every node to ground) stays in the configuration's options: it let the three runs of the first two rows finish, but not the others; rshunt 1e9 let sample 14 finish, but 1 nS at every node loads the bulk loop's integrator and the replica's RC, so it is not used; the mc decks at trtol 40 |
+| 75 | Mismatch samples stopped with 'timestep too small' at node ibias in the latch of a near-balance decision: sample 14 at tt at the configuration's trtol 40 (signoff sim), samples 16 at tt and 11 at the slow corner at trtol 15 (clean-clone CI run of f45fa8f), samples 5 and 14 at tt at trtol 40 with rshunt 1e12 (CI run of f9470a0), once the decks clocked 4 decisions before the searches instead of 50 | not traced to a device: a failing run changed in almost any way (a resistor on ibias, 20 clocked decisions, rshunt 1e12) ran on, so the time-step sequence meets a step that does not converge; sample 14 stopped at the same 3.0867 us with itl4 = 100 and with maxord = 2 (scratch copies) | not fixed (78). rshunt 1e12 (1 TOhm from every node to ground) stays in the configuration's options: it let the three runs of the first two rows finish, but not the others; rshunt 1e9 let sample 14 finish, but 1 nS at every node loads the bulk loop's integrator and the replica's RC, so it is not used; the mc decks at trtol 40 |
 | 76 | The memory searches ended outside their reach in 7 of 20 samples at tt once the offset searches were cut to 10 steps (mc, signoff sim) | the off search then ends up to 62.5 uV from its trip point, and the memory searches reached only +-0.125 mV around it, against a memory of about -0.06 mV | the memory searches from sm = 0.125 mV (+-0.25 mV, to 31 uV) |
 | 77 | func_fast at the slow corner: the 2 mV decision after 100 mV of the other sign came out late (q 0.24 V at the end of latch, right before the next; errors 1, err2 1), where it had been right (clean-clone CI run of f45fa8f; scratch copies with 20 and 50 clocked decisions before the decisions, and with Msp at 7 and 8 fingers, the same) | with the replica's on-levels on their own copy (74) the core no longer locks where it regenerated in track at the slow corner (track_ratio 16 to 22 against 62 before), so a small decision after a large one has less signal at the start of latch, and the latch, whose pull-downs draw about 20 uA through the 15 kOhm foot, had no time to spare there (the 1 mV decisions were already late before) | foot resistor 10 kOhm (about 30 uA): errors 0, err2 0, err1 1 at the slow corner (scratch copy of that run's deck) and errors 0 at tt with p_uw 546 (a 5 kOhm foot gave the same at the slow corner) |
 | 78 | Mismatch samples 5 and 14 at tt (the seeds of 75) stopped again at 3.13 and 3.09 us, 'timestep too small' at node ibias, in scratch copies of the mc deck on the design of f9470a0 | not found. The bias cell's M0, an always-on NMOS from ibias to vbn with no DC current, sits at V_DS = 0, and both samples ran to their end with a 5 kOhm poly resistor in its place; but in the next clean-clone CI run (237d078, with 1 ns step caps) 5 of 60 samples stopped at node ibias or at a kit buffer's inner node, and a copy of one of them (tt sample 2) ran through once only its stop time was changed: the stop follows the exact time-step sequence, so a change that makes one run finish shows nothing (as 75 says) | M0 stays replaced by the resistor (R0), which isolates vbn as well and has no V_DS = 0 device; the stops are not fixed (pending: timestep_stops) |
@@ -93,3 +93,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 89 | A 2 x 6 stack of 1.2u/0.5u fingers as Msn's on-level diode sat 4 mV above the single diode (vsn_headroom_fast 50.5 to 46.4 mV, g0 at tt) | the stack's fingers ran at a higher density than the single diode's | fingers of 1.4u in both chains: 50.59 mV |
 | 90 | func_fast at the slow corner decided the 2 mV input after 100 mV of the other sign wrong (errors 1, err2 1) in the clean-clone CI run of 237d078, with a settle window of 2.6 us; with 2.5 us on the same design it was right (signoff sim) | the slow corner's 2 mV recovery decision has almost no margin (77, 83, 85): the settle window moves V_BP's state at the decisions by a fraction of a mV, and that is enough to flip it | the window back at 2.5 us, where the rows were met before; the margin itself is not mended (pending: recovery_margin_slow) |
 | 91 | bulk_offset_slow at the slow corner: V_BP still moving after 13.3 us, no figure (CI run of 237d078) | with the replica's arrays and the centred locks, V_BP settles 13.7 us after release there with 24 mV planted on the replica | settle window 20 us for that deck |
+| 92 | The mc bench's 60 runs took 13,175 core-seconds in the clean-clone CI run of da1b3c9, against 7,496 in that of f9470a0, and still 4 of 60 stopped with 'timestep too small' (tt sample 8, slow corner samples 3, 6 and 11) | the step cap of 0.5 ns (from 1 ns, for fewer stops): a nominal run at tt took 12684 points against 9891 and 172 s against 146 s (scratch copies, figures within 2.6 uV); the stops follow the exact step sequence (75, 78), not the cap; the rest of the cost difference, beyond the points, was not traced | cap 1 ns again (benches/windows.inc) |
