@@ -14,8 +14,12 @@
 * tpf, tps: the bulk benches' step window, over four of the loop time
 * constants that they read at that corner (loop_tau_us: fast mode 0.125,
 * 0.185 and 0.175 us; slow mode 0.44, 0.60 and 0.28 us).
-* tmf, tms: step caps, about 25 points a replica period in fast mode and
-* 100 in slow mode; tmm for the mc decks: 1 ns, since 0.5 ns stopped as many
+* tmf, tms: step caps, about 25 points a replica period in both modes (1 ns
+* fast, 4 ns slow); against 2 ns in slow mode, 4 ns read bulk_slow's rows
+* within 0.1 us, 0.2 mV and 0.1 deg at tt and at the slow corner, and
+* bulk_start_slow's amplitudes within 0.1 mV at tt, in 36 s instead of 56 s
+* (bulk_offset_slow at the slow corner: 203 s instead of 282 s; signoff sim
+* of a77e338); tmm for the mc decks: 1 ns, since 0.5 ns stopped as many
 * mismatch runs with 'timestep too small' (2 of 60, then 4 of 60 in the CI
 * run of da1b3c9, against 5 of 60 at 1 ns; doc/failures.md 75, 78, 92) and a
 * nominal run at tt took 12684 points against 9891 (172 s against 146 s;
@@ -28,4 +32,4 @@
 .param tss={kslow ? 9u : kfast ? 5u : 5.5u}
 .param tpf=1.5u
 .param tps={kslow ? 4u : kfast ? 2.5u : 3u}
-.param tmf=1n tms=2n tmm=1n tmd=0.5n tmc=1n
+.param tmf=1n tms=4n tmm=1n tmd=0.5n tmc=1n
