@@ -7,11 +7,9 @@
 * must hold from tk(k) to tk(k+1).
 *
 * Timing: rst_n is released at trel; clk4's first rising edge is at tc0. The
-* sequencer lets its reset go on the second edge and enters cancel on the
-* falling edge before the third (cancel starts in mid reset: Bulcom design
-* review, DR19), so decision k cancels from half a period before edge 3+4k,
-* tracks from 4+4k, latches from 5+4k, and its result is in q from the latch
-* on and when qclk rises on edge 6+4k.
+* sequencer lets its reset go on the second edge and enters cancel on the third,
+* so decision k cancels from edge 3+4k, tracks from 4+4k, latches from 5+4k, and
+* its result is in q from the latch on and when qclk rises on edge 6+4k.
 * Input timing: decision k's input is applied 0.3 T after edge 2+4k, the end
 * of the latch before it, and held through its own latch, since S1/S2 connect
 * the inputs through latch (Bulcom architecture, Phases) and the decision

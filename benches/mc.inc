@@ -31,15 +31,13 @@
 .param koff={nraw+nw}
 .param nd={koff+nraw+4*nmem}
 * oc_en: 0 for the first nraw decisions, then 1, switched in the middle of
-* the reset phase of decision nraw-1, which runs from 3T to 3.5T into the
-* decision (registered at a decision boundary in the sequencer)
-voc oc0 vss PWL(0 0 {tc0+(4*nraw-0.75)*T} 0 {tc0+(4*nraw-0.75)*T+50p} {vdd})
+* the reset phase of decision nraw-1 (registered at a decision boundary in
+* the sequencer)
+voc oc0 vss PWL(0 0 {tc0+(4*nraw-0.5)*T} 0 {tc0+(4*nraw-0.5)*T+50p} {vdd})
 * decision index k (-1 before the first cancel), constant through a decision
 bk kd vss V=(time > ({tc0})) ? floor((time-({tc0}))/({4*T})) : -1
-* step window, 3.3T to 3.8T into each decision: the end of the reset phase
-* (to 3.5T) and the start of the next cancel, where q holds its decision and
-* S1/S2 are open (S3/S4 hold the gates at vicm); a pulse of area 0.5T whose
-* edges are time steps
+* step window, 3.3T to 3.8T into each decision: the reset phase, where q
+* holds its decision; a pulse of area 0.5T whose edges are time steps
 vwin win vss PULSE(0 1 {tc0+3.3*T} 50p 50p {0.5*T-50p} {4*T})
 * integrators: 1 pF each, the step s0 2^-k delivered in the 0.5T window;
 * 1 TOhm gives them a DC path (time constant 1 s)
@@ -62,7 +60,7 @@ bs4 vss sdn I=({1p*sm/(0.5*T)}) * pow(2, -v(jm)) * ((v(q) > ({vdd/2})) ? -1 : 1)
 * the differential input: zero before tc0 (the npre clocked decisions, as
 * the searches' own, near balance: with +-30 mV there V_BP moved about 10 mV
 * once the searches began, doc/failures.md 66), then the raw integrator, the
-* cancelled one, and the memory block (the change falls half a period into
+* cancelled one, and the memory block (the change falls at the start of
 * cancel, when the inputs are off the core)
 bd dp vss V=(v(kd) < ({nraw-0.5})) ? v(sraw) : (v(kd) < ({koff+nraw-0.5})) ? v(soc) : (abs(v(pm4)) < 0.5) ? v(soc)+({pm}) : (abs(v(pm4)-1) < 0.5) ? v(soc)+v(sup) : (abs(v(pm4)-2) < 0.5) ? v(soc)-({pm}) : v(soc)+v(sdn)
 .ic v(sraw)=0 v(soc)=0 v(sup)=0 v(sdn)=0

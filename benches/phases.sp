@@ -6,25 +6,22 @@ phases: break-before-make gaps of the switch controls, seq + phases at 400 MHz
 *   0-3 ns rst_n low; speed 0 -> 1 at 1 ns: spd_r follows (pass-through)
 *   3 ns release; speed 1 -> 0 at 4.5 ns while clk4 is held: spd_r holds 1
 *   6, 8.5 ns: reset synchroniser. First decision (oc_r = 1 from reset):
-*   cancel from clk4's falling edge at 9.75 ns (mid reset; rising edge at
-*   11 ns inside cancel), track 13.5, latch 16 ns. 18.5 ns: first
-*   boundary, oc_r and spd_r take the pins (oc_en 0, speed 0). Second
-*   decision (oc = 0): cancel 19.75, track 23.5, latch 26 ns. 28.5 ns:
-*   oc_r = 1 again (oc_en 1 from 22 ns); cancel at 29.75 ns. End at 33.5 ns.
-* The bench source's clk4 falls at 7.275 ns + k 2.5 ns (50 % duty).
+*   cancel 11, track 13.5, latch 16 ns. 18.5 ns: first boundary, oc_r and
+*   spd_r take the pins (oc_en 0, speed 0). Second decision (oc = 0):
+*   cancel 21, track 23.5, latch 26 ns. 28.5 ns: oc_r = 1 again (oc_en
+*   1 from 22 ns); cancel at 31 ns. End at 33.5 ns.
 * Edges are taken at vdd/2. A switch driven by a true and a complement
 * gate is off at the later of its two off edges and on at the earlier of
 * its two on edges; a gap runs from the one event to the other. The latch
 * ends carry both changes of oc.
 * Prints gap_<name>_ps, their minimum gap_min_ps, lat_sr_delay_ps (lat
 * rising to lat_sr rising), clk4 -> lat and clk4 -> latch drivers, clk4
-* -> S5/S6 closed (from the falling edge that starts cancel) and clk4 ->
-* S1/S2 closed (the part of cancel and of track that the sequence takes),
-* fb_on_ns (S5/S6 closed, from the earlier of fb and fb_b turning them on
-* to the later turning them off: the cancel loop's window, design review
-* DR19), clk4 -> qclk, supply power p_uw, the depth of any glitch on a held
-* output, and spd_errors. A measure that finds no edge prints ERROR and
-* makes gap_min_ps = -1.
+* -> S5/S6 closed and clk4 -> S1/S2 closed (the part of cancel and of
+* track that the sequence takes), fb_on_ns (S5/S6 closed, from the earlier
+* of fb and fb_b turning them on to the later turning them off: the cancel
+* loop's window, design review DR19), clk4 -> qclk, supply power p_uw, the
+* depth of any glitch on a held output, and spd_errors. A measure that
+* finds no edge prints ERROR and makes gap_min_ps = -1.
 
 .option method=gear reltol=1e-4
 
@@ -79,7 +76,7 @@ let vh = vecmax(v(vdd))/2
 let nfail = 0
 
 * Every edge time starts at -1: a measure that finds no edge leaves it so.
-let a_clk4_f = -1
+let a_clk4_r = -1
 let a_eq_f = -1
 let a_eqb_r = -1
 let a_fb_r = -1
@@ -130,12 +127,12 @@ let h_svcmb_f = -1
 let i_fb_r = -1
 let i_fbb_f = -1
 
-* a: cancel start at clk4's falling edge at 9.75 ns, oc = 1
-meas tran a_clk4_f when v(clk4)=$&vh fall=1 td=9.6n
-meas tran a_eq_f when v(eq)=$&vh fall=1 td=9.6n
-meas tran a_eqb_r when v(eq_b)=$&vh rise=1 td=9.6n
-meas tran a_fb_r when v(fb)=$&vh rise=1 td=9.6n
-meas tran a_fbb_f when v(fb_b)=$&vh fall=1 td=9.6n
+* a: cancel start at 11 ns, oc = 1
+meas tran a_clk4_r when v(clk4)=$&vh rise=1 td=10.9n
+meas tran a_eq_f when v(eq)=$&vh fall=1 td=10.9n
+meas tran a_eqb_r when v(eq_b)=$&vh rise=1 td=10.9n
+meas tran a_fb_r when v(fb)=$&vh rise=1 td=10.9n
+meas tran a_fbb_f when v(fb_b)=$&vh fall=1 td=10.9n
 * b: track start at 13.5 ns, oc = 1
 meas tran b_clk4_r when v(clk4)=$&vh rise=1 td=13.4n
 meas tran b_fb_f when v(fb)=$&vh fall=1 td=13.4n
@@ -185,11 +182,11 @@ meas tran h_sin_f when v(s_in)=$&vh fall=1 td=28.4n
 meas tran h_sinb_r when v(s_in_b)=$&vh rise=1 td=28.4n
 meas tran h_svcm_r when v(s_vcm)=$&vh rise=1 td=28.4n
 meas tran h_svcmb_f when v(s_vcm_b)=$&vh fall=1 td=28.4n
-* i: cancel start at clk4's falling edge at 29.75 ns, oc = 1 again
-meas tran i_fb_r when v(fb)=$&vh rise=1 td=29.6n
-meas tran i_fbb_f when v(fb_b)=$&vh fall=1 td=29.6n
+* i: cancel start at 31 ns, oc = 1 again
+meas tran i_fb_r when v(fb)=$&vh rise=1 td=30.9n
+meas tran i_fbb_f when v(fb_b)=$&vh fall=1 td=30.9n
 
-foreach m a_clk4_f a_eq_f a_eqb_r a_fb_r a_fbb_f b_clk4_r b_fb_f b_fbb_r
+foreach m a_clk4_r a_eq_f a_eqb_r a_fb_r a_fbb_f b_clk4_r b_fb_f b_fbb_r
   let tmp = $m
   if tmp < 0
     echo "ERROR: phases: no edge for $m"
@@ -275,44 +272,32 @@ let clk_qclk_ps = 1e12*(d_qclk_r - d_clk4_r)
 meas tran ivdd avg i(vdd) from=11n to=31n
 let p_uw = -1e6*ivdd*2*vh
 * what the gaps take from cancel and track: clk4 to S5/S6 closed, to S1/S2 closed
-let clk_fb_ps = 1e12*(mn(a_fb_r, a_fbb_f) - a_clk4_f)
+let clk_fb_ps = 1e12*(mn(a_fb_r, a_fbb_f) - a_clk4_r)
 * S5/S6's conduction: on at the earlier of fb and fb_b, off at the later
 let fb_on_ns = 1e9*(mx(b_fb_f, b_fbb_r) - mn(a_fb_r, a_fbb_f))
 let clk_sin_ps = 1e12*(mn(b_sin_r, b_sinb_f) - b_clk4_r)
 let clk_latdrv_ps = 1e12*(mx(mx(c_sw_f, c_swb_r), mx(c_en_r, c_enb_f)) - c_clk4_r)
 
 * A held output must not move on an edge that it does not own: the largest
-* excursion, in % of vdd, of s_vcm high over rst -> can and the rising edge
-* inside cancel (9.6 to 12.5 ns; with oc = 0 from 0.1 ns after s_vcm is on
-* in the reset that starts at 18.5 ns, to 22.5 ns: at the slow corner S3/S4
-* turn on only after the falling edge at 19.75 ns), s_in high over trk ->
-* lat (16, 26 ns), eq and chr high (from 0.1 ns after each is on) and fb
-* low over rst -> can with oc = 0 (to 22.5 ns), s_in low over rst -> can,
-* s_vcm low over trk -> lat, and S5/S6 held closed (fb high, fb_b low) from
-* 0.1 ns after they close to track start (13.4 ns) with oc = 1, over the
-* rising edge at 11 ns (can's flop takes over from the early-cancel flop)
-* and the falling edge at 12.25 ns (the early-cancel flop clears).
-let tsv0 = mx(d_svcm_r, d_svcmb_f) + 0.1n
-let teq0 = mx(d_eq_r, d_eqb_f) + 0.1n
-let tch0 = mx(d_chr_r, d_chrb_f) + 0.1n
-meas tran k1 min v(s_vcm) from=9.6n to=12.5n
-meas tran k2 min v(s_vcm) from=$&tsv0 to=22.5n
+* excursion, in % of vdd, of s_vcm high over rst -> can (11, 21 ns), s_in
+* high over trk -> lat (16, 26 ns), eq and chr high and fb low over
+* rst -> can with oc = 0 (21 ns), s_in low over rst -> can, s_vcm low over
+* trk -> lat.
+meas tran k1 min v(s_vcm) from=10.9n to=12.5n
+meas tran k2 min v(s_vcm) from=20.9n to=22.5n
 meas tran k3 min v(s_in) from=15.9n to=17.5n
 meas tran k4 min v(s_in) from=25.9n to=27.5n
-meas tran k5 min v(eq) from=$&teq0 to=22.5n
-meas tran k6 min v(chr) from=$&tch0 to=22.5n
-meas tran k7 max v(fb) from=19.6n to=22.5n
-meas tran k8 max v(s_in) from=9.6n to=12.5n
+meas tran k5 min v(eq) from=20.9n to=22.5n
+meas tran k6 min v(chr) from=20.9n to=22.5n
+meas tran k7 max v(fb) from=20.9n to=22.5n
+meas tran k8 max v(s_in) from=10.9n to=12.5n
 meas tran k9 max v(s_vcm) from=15.9n to=17.5n
-let tfb0 = mx(a_fb_r, a_fbb_f) + 0.1n
-meas tran k10 min v(fb) from=$&tfb0 to=13.4n
-meas tran k11 max v(fb_b) from=$&tfb0 to=13.4n
 let glitch_pct = 0
-foreach k k1 k2 k3 k4 k5 k6 k10
+foreach k k1 k2 k3 k4 k5 k6
   let tmp = 100*(1 - $k/(2*vh))
   let glitch_pct = mx(glitch_pct, tmp)
 end
-foreach k k7 k8 k9 k11
+foreach k k7 k8 k9
   let tmp = 100*$k/(2*vh)
   let glitch_pct = mx(glitch_pct, tmp)
 end

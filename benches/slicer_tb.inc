@@ -4,9 +4,8 @@
 * The deck sets: T (clk4 period), spd (speed level), tmx (time step cap), tset (wait after rst_n
 * release with the phases held in reset, for V_BP), nd (decisions), and the
 * oc_en waveform source voc (node oc0) and the differential input (node dp).
-* Decision k cancels from tc0 + 4kT - T/2 (the sequencer starts cancel from
-* clk4's falling edge in mid reset: Bulcom design review, DR19), tracks from
-* tc0 + 4kT + T, latches from +2T, and resets from +3T to +3.5T.
+* Decision k cancels from tc0 + 4kT, tracks from +T, latches from +2T, and
+* resets from +3T.
 .param trel=300n
 .param tc0={trel+tset}
 * the phases run for npre decisions before tc0: the on-levels and V_BP
@@ -16,16 +15,15 @@
 
 .include supply.inc
 
-vph_r r1 vss PULSE({vdd} 0 {tclk-T/2} 50p 50p {3.5*T-50p} {4*T})
-vph_c c1 vss PULSE(0 {vdd} {tclk-T/2} 50p 50p {1.5*T-50p} {4*T})
+vph_r r1 vss PULSE({vdd} 0 {tclk} 50p 50p {3*T-50p} {4*T})
+vph_c c1 vss PULSE(0 {vdd} {tclk} 50p 50p {T-50p} {4*T})
 vph_t t1 vss PULSE(0 {vdd} {tclk+T} 50p 50p {T-50p} {4*T})
 vph_l l1 vss PULSE(0 {vdd} {tclk+2*T} 50p 50p {T-50p} {4*T})
-* held in reset again from tend - T/2, where the next cancel would start,
-* after the last decision's reset phase
-bph_r r0 vss V=(time < {tend-T/2}) ? v(r1) : {vdd}
-bph_c c0 vss V=(time < {tend-T/2}) ? v(c1) : 0
-bph_t t0 vss V=(time < {tend-T/2}) ? v(t1) : 0
-bph_l l0 vss V=(time < {tend-T/2}) ? v(l1) : 0
+* held in reset again from tend, after the last decision's reset phase
+bph_r r0 vss V=(time < {tend}) ? v(r1) : {vdd}
+bph_c c0 vss V=(time < {tend}) ? v(c1) : 0
+bph_t t0 vss V=(time < {tend}) ? v(t1) : 0
+bph_l l0 vss V=(time < {tend}) ? v(l1) : 0
 xbr rst r0 vdd vss sg13g2_buf_1
 xbc can c0 vdd vss sg13g2_buf_1
 xbt trk t0 vdd vss sg13g2_buf_1

@@ -10,33 +10,19 @@ M2 c2 gn t1 vss sg13_lv_nmos w=4u l=0.3u ng=2 ; input device, separate from M1 (
 M3 outn vcas c1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; cascode: keeps latch kickback off the input and C_gd1 off the output
 M4 outp vcas c2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; cascode, matched to M3
 * ---- feedback pair and hold capacitors
-M14 t2 vbn vss vss sg13_lv_nmos w=12u l=1u ng=6 ; feedback tail 30 uA: six vbn units; gm15 about 0.35 mS (slow corner) for a = gm15*T_track/C_out over 10
-M15 outn h1 t2 vss sg13_lv_nmos w=12u l=0.3u ng=4 ; feedback device, four 3u fingers (the replica keeps one): g_m15 345 uS at the slow corner (279 with two), so C_c/(G0+gm15) stays 0.58 ns there though S5/S6 doubled add their capacitance to C_c
-M16 outp h2 t2 vss sg13_lv_nmos w=12u l=0.3u ng=4 ; feedback device, matched to M15
+M14 t2 vbn vss vss sg13_lv_nmos w=12u l=1u ng=6 ; feedback tail 30 uA: six vbn units; gm15 about 0.25 mS for a = gm15*T_track/C_out near 10
+M15 outn h1 t2 vss sg13_lv_nmos w=6u l=0.3u ng=2 ; feedback device, two 3u fingers (the replica has one); cancel tau = C_c/(G0+gm15) about 0.5 ns
+M16 outp h2 t2 vss sg13_lv_nmos w=6u l=0.3u ng=2 ; feedback device, matched to M15
 CH1 h1 vss cap_cmim w=5u l=5u ; hold capacitor, 38 fF typical (34 fF at the low cap corner), >= 33 fF
 CH2 h2 vss cap_cmim w=5u l=5u ; hold capacitor, matched to CH1
-* S5/S6 each two n and two p instances of the former 6u/12u halves, with two dummies each: at the slow corner
-* (1.08 V, -40 C) both halves sit near threshold at the 0.58 V hold level, R(S5) was about 8 kOhm and R(S5) C_h
-* the loop's second pole: the closed loop rang (Q 0.82, envelope 0.73 ns, stb). Doubled, Q is 0.63 and the
-* slower pole decays with 0.46 ns (stb, slow corner); tripled the loop is overdamped and slower again (0.60 ns).
-* Separate instances, not more fingers: the kit draws l and w per instance (DR16), so the switch-charge term
-* grows by sqrt(2), not 2.
-M17 h1 fb outn vss sg13_lv_nmos w=6u l=0.13u ng=3 ; S5 n half, first of two: the hold node sits at the output CM (0.58 V at the slow corner), where both halves are near threshold
-M17b h1 fb outn vss sg13_lv_nmos w=6u l=0.13u ng=3 ; S5 n half, second instance (own draw)
-M17p h1 fb_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S5 p half, first of two: conducts where the n half is weak (slow corner, slow mode); n and p charges partly cancel
-M17pb h1 fb_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S5 p half, second instance
+M17 h1 fb outn vss sg13_lv_nmos w=6u l=0.13u ng=3 ; S5 n half: the hold node sits at the output CM (0.59 V at the slow corner), where both halves are near threshold; 6u/12u give 58 deg at the slow corner with V_BP at VDD (4u/8u gave 47)
+M17p h1 fb_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S5 p half: conducts where the n half is weak (slow corner, slow mode); n and p charges partly cancel
 M18 h2 fb outp vss sg13_lv_nmos w=6u l=0.13u ng=3 ; S6 n half, matched to S5
-M18b h2 fb outp vss sg13_lv_nmos w=6u l=0.13u ng=3 ; S6 n half, second instance
 M18p h2 fb_b outp vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S6 p half, matched to S5
-M18pb h2 fb_b outp vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S6 p half, second instance
-M19 h1 fb_b h1 vss sg13_lv_nmos w=3u l=0.13u ; half-size dummy of one S5 n instance on the hold side: takes back half its channel charge
-M19b h1 fb_b h1 vss sg13_lv_nmos w=3u l=0.13u ; dummy of the second S5 n instance
-M19p h1 fb h1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; half-size dummy of one S5 p instance
-M19pb h1 fb h1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; dummy of the second S5 p instance
-M20 h2 fb_b h2 vss sg13_lv_nmos w=3u l=0.13u ; dummy for S6's first n instance
-M20b h2 fb_b h2 vss sg13_lv_nmos w=3u l=0.13u ; dummy for S6's second n instance
-M20p h2 fb h2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; dummy for S6's first p instance
-M20pb h2 fb h2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; dummy for S6's second p instance
+M19 h1 fb_b h1 vss sg13_lv_nmos w=3u l=0.13u ; half-size dummy of S5's n half on the hold side: takes back half its channel charge
+M19p h1 fb h1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; half-size dummy of S5's p half
+M20 h2 fb_b h2 vss sg13_lv_nmos w=3u l=0.13u ; dummy for S6's n half
+M20p h2 fb h2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; dummy for S6's p half
 M21 h1 chr vicm vss sg13_lv_nmos w=0.3u l=0.13u ; CH to vicm with oc_en = 0 (n half)
 M22 h1 chr_b vicm vdd sg13_lv_pmos w=0.3u l=0.13u ; CH to vicm (p half)
 M23 h2 chr vicm vss sg13_lv_nmos w=0.3u l=0.13u ; CH2 to vicm (n half)

@@ -34,8 +34,8 @@ X17 sg13g2_buf_2 A=pe X=eq VDD=vdd VSS=vss ; equaliser n gates
 X18 sg13g2_inv_2 A=pe Y=eq_b VDD=vdd VSS=vss ; equaliser p gates
 
 X19 sg13g2_nand3b_1 A_N=eq B=can C=oc Y=pfn VDD=vdd VSS=vss ; fb = can & oc, on only once eq is off (gap: A_N inverter, nand, driver); off promptly at track start
-X20 sg13g2_inv_4 A=pfn Y=fb VDD=vdd VSS=vss ; S5/S6 n gates and p dummies, about 80 fF since S5/S6 doubled (inv_2 drove about 40)
-X21 sg13g2_buf_4 A=pfn X=fb_b VDD=vdd VSS=vss ; S5/S6 p gates and n dummies, about 100 fF since S5/S6 doubled (buf_2 drove about 50)
+X20 sg13g2_inv_2 A=pfn Y=fb VDD=vdd VSS=vss ; S5/S6 n gates
+X21 sg13g2_buf_2 A=pfn X=fb_b VDD=vdd VSS=vss ; S5/S6 p gates
 
 X22 sg13g2_nand2_1 A=x B=ocb Y=pcn VDD=vdd VSS=vss ; chr = x & !oc; x rises two gates after rst, after ocb settles, so no runt when oc changes
 X23 sg13g2_inv_2 A=pcn Y=chr VDD=vdd VSS=vss ; CH-to-vicm n gates
