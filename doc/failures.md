@@ -93,3 +93,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 89 | A 2 x 6 stack of 1.2u/0.5u fingers as Msn's on-level diode sat 4 mV above the single diode (vsn_headroom_fast 50.5 to 46.4 mV, g0 at tt) | the stack's fingers ran at a higher density than the single diode's | fingers of 1.4u in both chains: 50.59 mV |
 | 90 | func_fast at the slow corner decided the 2 mV input after 100 mV of the other sign wrong (errors 1, err2 1) in the clean-clone CI run of 237d078, with a settle window of 2.6 us; with 2.5 us on the same design it was right (signoff sim) | the slow corner's 2 mV recovery decision has almost no margin (77, 83, 85): the settle window moves V_BP's state at the decisions by a fraction of a mV, and that is enough to flip it | the window back at 2.5 us, where the rows were met before; the margin itself is not mended (pending: recovery_margin_slow) |
 | 91 | bulk_offset_slow at the slow corner: V_BP still moving after 13.3 us, no figure (CI run of 237d078) | with the replica's arrays and the centred locks, V_BP settles 13.7 us after release there with 24 mV planted on the replica | settle window 20 us for that deck |
+| 92 | S5/S6 doubled (two n and two p instances of the former halves a switch), M15/M16 at 12u and cancel from clk4's falling edge in mid reset: the goal's figure met at the slow corner (fb_on_ns 3.364 against tau_fast_ns 0.595, 5.65; stb's slower pole 0.47 ns against 0.73, 69.6 deg), but func_fast there made three wrong decisions (errors 3, err2 2, err1 2, tcq_ns 1.990; the same with time points every 50 ps in a scratch copy) and mc there gave no memory figure (a memory favouring the last decision: +1.0 mV with 1 mV searches at the deck's 0.5 ns step, +0.50 mV at 50 ps); p_uw 635 at tt (signoff sim) | the reset still leaves the outputs 11 to 17 mV apart with the sign of the last decision when S5/S6 close; sharing that onto CH starts the loop about 4.4 mV off, and the damped loop undershoots and is still -0.10 to -0.23 mV (after a 1) on the other side when S5/S6 open; the doubled switches add output capacitance, so the slow corner's latch has no time to spare | undone (the cancel window's attempt 3, doc/attempts/cancel_window.md; branch cancel-window-attempt-3) |
