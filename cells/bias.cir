@@ -115,13 +115,12 @@ RWS vwr vwm vss rppd w=0.5u l=31u b=0 ; 16 kOhm more in slow mode: 0.16 V there
 MWS vwr spdb vwm vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; shorts RWS in fast mode (gate at VSS there); about 1 kOhm, 5 mV at 5 uA
 Cwr vwr vdd cap_cmim w=8u l=8u ; holds vwr against the well's coupling to vsp and xo
 * ---- vfp: xf (a hold common-mode replica) minus the V_SG of a p-half copy in fast mode, clamped to VSS below that
-MS9 sf spdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; chain on in fast mode, off in slow mode (a few mV of drop at 50 uA)
-MF1 xf xf sf vdd sg13_lv_pmos w=60u l=0.3u ng=30 ; copy of the core's M5 (its L) at about its density: 50 uA (MF4, MF2a-c and the sense MF2m's 5 uA); xf sits 12 to 15 mV above the hold common mode at tt and fast
-MF4 xf vbn vss vss sg13_lv_nmos w=6u l=1u ng=3 ; xf's own sink, three units: holds xf near the hold common mode where the diodes starve (slow corner)
-MF2a xf vfp vfp vdd sg13_lv_pmos w=3u l=0.13u ; diode copy of an S5/S6 p finger pair (3u/0.13u, well at VDD as theirs) at 10 uA: vfp = xf - V_SG, so the p halves' overdrive at tt and fast is this diode's (about +0.1 V against +0.27 and +0.57 V with the gates at VSS)
+MS9 sf spdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; chain on in fast mode, off in slow mode (a few mV of drop at 35 uA)
+MF1 xf xf sf vdd sg13_lv_pmos w=42u l=0.3u ng=21 ; copy of the core's M5 (its L) at about its density: 35 uA at tt (MF4, MF2a/b and the sense MF2m's 5 uA), 18 uA at the slow corner; xf sits about 15 mV above the hold common mode. The chain's 35 uA keeps power_fast under 650 uW (50 uA read 660 uW at tt)
+MF4 xf vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; xf's own sink, two units: holds xf near the hold common mode where the diodes starve (slow corner), where the clamp's sense reads it
+MF2a xf vfp vfp vdd sg13_lv_pmos w=3u l=0.13u ; diode copy of an S5/S6 p half (3u/0.13u, its L and well) at 10 uA: vfp = xf - V_SG, so the p halves carry about this diode's overdrive at tt and fast instead of the 0.75 and 0.97 V of V_SG with their gates at VSS
 MF2b xf vfp vfp vdd sg13_lv_pmos w=3u l=0.13u ; second diode instance, as MF2a
-MF2c xf vfp vfp vdd sg13_lv_pmos w=3u l=0.13u ; third diode instance, as MF2a
-MF3 vfp vbn vss vss sg13_lv_nmos w=12u l=1u ng=6 ; vfp sink, six units (30 uA fast): the p gates return about 60 fC a decision into vfp (6 uA at 100 MS/s), so the line sits some mV higher clocked than unclocked at tt and fast
+MF3 vfp vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; vfp sink, four units (20 uA fast): the p gates return about 60 fC a decision into vfp (6 uA at 100 MS/s), so clocked the diodes carry about 14 uA and the line sits some mV higher than unclocked at tt and fast
 Cfp vfp vss cap_cmim w=56u l=56u ; vfp decoupling, 4.6 pF: over 70 times the p gates' switched charge (about 60 fC); with the clamp on, a gate edge lifts vfp about 13 mV for some 0.2 ns (MSC)
 * clamp: a sense copy MF2m at the diodes' V_SG carries 10 uA where the target lies above VSS, against a one-unit sink
 * (5 uA): dd high, clamp off. Where the target falls below VSS the line sits near VSS and MF2m carries what a p
