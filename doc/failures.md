@@ -93,3 +93,5 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 89 | A 2 x 6 stack of 1.2u/0.5u fingers as Msn's on-level diode sat 4 mV above the single diode (vsn_headroom_fast 50.5 to 46.4 mV, g0 at tt) | the stack's fingers ran at a higher density than the single diode's | fingers of 1.4u in both chains: 50.59 mV |
 | 90 | func_fast at the slow corner decided the 2 mV input after 100 mV of the other sign wrong (errors 1, err2 1) in the clean-clone CI run of 237d078, with a settle window of 2.6 us; with 2.5 us on the same design it was right (signoff sim) | the slow corner's 2 mV recovery decision has almost no margin (77, 83, 85): the settle window moves V_BP's state at the decisions by a fraction of a mV, and that is enough to flip it | the window back at 2.5 us, where the rows were met before; the margin itself is not mended (pending: recovery_margin_slow) |
 | 91 | bulk_offset_slow at the slow corner: V_BP still moving after 13.3 us, no figure (CI run of 237d078) | with the replica's arrays and the centred locks, V_BP settles 13.7 us after release there with 24 mV planted on the replica | settle window 20 us for that deck |
+| 92 | With the S5/S6 p gates' low level on a line clamped to VSS below its target (the S5/S6 charge's attempt 2), func_fast at the slow corner decided the 2 mV input after -100 mV late (errors 1, err2 1, err1 2; q 0.534 V at the end of latch against 0.556 V before, VDD/2 0.54 V) although the clamp held the p gates at VSS there (signoff sim; waveforms from scratch copies of the bench's deck) | the decision's margin was a few ps: the outputs split by 12.0 mV when latch started against 12.1 mV before, and q crossed VDD/2 about 5 ps later; at the slow corner's low output common mode (about 0.55 V) the SR latch's 1u sense inputs discharged their node only once the winning output had risen far (q crossed when the outputs had split by about 0.55 V) | SR latch sense inputs and clock feet 2u: q reaches VDD/2 about 0.23 ns sooner, func_fast at the slow corner errors 0, err2 0, err1 0, delay 1.687 ns (signoff sim). It costs delay at tt, 1.339 ns against 0.945 ns: at tt's 0.77 V output common mode both wider inputs discharge their nodes once lat_sr rises, and q waits for the losing output to fall (not mended) |
+| 93 | power_fast read 660 uW at tt against 650 (func_fast, signoff sim) with the vfp chain of attempt 1's size (50 uA: three diodes, a three-unit xf sink) | the chain added about 60 uW at tt | two diodes into a four-unit sink, a two-unit xf sink: 35 uA, the clamp's sense still 2.8 uA against its 5 uA bar at the slow corner (op): power_fast 642.3 uW at tt (597.8 uW without the chain) |
