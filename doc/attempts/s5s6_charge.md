@@ -112,8 +112,8 @@ figures, so the columns compare:
 | M20p, S6's p dummy | -0.825 | -0.178 | -1.553 | -0.194 |
 | four in quadrature | 1.446 | 0.336 | 2.846 | 0.388 |
 
-Planted l + 2 nm directly (50 uA chain, SR latch inputs 1u): 0.34 mV at tt and 0.42 mV at the
-fast corner in quadrature (M17p -0.188, M18p +0.138, M19p +0.138, M20p
+Planted l + 2 nm directly (50 uA chain, SR latch inputs 1u): 0.34 mV at
+tt and 0.42 mV at the fast corner in quadrature (M17p -0.188, M18p +0.138, M19p +0.138, M20p
 -0.204 at tt; -0.219, +0.219, +0.203, -0.203 at the fast corner).
 
 stb (`signoff sim signoff/bulcom.toml stb --corner X`): pm_fast_deg 80.97
@@ -153,15 +153,16 @@ cuts their overdrive, and with it each device's share of the draw, where
 their gates at VSS had given them 0.75 to 0.97 V of V_SG. The slow corner
 kept today's p drive (the clamp closed, vfp 0.2 mV) and its loop margin
 (58.6 deg), but not its recovery decision: that decision had a few ps of
-margin, which no change to S5/S6 could keep, so the SR latch's sense
-inputs were widened to give it about 0.23 ns. Not settled here: the mc
-bench was not run, so the wider sense inputs' own offset and memory and
-the cancelled offset figures are not known; the term left (0.34 and 0.39
-mV) is the halves' and dummies' single draws, which separate instances
-would cut by the square root of their number (not tried again: separate
-instances loaded the outputs, Design failures 85, and the SR latch's
-margin has not been tried against them); power_fast has 7.7 uW of margin
-at tt; func_fast at the fast corner, the crossings and the clamp's
-boundary (where the target lies just below VSS but the sense still
-carries 5 to 10 uA, so the line is attempt 1's sink in triode) were not
-run. Branch s5s6-charge-attempt-2.
+margin, which the clamped line, like each earlier change to S5/S6, did not
+keep; the SR latch's sense inputs were widened to give it about 0.23 ns,
+at 0.39 ns of delay at tt. Not settled here: the mc bench ran with nominal
+devices at tt only, so the cancelled offset's spread and the wider sense
+inputs' own offset and memory over mismatch are not known; the term left
+(0.34 and 0.39 mV) is the halves' and dummies' single draws, which
+separate instances would cut by the square root of their number (not
+tried again: separate instances loaded the outputs, Design failures 85,
+and have not been tried against the SR latch's new margin); power_fast
+has 7.7 uW of margin at tt; func_slow at tt and the fast corner, the
+crossings and the clamp's boundary (where the target lies just below VSS
+but the sense still carries 5 to 10 uA, so the line is attempt 1's sink
+in triode) were not run. Branch s5s6-charge-attempt-2.
