@@ -19,12 +19,16 @@
 * within 0.1 us, 0.2 mV and 0.1 deg at tt and at the slow corner, and
 * bulk_start_slow's amplitudes within 0.1 mV at tt, in 36 s instead of 56 s
 * (bulk_offset_slow at the slow corner: 203 s instead of 282 s; signoff sim
-* of a77e338); tmm for the mc decks: 1 ns, since 0.5 ns stopped as many
-* mismatch runs with 'timestep too small' (2 of 60, then 4 of 60 in the CI
-* run of da1b3c9, against 5 of 60 at 1 ns; doc/failures.md 75, 78, 92) and a
-* nominal run at tt took 12684 points against 9891 (172 s against 146 s;
-* raw_mv, off_mv and memory_mv within 2.6 uV, amp_ratio 1.000 against
-* 0.993); tmd for func_fast's clock-to-q timing; tmc for
+* of a77e338); tmm for the mc decks, by corner: 1 ns at
+* tt, where it stopped none of 20 mismatch runs with 'timestep too small'
+* in the CI run of fb0bb79 (0.5 ns stopped sample 8 in that of da1b3c9) and
+* a nominal run took 9891 points against 12684 at 0.5 ns (146 s against
+* 172 s; raw_mv, off_mv and memory_mv within 2.6 uV, amp_ratio 0.993
+* against 1.000); 0.5 ns at the slow and fast corners, where 1 ns stopped
+* all 20 runs at the slow corner, each at 2.9966 us, and sample 18 at the
+* fast corner (CI run of fb0bb79), and 0.5 ns 3 and none (CI run of
+* da1b3c9). The stops follow the step sequence and are not traced
+* (doc/failures.md 75, 78, 92, 96); tmd for func_fast's clock-to-q timing; tmc for
 * func_slow, whose first clk4 edge after microseconds of 2 ns steps stopped
 * the run at the slow corner (timestep too small in the clock's buffer).
 .param kslow={vdd < 1.14 ? 1 : 0} kfast={vdd > 1.26 ? 1 : 0}
@@ -32,4 +36,4 @@
 .param tss={kslow ? 9u : kfast ? 5u : 5.5u}
 .param tpf=1.5u
 .param tps={kslow ? 4u : kfast ? 2.5u : 3u}
-.param tmf=1n tms=4n tmm=1n tmd=0.5n tmc=1n
+.param tmf=1n tms=4n tmm={kslow + kfast > 0.5 ? 0.5n : 1n} tmd=0.5n tmc=1n

@@ -97,3 +97,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 93 | S5/S6 doubled (two n and two p instances of the former halves a switch), M15/M16 at 12u and cancel from clk4's falling edge in mid reset: the goal's figure met at the slow corner (fb_on_ns 3.364 against tau_fast_ns 0.595, 5.65; stb's slower pole 0.47 ns against 0.73, 69.6 deg), but func_fast there made three wrong decisions (errors 3, err2 2, err1 2, tcq_ns 1.990; the same with time points every 50 ps in a scratch copy) and mc there gave no memory figure (a memory favouring the last decision: +1.0 mV with 1 mV searches at the deck's 0.5 ns step, +0.50 mV at 50 ps); p_uw 635 at tt (signoff sim) | the reset still leaves the outputs 11 to 17 mV apart with the sign of the last decision when S5/S6 close; sharing that onto CH starts the loop about 4.4 mV off, and the damped loop undershoots and is still -0.10 to -0.23 mV (after a 1) on the other side when S5/S6 open; the doubled switches add output capacitance, so the slow corner's latch has no time to spare | undone (the cancel window's attempt 3, doc/attempts/cancel_window.md; branch cancel-window-attempt-3) |
 | 94 | With the S5/S6 p gates' low level on a line clamped to VSS below its target (the S5/S6 charge's attempt 2), func_fast at the slow corner decided the 2 mV input after -100 mV late (errors 1, err2 1, err1 2; q 0.534 V at the end of latch against 0.556 V before, VDD/2 0.54 V) although the clamp held the p gates at VSS there (signoff sim; waveforms from scratch copies of the bench's deck) | the decision's margin was a few ps: the outputs split by 12.0 mV when latch started against 12.1 mV before, and q crossed VDD/2 about 5 ps later; at the slow corner's low output common mode (about 0.55 V) the SR latch's 1u sense inputs discharged their node only once the winning output had risen far (q crossed when the outputs had split by about 0.55 V) | SR latch sense inputs and clock feet 2u: q reaches VDD/2 about 0.23 ns sooner, func_fast at the slow corner errors 0, err2 0, err1 0, delay 1.687 ns (signoff sim). It costs delay at tt, 1.339 ns against 0.945 ns: at tt's 0.77 V output common mode both wider inputs discharge their nodes once lat_sr rises, and q waits for the losing output to fall (not mended) |
 | 95 | power_fast read 660 uW at tt against 650 (func_fast, signoff sim) with the vfp chain of attempt 1's size (50 uA: three diodes, a three-unit xf sink) | the chain added about 60 uW at tt | two diodes into a four-unit sink, a two-unit xf sink: 35 uA, the clamp's sense still 2.8 uA against its 5 uA bar at the slow corner (op): power_fast 642.3 uW at tt (597.8 uW without the chain) |
+| 96 | With the mc decks' step cap at 1 ns, all 20 mismatch runs at the slow corner stopped with 'timestep too small' at node ibias, each at 2.9966 us (in the memory searches), and sample 18 at the fast corner at 2.406 us; none of the 20 at tt stopped (clean-clone CI run of fb0bb79) | not traced: the same stop time in every slow sample points to a step sequence that the slow corner's clocking sets whatever the mismatch, as func_slow's first clock edge after long steps did (benches/windows.inc) | cap by corner: 1 ns at tt, 0.5 ns at the slow and fast corners (benches/windows.inc) |
