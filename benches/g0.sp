@@ -31,7 +31,7 @@ ib vdd ibias 10u
 rib vdd ibias 10meg
 vspd sp0 vss {spd*vdd}
 xbsp speed sp0 vdd vss sg13g2_buf_1
-xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp vfp bias
+xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp bias
 vcm vcm0 vss 0.7
 rcm vcm0 vicm 10k
 rgp vicm gp 1k
@@ -51,7 +51,7 @@ xbswb sw_b  vss vdd vss sg13g2_buf_1
 xben  en    vss vdd vss sg13g2_buf_1
 xbenb en_b  vdd vdd vss sg13g2_buf_1
 
-xdut vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp vfp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
+xdut vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
 
 * bench-side: hold nodes at the output common mode, symmetric-point keeper, drive
 ecm cm vss vol={(v(outp)+v(outn))/2}

@@ -60,7 +60,7 @@ rib vdd ibias 10meg
 vspd sp0 vss {spd*vdd}
 xbsp speed sp0 vdd vss sg13g2_buf_1
 * bias nets from the bias cell
-xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp vfp bias
+xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp bias
 
 * vicm 0.7 V through 10 kOhm
 vcm vcm0 vss 0.7
@@ -99,7 +99,7 @@ xbenb en_b vdd vdd vss sg13g2_buf_1
 
 * ---------------------------------------------------------------- the blocks
 xsw vdd vss inp inn vicm gp gn s_vcm s_vcm_b s_in s_in_b insw
-xdut vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp vfp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
+xdut vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
 
 * hold-node DC level in track (see above); ahold drives them differentially at 1 kHz
 vh1 hs1 vss dc {hv1} ac {ahold/2} 180

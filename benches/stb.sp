@@ -91,7 +91,7 @@ rib vdd ibias 10meg
 vspd sp0 vss {spd*vdd}
 xbsp speed sp0 vdd vss sg13g2_buf_1
 * bias nets from the bias cell
-xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp vfp bias
+xbias vdd vss ibias speed vicm vbn pb vcas vsn vsp bias
 
 * vicm 0.7 V through 10 kOhm; the gates held at vicm as the input switches
 * do in cancel (1 kOhm each for S3/S4)
@@ -123,7 +123,7 @@ xben  en   vss vdd vss sg13g2_buf_1
 xbenb en_b vdd vdd vss sg13g2_buf_1
 
 * ---------------------------------------------------------------- the core
-xdut vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp vfp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
+xdut vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b core
 
 * differential test current: 0.5 into outp, 0.5 out of outn
 iinp vss outp dc 0 ac {ainj}

@@ -9,13 +9,8 @@
 * draw charge from these lines every decision (design review DR12); the lines run at 6 (vsn) and 14 (vsp) units
 * so that clocking moves them by under 1 mV, and the static replica sees what the clocked core sees.
 * In slow mode vsn is VSS: Msn is off in both core and replica and Msp alone sets g_sw (its line gets one more unit).
-* vfp: low level of the S5/S6 p halves' and p dummies' gates (design review DR16): a hold common-mode replica xf
-* less the V_SG of a copy of a p half, so that at tt and the fast corner those devices carry the small overdrive
-* they carry at the slow corner with their gates at VSS. Where that target falls below VSS (the slow corner; slow
-* mode) a clamp switch ties vfp to VSS: there the p gates see today's drive, not a sink in triode lifted by the
-* gates' returned charge (the S5/S6 charge's attempt 1 lost the slow corner's recovery decision that way).
 * Each output is decoupled by a cap_cmim of at least 100 times the gate it switches.
-.ports vdd vss ibias speed vicm vbn pb vcas vsn vsp vfp
+.ports vdd vss ibias speed vicm vbn pb vcas vsn vsp
 * ---- speed decode
 MI1 spdb speed vss vss sg13_lv_nmos w=0.5u l=0.13u ; inverter: spdb = 1 in slow mode
 MI2 spdb speed vdd vdd sg13_lv_pmos w=1u l=0.13u ; inverter p side
@@ -114,21 +109,3 @@ RWR vwm vdd vss rppd w=0.5u l=31u b=0 ; 16 kOhm: 5 uA drops 0.08 V in fast mode 
 RWS vwr vwm vss rppd w=0.5u l=31u b=0 ; 16 kOhm more in slow mode: 0.16 V there
 MWS vwr spdb vwm vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; shorts RWS in fast mode (gate at VSS there); about 1 kOhm, 5 mV at 5 uA
 Cwr vwr vdd cap_cmim w=8u l=8u ; holds vwr against the well's coupling to vsp and xo
-* ---- vfp: xf (a hold common-mode replica) minus the V_SG of a p-half copy in fast mode, clamped to VSS below that
-MS9 sf spdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; chain on in fast mode, off in slow mode (a few mV of drop at 35 uA)
-MF1 xf xf sf vdd sg13_lv_pmos w=42u l=0.3u ng=21 ; copy of the core's M5 (its L) at about its density: 35 uA at tt (MF4, MF2a/b and the sense MF2m's 5 uA), 18 uA at the slow corner; xf sits about 15 mV above the hold common mode. The chain's 35 uA keeps power_fast under 650 uW (50 uA read 660 uW at tt)
-MF4 xf vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; xf's own sink, two units: holds xf near the hold common mode where the diodes starve (slow corner), where the clamp's sense reads it
-MF2a xf vfp vfp vdd sg13_lv_pmos w=3u l=0.13u ; diode copy of an S5/S6 p half (3u/0.13u, its L and well) at 10 uA: vfp = xf - V_SG, so the p halves carry about this diode's overdrive at tt and fast instead of the 0.75 and 0.97 V of V_SG with their gates at VSS
-MF2b xf vfp vfp vdd sg13_lv_pmos w=3u l=0.13u ; second diode instance, as MF2a
-MF3 vfp vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; vfp sink, four units (20 uA fast): the p gates return about 60 fC a decision into vfp (6 uA at 100 MS/s), so clocked the diodes carry about 14 uA and the line sits some mV higher than unclocked at tt and fast
-Cfp vfp vss cap_cmim w=56u l=56u ; vfp decoupling, 4.6 pF: over 70 times the p gates' switched charge (about 60 fC); with the clamp on, a gate edge lifts vfp about 13 mV for some 0.2 ns (MSC)
-* clamp: a sense copy MF2m at the diodes' V_SG carries 10 uA where the target lies above VSS, against a one-unit sink
-* (5 uA): dd high, clamp off. Where the target falls below VSS the line sits near VSS and MF2m carries what a p
-* finger pair carries with its gate at VSS: under 2 uA at the slow corner, so dd falls and the clamp closes. The
-* state is set by that current alone (no hysteresis): 5 uA, half the diodes' current, is the boundary.
-MF2m dd vfp xf vdd sg13_lv_pmos w=3u l=0.13u ; sense copy of MF2a (same size, well and V_SG): 10 uA at tt and fast, under 2 uA at the slow corner with vfp at VSS
-MCR dd vbn vss vss sg13_lv_nmos w=2u l=1u ; one unit, 5 uA fast: the boundary at half the diodes' current
-MCI1 vcl dd vss vss sg13_lv_nmos w=2u l=0.13u ; clamp gate inverter, skewed low (threshold about 0.35 V): dd's high level is only xf (0.6 to 0.8 V), near a balanced inverter's threshold
-MCI2 vcl dd vdd vdd sg13_lv_pmos w=0.3u l=1u ; weak pull-up of the skewed inverter: about 1 uA against MCI1 at tt and fast
-MSC vfp vcl vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ; clamp switch, about 50 Ohm at the slow corner: with Cfp the p gates' falling edge lifts vfp about 13 mV and it settles in about 0.2 ns (the cancel window there is 2.1 ns), and the diodes' and returned charge's few uA drop well under 1 mV
-MS10 vfp spdb vss vss sg13_lv_nmos w=1u l=0.13u ; vfp to VSS in slow mode too (the clamp closes there as well, the chain being off): the p gates low at VSS, as before

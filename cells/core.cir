@@ -2,7 +2,7 @@
 * Fast-mode currents: input pair 30 uA, feedback pair 30 uA (1/8 in slow mode via vbn); of each output's
 * 30 uA its bleed source carries 20.
 * outn falls when gp > gn, so outp high means inp > inn.
-.ports vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp vfp eq eq_b fb fb_b chr chr_b sw sw_b en en_b
+.ports vdd vss gp gn vicm vbp outp outn vbn pb vcas vsn vsp eq eq_b fb fb_b chr chr_b sw sw_b en en_b
 * ---- input pair with cascodes
 M13 t1 vbn vss vss sg13_lv_nmos w=12u l=1u ng=6 ; input tail 30 uA: six 2u/1u units of the vbn mirror (5 uA each)
 M1 c1 gp t1 vss sg13_lv_nmos w=4u l=0.3u ng=2 ; input device, 15 uA, moderate inversion: gm about 0.3 mS; W*L sets raw offset near 6-10 mV
@@ -16,18 +16,13 @@ M16 outp h2 t2 vss sg13_lv_nmos w=6u l=0.3u ng=2 ; feedback device, matched to M
 CH1 h1 vss cap_cmim w=5u l=5u ; hold capacitor, 38 fF typical (34 fF at the low cap corner), >= 33 fF
 CH2 h2 vss cap_cmim w=5u l=5u ; hold capacitor, matched to CH1
 M17 h1 fb outn vss sg13_lv_nmos w=6u l=0.13u ng=3 ; S5 n half: the hold node sits at the output CM (0.59 V at the slow corner), where both halves are near threshold; 6u/12u give 58 deg at the slow corner with V_BP at VDD (4u/8u gave 47)
-M17p h1 gfp outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S5 p half: conducts where the n half is weak (slow corner, slow mode); n and p charges partly cancel. Gate low level vfp (design review DR16): at tt and fast its channel charge, and the 2 nm length draw's share of it, falls to about the slow corner's; at the slow corner vfp is clamped to VSS, today's drive. Size and fingers kept: separate instances loaded the slow corner's recovery decision (doc/failures.md 85)
+M17p h1 fb_b outn vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S5 p half: conducts where the n half is weak (slow corner, slow mode); n and p charges partly cancel
 M18 h2 fb outp vss sg13_lv_nmos w=6u l=0.13u ng=3 ; S6 n half, matched to S5
-M18p h2 gfp outp vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S6 p half, matched to S5
+M18p h2 fb_b outp vdd sg13_lv_pmos w=12u l=0.13u ng=6 ; S6 p half, matched to S5
 M19 h1 fb_b h1 vss sg13_lv_nmos w=3u l=0.13u ; half-size dummy of S5's n half on the hold side: takes back half its channel charge
-M19p h1 gfd h1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; half-size dummy of S5's p half, its gate low level vfp as the half's, so that it takes back half the half's charge at every corner
+M19p h1 fb h1 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; half-size dummy of S5's p half
 M20 h2 fb_b h2 vss sg13_lv_nmos w=3u l=0.13u ; dummy for S6's n half
-M20p h2 gfd h2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; dummy for S6's p half
-* ---- S5/S6 p-gate drivers between VDD and vfp: gfp = not fb (p halves), gfd = not fb_b (p dummies)
-M34 gfp fb vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ; p halves' driver high side, the size of the kit buf_2's output stage that drove them from fb_b: fb (inv_2) then this stage is the same two stages from pfn, so their edges stay where they were
-M35 gfp fb vfp vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; p halves' driver low side, on-level vfp (VSS at the slow corner through the bias cell's clamp)
-M36 gfd fb_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ; p dummies' driver high side: the dummies turn on one stage after the halves turn off, both terminals on the hold node, so they take their charge from it either way
-M37 gfd fb_b vfp vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ; p dummies' driver low side, on-level vfp
+M20p h2 fb h2 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; dummy for S6's p half
 M21 h1 chr vicm vss sg13_lv_nmos w=0.3u l=0.13u ; CH to vicm with oc_en = 0 (n half)
 M22 h1 chr_b vicm vdd sg13_lv_pmos w=0.3u l=0.13u ; CH to vicm (p half)
 M23 h2 chr vicm vss sg13_lv_nmos w=0.3u l=0.13u ; CH2 to vicm (n half)

@@ -8,10 +8,10 @@
 * foot) input-referred (mc memory check, tt); a NAND latch straight on sp, sn still left -0.28 mV.
 .ports vdd vss outp outn lat q qb
 * ---- sense stage
-M1 sp outp x1 vss sg13_lv_nmos w=2u l=0.13u ; set input: outp high discharges sp in latch. 2u (1u before): at the slow corner the core's outputs sit near 0.55 V as they split, where a 1u input discharged sp only once outp had risen far; the 2 mV decision after 100 mV reached q = VDD/2 about 0.23 ns sooner (func_fast there, scratch copy: q 1.08 V against 0.53 V at the end of latch)
-M2 x1 lat vss vss sg13_lv_nmos w=2u l=0.13u ; clock foot: no path outside latch; as wide as M1, so that it does not limit it
-M3 sn outn x2 vss sg13_lv_nmos w=2u l=0.13u ; reset input, matched to M1
-M4 x2 lat vss vss sg13_lv_nmos w=2u l=0.13u ; clock foot, matched to M2
+M1 sp outp x1 vss sg13_lv_nmos w=1u l=0.13u ; set input: outp high discharges sp in latch
+M2 x1 lat vss vss sg13_lv_nmos w=1u l=0.13u ; clock foot: no path outside latch
+M3 sn outn x2 vss sg13_lv_nmos w=1u l=0.13u ; reset input, matched to M1
+M4 x2 lat vss vss sg13_lv_nmos w=1u l=0.13u ; clock foot, matched to M2
 M5 sp lat vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; precharge: sp to VDD outside latch, the same start every decision
 M6 sn lat vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; precharge, matched to M5
 M7 sp sn vdd vdd sg13_lv_pmos w=0.3u l=0.26u ; keeper: holds the losing node high through a slow-mode latch

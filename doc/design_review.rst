@@ -119,8 +119,8 @@ from the clean-clone CI run that the README's results table names
    * - DR16
      - the kit draws each MOS instance's length (2 nm sigma) and width (4 nm) whatever its area; the S5/S6 p halves and p dummies put about 40 mV of channel charge on CH after the cancel loop opens, 1.7 mV (tt) and 7.4 mV (fast corner) sigma input-referred, most of the measured residual
      - high
-     - not fixed. The input pair's cascode referred to vicm (DR17) lowered the p devices' term to 1.45 mV at tt and 2.87 mV at the fast corner (length plants traced device by device). The p halves' gate low level from a line that tracks the hold common mode, with the halves as separate instances, cut it to about 0.2 mV, but that line cannot reach VSS at the slow corner, where the p halves then lose conduction and the 2 mV recovery decision after 100 mV came out wrong; separate instances alone flipped the same decision. Attempt recorded (doc/attempts/s5s6_charge.md), branch s5s6-charge-attempt
-     - scratch traces with l and w planted by alter beside delvto; stb and func_fast at the slow corner on the attempt; mc (rows offset_*)
+     - not fixed after two attempts (doc/attempts/s5s6_charge.md). The input pair's cascode referred to vicm (DR17) lowered the p devices' term to 1.45 mV at tt and 2.85 mV at the fast corner (length plants traced device by device). Attempt 1, the p gates' low level from a line that tracks the hold common mode, cut it to about 0.2 mV but lost the slow corner's 2 mV recovery decision, where the line cannot reach VSS. Attempt 2, that line clamped to VSS below its target, cut it to 0.34 and 0.39 mV but lost the same decision; with the SR latch's sense inputs at 2u it kept it and then made 6 wrong decisions in func_slow at the fast corner (CI run of 0ecd162), so it was taken out again (branches s5s6-charge-attempt, s5s6-charge-attempt-2)
+     - scratch traces with l planted by alter beside delvto; stb and func_fast at the three corners on attempt 2 (signoff sim); func_fast and func_slow at the three corners in the clean-clone CI run of 0ecd162; mc (rows offset_*)
      - pending: s5s6_charge; offset rows as the CI run reads them (doc/attempts/offset.md, attempt 4)
    * - DR17
      - the input pair ran in triode at tt and at the fast corner (vcas from diodes on VSS): M1's V_DS 0.050 V against V_DSsat 0.185 V at the fast corner, track gain 1.73
@@ -137,13 +137,13 @@ from the clean-clone CI run that the README's results table names
    * - DR19
      - S5/S6 conduct 2.1 ns at the slow corner against the cancel loop's tau of 0.57 ns (3.6 tau), so the reset's residue, with the sign of the last decision, reaches the next decision as memory
      - high
-     - not fixed after two attempts (doc/attempts/cancel_window.md). A mid-reset cancel start gave 3.35 ns, and with the equaliser's off edge held back 3.03 ns (5.3 tau), but both left a larger memory and wrong 2 mV recovery decisions at the slow corner: the equaliser reaches a floor of 12 to 15 mV within 0.37 ns, and the clocked loop rings (17 % overshoot), so five of stb's time constants do not settle it. track_ratio is now timed from S1/S2's closing edge
+     - not fixed after three attempts (doc/attempts/cancel_window.md). A mid-reset cancel start gave 3.35 ns, with the equaliser's off edge held back 3.03 ns (5.3 tau), and with S5/S6 doubled and M15/M16 at 12u 3.36 ns against 0.595 ns (5.65 tau, the goal's figure met), but each left a memory near 0.5 to 1 mV at the slow corner and wrong 2 mV recovery decisions there: the reset leaves the outputs 11 to 17 mV apart when S5/S6 close, and the loop then ends on the other side of its target, so the reset's residue must fall first. The mc and func_fast decks' 0.4 to 0.5 ns steps through cancel at the slow corner misread that loop (a 50 ps cap moved off_mv from 0.689 to -0.190 mV, nominal devices, scratch copies). track_ratio is now timed from S1/S2's closing edge
      - phases prints S5/S6's conduction time (fb_on_ns), stb the loop's tau (tau_fast_ns); the goal cancel_settling_slow divides them (at least 5); mc rows memory_slow and offset_slow
      - 2.08 / 0.58 = 3.6 at the slow corner (CI run); pending: goal cancel_settling_slow, memory_slow, offset_slow
    * - DR20
      - the sign-off's simulations took about 14,000 core-seconds and 37 minutes on 8 cores, 117 minutes on 2 before the extraction and the model are added; most of it settling windows set by the slowest corner
      - high
-     - settle and step windows by corner and mode in one include (benches/windows.inc) from the bulk benches' settle_us and loop_tau_us; step caps 1 ns in fast mode and 2 ns in slow mode (0.5 ns for func_fast's timing, 1 ns for func_slow); the time-step stops at node ibias traced to an always-on NMOS at V_DS = 0 in the bias cell and removed, which the larger caps needed
+     - settle and step windows by corner and mode in one include (benches/windows.inc) from the bulk benches' settle_us and loop_tau_us; step caps of about 25 points a replica period (1 ns fast, 4 ns slow), 0.5 ns for func_fast's timing, 1 ns for func_slow, and for the mc decks 1 ns at tt and 0.5 ns at the slow and fast corners, where 1 ns stopped runs; where the time goes measured on the mc deck (ci_time attempt 3, doc/attempts/ci_time.md): device evaluation of 483 MOS instances, some 190 time points a decision set by the truncation error. The time-step stops are not traced (doc/failures.md 75, 78, 96)
      - doc/runtimes.md, bench by bench, from the clean-clone CI run
      - as doc/runtimes.md gives it for the CI run (pending: ci_time where over)
    * - S1

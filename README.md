@@ -47,7 +47,7 @@ in the table below and in `signoff/pending`.
 
 | cell | file | what |
 |---|---|---|
-| bias | cells/bias.cir, xschem/bias.sch | bias lines from the 10 uA ibias pin, scaled by speed; switch on-levels from an output common-mode replica; vfp, the S5/S6 p gates' low level, clamped to VSS where its target falls below VSS |
+| bias | cells/bias.cir, xschem/bias.sch | bias lines from the 10 uA ibias pin, scaled by speed; switch on-levels from an output common-mode replica |
 | onlevels | cells/onlevels.cir, xschem/onlevels.sch | the replica's switch on-levels, a half-scale unclocked copy of the bias cell's chain, so that the core's clocking does not reach V_BP |
 | insw | cells/insw.cir, xschem/insw.sch | transmission gates S1-S4: inputs, or both gates to vicm |
 | core | cells/core.cir, xschem/core.sch | input pair, feedback pair on hold capacitors (S5/S6), latch, track switches Msn/Msp (Msp's n-well is V_BP) |

@@ -98,3 +98,4 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 94 | With the S5/S6 p gates' low level on a line clamped to VSS below its target (the S5/S6 charge's attempt 2), func_fast at the slow corner decided the 2 mV input after -100 mV late (errors 1, err2 1, err1 2; q 0.534 V at the end of latch against 0.556 V before, VDD/2 0.54 V) although the clamp held the p gates at VSS there (signoff sim; waveforms from scratch copies of the bench's deck) | the decision's margin was a few ps: the outputs split by 12.0 mV when latch started against 12.1 mV before, and q crossed VDD/2 about 5 ps later; at the slow corner's low output common mode (about 0.55 V) the SR latch's 1u sense inputs discharged their node only once the winning output had risen far (q crossed when the outputs had split by about 0.55 V) | SR latch sense inputs and clock feet 2u: q reaches VDD/2 about 0.23 ns sooner, func_fast at the slow corner errors 0, err2 0, err1 0, delay 1.687 ns (signoff sim). It costs delay at tt, 1.339 ns against 0.945 ns: at tt's 0.77 V output common mode both wider inputs discharge their nodes once lat_sr rises, and q waits for the losing output to fall (not mended) |
 | 95 | power_fast read 660 uW at tt against 650 (func_fast, signoff sim) with the vfp chain of attempt 1's size (50 uA: three diodes, a three-unit xf sink) | the chain added about 60 uW at tt | two diodes into a four-unit sink, a two-unit xf sink: 35 uA, the clamp's sense still 2.8 uA against its 5 uA bar at the slow corner (op): power_fast 642.3 uW at tt (597.8 uW without the chain) |
 | 96 | With the mc decks' step cap at 1 ns, all 20 mismatch runs at the slow corner stopped with 'timestep too small' at node ibias, each at 2.9966 us (in the memory searches), and sample 18 at the fast corner at 2.406 us; none of the 20 at tt stopped (clean-clone CI run of fb0bb79) | not traced: the same stop time in every slow sample points to a step sequence that the slow corner's clocking sets whatever the mismatch, as func_slow's first clock edge after long steps did (benches/windows.inc) | cap by corner: 1 ns at tt, 0.5 ns at the slow and fast corners (benches/windows.inc) |
+| 97 | With the S5/S6 charge's attempt 2 merged (clamped vfp line, SR latch sense inputs 2u), func_slow at the fast corner made 6 wrong decisions, every positive input with q still low at the end of latch (clean-clone CI run of 0ecd162, stopped after the function benches); func_fast at the three corners and func_slow at tt and the slow corner read no error | the wider sense inputs, which gave the slow corner's 2 mV decision 0.23 ns, sit near their threshold at the higher output common mode of slow mode at the fast corner, so both sense nodes discharge when lat_sr rises and the latch sets late for one sign (27) | attempt 2 taken out of the design (its own commit; branch s5s6-charge-attempt-2); the SR latch's sense stage is not redrawn (pending: s5s6_charge, sr_latch_flip) |

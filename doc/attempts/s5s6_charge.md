@@ -166,3 +166,20 @@ has 7.7 uW of margin at tt; func_slow at tt and the fast corner, the
 crossings and the clamp's boundary (where the target lies just below VSS
 but the sense still carries 5 to 10 uA, so the line is attempt 1's sink
 in triode) were not run. Branch s5s6-charge-attempt-2.
+
+Merged and run in a clean-clone CI run (commit 0ecd162, stopped once the
+function benches had ended): func_fast read errors 0, err2 0 and err1 0 at
+tt, the slow and the fast corner (p_uw 642.3 at tt), and func_slow errors 0
+at tt and at the slow corner, but at the fast corner func_slow made 6 wrong
+decisions (err2 1, err1 1): every positive input, each with q still low at
+the end of latch and high before the next decision. At the fast corner in
+slow mode the outputs' common mode sits higher still, so both 2u sense
+inputs discharge their nodes when lat_sr rises and the SR latch sets late
+for one sign (the half-set case of Design failures 27, pending
+sr_latch_flip). The row function_slow, met before, would fail, so the
+attempt was taken out of the design again in its own commit (Design
+failures 97). The clamped line without the wider sense inputs loses the
+slow corner's 2 mV decision; with them it loses func_slow at the fast
+corner: the SR latch needs a sense stage that is not near its threshold at
+every output common mode (a cross-coupled sense stage, or inputs referred
+below the common mode), tried neither here nor before.
