@@ -31,7 +31,7 @@ from the clean-clone CI run that the README's results table names
      - high
      - with oc_en = 0 the equaliser stays on through cancel, S5/S6 stay open and CH goes to vicm; oc_en is registered at a decision boundary
      - mc_known (row known_offset): a 10 mV threshold shift on M1, then M2, reads back as raw_mv within 10 %
-     - met: a 10 mV shift reads +10.89 and -10.76 mV, 8.9 % (row known_offset, CI run); with oc_en = 0 the equaliser now opens only once S1/S2 have closed
+     - met: a 10 mV shift reads +10.56 and -10.44 mV, 5.6 % (row known_offset, CI run); with oc_en = 0 the equaliser now opens only once S1/S2 have closed
    * - DR2
      - the cancel time constant left out CH and C_gs15, so cancel settled to 25 % and carried the last decision
      - high
@@ -43,7 +43,7 @@ from the clean-clone CI run that the README's results table names
      - high
      - a >= 12 and x <= 0.5 on a +3 sigma sample; raw target 6 to 10 mV
      - mc (offset rows, reduction goals); track_ratio printed by func_fast and func_slow
-     - not formed: 11, 20 and 7 of 20 mismatch samples (tt, slow, fast) give no figure; the cancelled figures printed spread with a sigma of 2.8 mV at tt and at the slow corner and 9.0 mV at the fast corner against raw sigmas of 6.2, 13.5 and 15.5 mV (CI run; pending: offset_*, doc/attempts/vbp_range.md, three attempts)
+     - tt met: 1.51 mV over 20 samples against a raw 6.29 mV (reduction 4.2); fast corner 2.61 mV against raw 6.01 mV; slow corner not formed, no sample gives a figure (CI run; pending: offset_fast, offset_slow, doc/attempts/offset.md, four attempts)
    * - DR4
      - the replica locks below zero by terms that grow in slow mode; the main core regenerates in track
      - high
@@ -61,13 +61,13 @@ from the clean-clone CI run that the README's results table names
      - medium
      - a PI pump (transconductor into C_INT with R_Z), scaled with the mode
      - bulk_fast, bulk_slow (settle_us, ripple over two loop time constants)
-     - settle_us 1.77 (tt), 1.78 (slow), 1.98 us (fast) in fast mode and 8.7, 9.9, 7.9 us in slow mode (the clock started 6.4 us before the decisions), every corner inside 20 us but over the plan's 1.5 and 5 us targets; V_BP ripple 2.4 to 3.6 mV peak to peak (CI run)
+     - settle_us 1.26 (tt), 1.89 (slow), 1.27 us (fast) in fast mode and 3.88, 6.16, 3.03 us in slow mode, every corner inside 20 us, the slow corner over the plan's 1.5 and 5 us targets; V_BP ripple 2.3 to 4.4 mV peak to peak (CI run)
    * - DR7
      - decisions start before V_BP settles; clocking moves g_sw unseen
      - medium
      - V_BP read at the first and last decision of every whole-circuit bench, in one include (benches/vbp_step.inc)
      - rows vbp_steady_func_fast, vbp_steady_func_slow; mc and bulk end with ERROR beyond 5 mV
-     - V_BP moved under 2.5 mV over the decisions in both function benches at every corner, and under 2.0 mV over the mc searches at tt and at the fast corner and 4.2 mV at the slow corner (CI run), once the replica had on-levels of its own (W7)
+     - V_BP moved under 1.8 mV over the decisions in both function benches at every corner, and under 4.1 mV over the mc searches at tt and 1.6 mV at the fast corner (CI run; at the slow corner sample 18's V_BP moved 39 mV, its replica barely oscillating), once the replica had on-levels of its own (W7)
    * - DR8
      - the core's outputs rest at the SR latch's threshold and glitch q before the decision
      - medium
@@ -79,13 +79,13 @@ from the clean-clone CI run that the README's results table names
      - medium
      - seq 0.7, regeneration 0.6, SR 0.3 ns; the latch-start edge passes one flop and one driver
      - func_fast prints each segment beside tcq_ns (row delay)
-     - tcq_ns 1.18 (tt), 1.80 (slow), 1.51 (fast) ns, each under 2.0 ns (CI run)
+     - tcq_ns 0.945 (tt), 1.810 (slow), 1.209 (fast) ns, each under 2.0 ns (CI run)
    * - DR10
      - the mismatch bench alone could exceed CI's time
      - medium
      - binary search with the step halved every decision; mc and bulk run the slicer with bench phases; settle windows cut to the bulk benches' settling
      - doc/runtimes.md, bench by bench, and the whole CI run
-     - missed: the CI run took 39 minutes on 8 cores and about 15,200 core-seconds (24,950 and 55 minutes in the run of 53fa5f5), the mc bench 7,496 of them (doc/runtimes.md; pending: ci_time); cut since: four clocked decisions before the measured ones instead of 50 to 100 (W7), searches of 10 steps
+     - missed: the CI run took 39 minutes on 8 cores and 13,289 core-seconds of processor time, the mc bench about 10,300 of its runs' wall times (doc/runtimes.md; pending: ci_time, three attempts in doc/attempts/ci_time.md); binary searches of 10 steps, four clocked decisions before the measured ones (W7), windows and step caps by corner and mode
    * - DR11
      - the replica's DC offset reads as amplitude and parks V_BP
      - high
@@ -109,7 +109,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - locked rows loop_stability_fast and loop_stability_slow from V_BP's step response at lock, taken unclocked after the decisions (the clock stops at tend)
      - bulk_fast, bulk_slow (pm_deg)
-     - margin estimates 57.7 (tt), 73.4 (slow), 73.7 (fast) deg in fast mode and 62.0, 70.2, 60.8 deg in slow mode (CI run)
+     - margin estimates 56.5 (tt), 72.6 (slow), 67.4 (fast) deg in fast mode and 62.4, 67.8, 58.7 deg in slow mode (CI run)
    * - DR15
      - a change of the speed pin lands on the other mode's lock
      - medium
@@ -145,7 +145,7 @@ from the clean-clone CI run that the README's results table names
      - high
      - settle and step windows by corner and mode in one include (benches/windows.inc) from the bulk benches' settle_us and loop_tau_us; step caps of about 25 points a replica period (1 ns fast, 4 ns slow), 0.5 ns for func_fast's timing, 1 ns for func_slow, and for the mc decks 1 ns at tt and 0.5 ns at the slow and fast corners, where 1 ns stopped runs; where the time goes measured on the mc deck (ci_time attempt 3, doc/attempts/ci_time.md): device evaluation of 483 MOS instances, some 190 time points a decision set by the truncation error. The time-step stops are not traced (doc/failures.md 75, 78, 96)
      - doc/runtimes.md, bench by bench, from the clean-clone CI run
-     - as doc/runtimes.md gives it for the CI run (pending: ci_time where over)
+     - 13,289 core-seconds of processor time and 39 minutes on 8 cores in the CI run, against 8,000 and 30 (pending: ci_time; doc/attempts/ci_time.md, three attempts)
    * - S1
      - in slow mode a DC-coupled detector reads the replica's offset as amplitude and stops the loop
      - high
@@ -205,7 +205,7 @@ from the clean-clone CI run that the README's results table names
      - high
      - the replica's on-levels from an unclocked half-scale copy of their chain (cell onlevels), pb decoupled by 2 pF; the benches clock 4 decisions before the measured ones
      - scratch trace of one slicer with each line held in turn (doc/failures.md 74); vbp_step of the mc, func and bulk benches
-     - V_BP's clocked lock within 0.9 mV of its unclocked one at the three corners (scratch); V_BP moved under 2.0 mV over the mc searches at tt and at the fast corner and under 4.3 mV at the slow corner (CI run); a step of about 2.4 mV remains when the clock starts
+     - V_BP's clocked lock within 0.9 mV of its unclocked one at the three corners (scratch); V_BP moved under 4.1 mV over the mc searches at tt and 1.6 mV at the fast corner (CI run; 39 mV in the slow corner's sample 18); a step of about 2.4 mV remains when the clock starts
    * - W8
      - at the slow corner the cancelled trip point alternates with the last decision (h1 - h2 +-8.7 mV at the end of cancel): the equaliser, near threshold at the 0.58 V common mode, leaves 33 to 35 mV of the last decision on the outputs for the cancel to take up
      - high
@@ -217,7 +217,7 @@ from the clean-clone CI run that the README's results table names
      - medium
      - not fixed: 8u/0.26u pull-downs halved the term but moved the nominal offset and doubled the slow corner's alternation (W8)
      - scratch mc decks, one device's threshold shifted at a time (doc/attempts/offset.md, attempt 2)
-     - the traced terms add up to 1.2 mV at tt against the plan's 0.8 mV; the mc bench reads 2.6 mV at tt (pending: offset_tt)
+     - the traced terms add up to 1.2 mV at tt against the plan's 0.8 mV; the mc bench reads 1.51 mV at tt (offset_tt met) and 2.61 mV at the fast corner (pending: offset_fast), CI run
    * - W10
      - with V_BP no longer following the clocking (W7), the slow corner's 2 mV decision after 100 mV of the other sign came out late: the core had locked where it regenerated in track there, which had hidden a latch with no time to spare
      - high

@@ -282,31 +282,39 @@ architecture, Budgets):
 | S5/S6 p halves and p dummies, length draw | 1.45 mV | 2.87 mV | 0.4 mV (S5/S6 charge) |
 | latch pull-downs M31/M32, length draw | 0.27 mV | 0.28 mV | 0.3 mV (latch after the track gain) |
 
-Figures (clean-clone CI run of da1b3c9, schematic netlists, 20 mismatch
-samples a corner):
+Figures (the closing clean-clone CI run, of 448e226, schematic netlists,
+20 mismatch samples a corner; the mc decks' step cap 1 ns at tt and 0.5 ns
+at the slow and fast corners, benches/windows.inc):
 
 | corner | samples with off_mv | sigma of off_mv | raw sigma | lock sigma (VDD - V_BP) |
 |---|---|---|---|---|
-| tt | 19 of 20 | 1.53 mV (-2.81 to +3.69 mV) | 5.73 mV | 36.2 mV (17 to 153 mV) |
-| slow | 0 of 20 (16 printed) | 0.71 mV printed | 12.83 mV printed | 41.0 mV (123 to 247 mV, 17 printed) |
+| tt | 20 of 20 | 1.51 mV (-2.81 to +3.69 mV) | 6.29 mV | 36.5 mV (17 to 153 mV) |
+| slow | 0 of 20 (16 printed) | 0.71 mV printed | 12.83 mV printed | 40.1 mV (123 to 249 mV) |
 | fast | 20 of 20 | 2.61 mV (-4.45 to +6.20 mV) | 6.01 mV | 30.1 mV (4.7 to 108 mV) |
 
 The sigmas here are the sample standard deviations of the figures that each
-run printed; signoff's own figure for each row is in the README's table.
-The memory rows: at tt every sample that ran read -0.063 to 0.000 mV; at
-the fast corner -0.063 to +0.0002 mV (memory_fast met); at the slow corner
-every sample's memory search ended on one side (memory_slow and with it
-every slow-corner mc row give no figure).
+run printed; signoff's own figure for each row is in the README's table
+(offset_tt 1.511 mV, offset_fast 2.613 mV). The memory rows: at tt every
+sample read -0.0625 to 0.000 mV (memory_tt met), at the fast corner -0.063
+to +0.0002 mV (memory_fast met); at the slow corner 16 samples' memory
+searches ended on one side or a forced decision came out wrong, samples 3,
+6 and 11 stopped on time steps and sample 18's V_BP moved 39 mV over the
+decisions, so every slow-corner mc row gives no figure. The replica's
+amplitude: 3 samples outside 0.8 to 1.2 of A_ref at tt, 1 at the fast
+corner (0.784). The run of da1b3c9 (0.5 ns cap at tt as well) read the
+same figures at the slow and fast corners; at tt its sample 8 stopped and
+the 19 others gave 1.53 mV (raw 5.73 mV).
 
-Why it falls short. At tt the cancelled offset of the 19 samples that ran,
-1.53 mV, is inside the 2 mV limit, but sample 8 stopped with 'timestep too
-small' at node ibias (pending: timestep_stops), so the row has no figure;
-its reduction, 5.73 / 1.53 = 3.7, is still short of 4, since the raw offset
-fell with the saturated input pair (7.69 mV in attempt 3) as much as the
-cancelled one. At the fast corner the residual, 2.61 mV, is what the S5/S6
-p devices' term (2.87 mV traced) predicts, and it is divided by no loop
-gain: it needs the S5/S6 repair that could not be kept without breaking the
-slow corner's 2 mV recovery decision. At the slow corner the cancelled trip
-point still follows the last decision (the cancel window, DR19), and three
-samples stopped on time steps. So the offset rows stay on signoff/pending
-with these figures.
+Why it falls short, and what is met. At tt the row offset_tt is met, 1.51
+mV against 2 mV, with its reduction 6.29 / 1.51 = 4.2 (goal met) and
+memory_tt: the saturated input pair and the replica's arrays were enough
+there, with the S5/S6 p devices' term (1.45 mV traced) the largest left.
+At the fast corner the residual, 2.61 mV, is what that term (2.85 mV
+traced) predicts, and it is divided by no loop gain: it needs the S5/S6
+repair, whose two attempts each lost a recovery decision (the slow corner's
+2 mV one, or with the SR latch widened, func_slow at the fast corner). At
+the slow corner the cancelled trip point still follows the last decision
+(the cancel window, DR19, three attempts), three samples stopped on time
+steps, and the deck's 0.5 ns steps through cancel misread that loop (the
+cancel window's attempt 3). So offset_fast, offset_slow and the slow
+corner's rows stay on signoff/pending with these figures.
