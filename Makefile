@@ -4,13 +4,14 @@
 
 SHELL     := /bin/bash
 PDK_ROOT  ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := $(basename $(notdir $(wildcard cells/*.cir)))
 SCH       := $(CELLS:%=xschem/%.sch)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all schematics netlists seq check-schematics unit test signoff func crossings toggle clean
+.PHONY: all schematics netlists seq check-schematics unit test signoff func crossings toggle kitrules clean
 all: netlists seq
 
 # Leaf cells: the device table in cells/ is written out as an xschem sheet
@@ -36,7 +37,8 @@ check-schematics:
 
 include syn/seq.mk
 
-# Own measurement code: known answers (python3 standard library only).
+# Own measurement code: known answers (python3 standard library only; the
+# kit rule tests run tools/kitrules.py through $(PYTHON_EXE), which has klayout).
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
@@ -75,6 +77,16 @@ toggle: all
 	@rm -f build/toggle-*.log; for b in speed_down speed_up; do \
 	  signoff sim toggle/bulcom.toml $$b --corner tt > build/toggle-$$b.log 2>&1 & done; wait; \
 	  cat build/toggle-*.log > build/toggle.log; grep -h " tt: " build/toggle.log
+
+# LU.b and the wide-line space on the drawn core and replica. A layout not
+# yet drawn fails here: this target never passes on what it did not measure.
+KITRULES_GDS := build/gds/core.gds build/gds/replica.gds
+kitrules:
+	@echo "kitrules: figures from the drawn layouts (LU.b, wide-line space)"
+	@rc=0; for g in $(KITRULES_GDS); do \
+	  if [ ! -f $$g ]; then echo "kitrules: $$g is missing: draw the layout first"; rc=2; continue; fi; \
+	  echo "== $$g"; $(PYTHON_EXE) tools/kitrules.py $$g $$(basename $$g .gds) || rc=1; \
+	done; exit $$rc
 
 # What .ci/run calls.
 test: check-schematics unit signoff

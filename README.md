@@ -277,7 +277,10 @@ sequencer's netlist), `make unit` (known-answer tests of the project's own
 measurement code), `make crossings` (each block's shortest bench at the
 crossings of the corner ranges, outside CI, from crossings/bulcom.toml; what
 it gave is in doc/crossings.md), `make toggle` (the speed pin toggled after
-lock in both directions, outside CI, from toggle/bulcom.toml; doc/toggle.md). Every target prints whether its figures come from the
+lock in both directions, outside CI, from toggle/bulcom.toml; doc/toggle.md),
+`make kitrules` (the kit's latch-up rule LU.b and the wide-line space,
+measured by tools/kitrules.py on build/gds/core.gds and
+build/gds/replica.gds; it fails while either layout is missing). Every target prints whether its figures come from the
 model, the schematic or an extracted layout; there is no model and no layout
 yet.
 
