@@ -23,11 +23,13 @@ LU_B = {
     "lu_ring_wide": (1, 1, 39.0),
     "lu_ring_narrow": (0, 0, 17.0),
     "lu_in_nwell": (0, 0, 0.0),
+    "lu_in_pwell_block": (0, 0, 0.0),
     "lu_pplus_in_nwell": (1, 1, 25.0),
     "lu_tie_without_contact": (1, 1, 25.0),
 }
 WIDE_SPACE = {
     "m1_close": (1, 1, 0.20),
+    "m1_below_space": (1, 1, 0.21),
     "m1_at_space": (0, 0, 0.22),
     "m1_at_width": (0, 0, INF),
     "m2_close": (1, 1, 0.20),
@@ -45,14 +47,20 @@ WIDE_SPACE = {
     "m5_close": (1, 1, 0.20),
     "tm1_close": (0, 0, INF),
     "m3_tier_close": (1, 1, 0.5),
+    "m3_tier_below_space": (1, 1, 0.59),
     "m3_tier_at_space": (0, 0, 0.6),
-    "m3_tier_short_run": (0, 0, 0.5),
+    "m3_tier_at_run": (0, 0, 0.5),
+    "m3_tier_above_run": (1, 1, 0.5),
     "m3_tier_at_width": (0, 0, 0.5),
+    "m3_tier_above_width": (1, 1, 0.5),
     "m1_tier_close": (1, 1, 0.5),
     "tm2_close": (1, 1, 4.0),
+    "tm2_below_space": (1, 1, 4.9),
     "tm2_at_space": (0, 0, 5.0),
     "tm2_at_run": (0, 0, INF),
+    "tm2_above_run": (1, 1, 4.0),
     "tm2_at_width": (0, 0, INF),
+    "tm2_above_width": (1, 1, 4.0),
 }
 
 
@@ -89,22 +97,14 @@ class KitRules(unittest.TestCase):
         path = os.path.join(self.tmp, name + ".gds")
         return self.check(path, name) if top else self.check(path)
 
-    def expect(self, table, prefix, figure, tolerance):
-        for name, (status, count, worst) in table.items():
-            with self.subTest(case=name):
-                rc, figures, out = self.case(name)
-                self.assertEqual(rc, status, out)
-                self.assertEqual(figures[prefix + "_violations"], count, out)
-                if worst == INF:
-                    self.assertEqual(figures[prefix + figure], INF, out)
-                else:
-                    self.assertAlmostEqual(figures[prefix + figure], worst, delta=tolerance, msg=out)
-
-    def test_lu_b(self):
-        self.expect(LU_B, "lu_b", "_farthest_um", 0.01)
-
-    def test_wide_space(self):
-        self.expect(WIDE_SPACE, "wide_space", "_min_um", 0.0015)
+    def expect(self, name, prefix, figure, status, count, worst, tolerance):
+        rc, figures, out = self.case(name)
+        self.assertEqual(rc, status, out)
+        self.assertEqual(figures[prefix + "_violations"], count, out)
+        if worst == INF:
+            self.assertEqual(figures[prefix + figure], INF, out)
+        else:
+            self.assertAlmostEqual(figures[prefix + figure], worst, delta=tolerance, msg=out)
 
     def test_other_rule_clean(self):
         rc, figures, out = self.case("lu_far")
@@ -146,6 +146,15 @@ class KitRules(unittest.TestCase):
         self.assertEqual(rc, 2, out)
         self.assertNotIn("wide_space_violations", figures)
         self.assertIn("needs Metal1", out)
+
+
+# One test a case
+for name, (status, count, worst) in LU_B.items():
+    setattr(KitRules, "test_" + name, lambda self, n=name, s=status, c=count, w=worst:
+            self.expect(n, "lu_b", "_farthest_um", s, c, w, 0.01))
+for name, (status, count, worst) in WIDE_SPACE.items():
+    setattr(KitRules, "test_" + name, lambda self, n=name, s=status, c=count, w=worst:
+            self.expect(n, "wide_space", "_min_um", s, c, w, 0.0015))
 
 
 if __name__ == "__main__":

@@ -84,9 +84,8 @@ def lu_b(layout, cell):
     def beyond(radius):
         return nplus - ties.minkowski_sum(disk(radius))
 
-    # Count at the rule, then bisect the farthest distance to 5 nm
-    far = beyond(TIE_REACH * um)
-    bad = nplus.interacting(far)
+    # Count at the rule, then close in on the farthest distance from above
+    bad = nplus.interacting(beyond(TIE_REACH * um))
     for p in bad.each():
         c = p.bbox().center()
         print(f"LU.b: N+ area at {c.x / um:.3f}, {c.y / um:.3f} um reaches beyond {TIE_REACH:g} um of a tie")
@@ -95,9 +94,10 @@ def lu_b(layout, cell):
     elif ties.is_empty():
         farthest = math.inf
     else:
-        span = (nplus + ties).bbox()
-        lo, hi = (TIE_REACH * um, math.hypot(span.width(), span.height()) + 1) if bad.count() else (0.0, TIE_REACH * um)
-        hi /= math.cos(math.pi / SIDES)
+        lo, hi = 0.0, TIE_REACH * um
+        if bad.count():
+            span = (nplus + ties).bbox()
+            lo, hi = hi, math.hypot(span.width(), span.height()) / math.cos(math.pi / SIDES)
         while hi - lo > 0.005 * um:
             mid = (lo + hi) / 2
             lo, hi = (mid, hi) if not beyond(mid).is_empty() else (lo, mid)
@@ -130,10 +130,11 @@ def wide_space(layout, cell):
         markers = db.Region()
         for wider, run, space in tiers:
             markers += pairs(metal, wider, run, space).polygons(1)
-        for p in markers.merged().each():
+        markers.merge()
+        for p in markers.each():
             c = p.bbox().center()
             print(f"wide space: {name} at {c.x / um:.3f}, {c.y / um:.3f} um is too narrow")
-        violations += markers.merged().count()
+        violations += markers.count()
     return violations, smallest
 
 

@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, CONT, PSD, NWELL, PWELL_BLOCK = (1, 0), (6, 0), (14, 0), (31, 0), (46, 21)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 
 
@@ -48,12 +48,14 @@ CASES = {
     "lu_ring_wide": ring(0, 0, 80) + nplus(39, 39) + M1_CLEAN,
     "lu_ring_narrow": ring(0, 0, 36) + nplus(17, 17) + M1_CLEAN,
     "lu_in_nwell": nplus(0, 0) + [(NWELL, -1, -1, 4, 4)] + tie(40, 0) + M1_CLEAN,
+    "lu_in_pwell_block": nplus(0, 0) + [(PWELL_BLOCK, -1, -1, 4, 4)] + tie(40, 0) + M1_CLEAN,
     "lu_pplus_in_nwell": nplus(0, 0) + tie(5, 0) + [(NWELL, 4, -1, 3, 4)] + tie(25, 0) + M1_CLEAN,
     "lu_tie_without_contact": nplus(0, 0) + tie(5, 0, contact=False) + tie(25, 0) + M1_CLEAN,
     "lu_no_activ": M1_CLEAN,
 
     # Wide-line space, Metal1 to Metal5, first tier
     "m1_close": lines(M1, 0.31, 0.20, 2.0) + LU_CLEAN,
+    "m1_below_space": lines(M1, 0.31, 0.21, 2.0) + LU_CLEAN,
     "m1_at_space": lines(M1, 0.31, 0.22, 2.0) + LU_CLEAN,
     "m1_at_width": lines(M1, 0.30, 0.20, 2.0) + LU_CLEAN,
     "m2_close": lines(M2, 0.5, 0.20, 2.0) + M1_CLEAN + LU_CLEAN,
@@ -72,16 +74,22 @@ CASES = {
 
     # Second tier: wider than 10 um over a run above 10 um
     "m3_tier_close": lines(M3, 12.0, 0.5, 12.0, width2=0.5) + M1_CLEAN + LU_CLEAN,
+    "m3_tier_below_space": lines(M3, 12.0, 0.59, 12.0, width2=0.5) + M1_CLEAN + LU_CLEAN,
     "m3_tier_at_space": lines(M3, 12.0, 0.6, 12.0, width2=0.5) + M1_CLEAN + LU_CLEAN,
-    "m3_tier_short_run": lines(M3, 12.0, 0.5, 12.0, width2=0.5, length2=9.0) + M1_CLEAN + LU_CLEAN,
+    "m3_tier_at_run": lines(M3, 12.0, 0.5, 12.0, width2=0.5, length2=10.0) + M1_CLEAN + LU_CLEAN,
+    "m3_tier_above_run": lines(M3, 12.0, 0.5, 12.0, width2=0.5, length2=10.1) + M1_CLEAN + LU_CLEAN,
     "m3_tier_at_width": lines(M3, 10.0, 0.5, 12.0, width2=0.5) + M1_CLEAN + LU_CLEAN,
+    "m3_tier_above_width": lines(M3, 10.1, 0.5, 12.0, width2=0.5) + M1_CLEAN + LU_CLEAN,
     "m1_tier_close": lines(M1, 12.0, 0.5, 12.0, width2=0.5) + LU_CLEAN,
 
     # TopMetal2: wider than 5 um over a run above 50 um
     "tm2_close": lines(TM2, 6.0, 4.0, 60.0) + M1_CLEAN + LU_CLEAN,
+    "tm2_below_space": lines(TM2, 6.0, 4.9, 60.0) + M1_CLEAN + LU_CLEAN,
     "tm2_at_space": lines(TM2, 6.0, 5.0, 60.0) + M1_CLEAN + LU_CLEAN,
     "tm2_at_run": lines(TM2, 6.0, 4.0, 60.0, shift=10.0) + M1_CLEAN + LU_CLEAN,
+    "tm2_above_run": lines(TM2, 6.0, 4.0, 60.0, shift=9.9) + M1_CLEAN + LU_CLEAN,
     "tm2_at_width": lines(TM2, 5.0, 4.0, 60.0) + M1_CLEAN + LU_CLEAN,
+    "tm2_above_width": lines(TM2, 5.1, 4.0, 60.0) + M1_CLEAN + LU_CLEAN,
 
     "no_metal1": LU_CLEAN,
 }
