@@ -93,7 +93,7 @@ the runs named; "scratch" means a deck outside the project's benches.
 | 89 | A 2 x 6 stack of 1.2u/0.5u fingers as Msn's on-level diode sat 4 mV above the single diode (vsn_headroom_fast 50.5 to 46.4 mV, g0 at tt) | the stack's fingers ran at a higher density than the single diode's | fingers of 1.4u in both chains: 50.59 mV |
 | 90 | func_fast at the slow corner decided the 2 mV input after 100 mV of the other sign wrong (errors 1, err2 1) in the clean-clone CI run of 237d078, with a settle window of 2.6 us; with 2.5 us on the same design it was right (signoff sim) | the slow corner's 2 mV recovery decision has almost no margin (77, 83, 85): the settle window moves V_BP's state at the decisions by a fraction of a mV, and that is enough to flip it | the window back at 2.5 us, where the rows were met before; the margin itself is not mended (pending: recovery_margin_slow) |
 | 91 | bulk_offset_slow at the slow corner: V_BP still moving after 13.3 us, no figure (CI run of 237d078) | with the replica's arrays and the centred locks, V_BP settles 13.7 us after release there with 24 mV planted on the replica | settle window 20 us for that deck |
-| 92 | The mc bench's 60 runs took 13,175 core-seconds in the clean-clone CI run of da1b3c9, against 7,496 in that of f9470a0, and still 4 of 60 stopped with 'timestep too small' (tt sample 8, slow corner samples 3, 6 and 11) | the step cap of 0.5 ns (from 1 ns, for fewer stops): a nominal run at tt took 12684 points against 9891 and 172 s against 146 s (scratch copies, figures within 2.6 uV); the stops follow the exact step sequence (75, 78), not the cap; the rest of the cost difference, beyond the points, was not traced | cap 1 ns again (benches/windows.inc) |
+| 92 | The mc bench's 60 runs took 13,175 core-seconds in the clean-clone CI run of da1b3c9, against 7,496 in that of f9470a0, and still 4 of 60 stopped with 'timestep too small' (tt sample 8, slow corner samples 3, 6 and 11) | the step cap of 0.5 ns (from 1 ns, for fewer stops): a nominal run at tt took 12684 points against 9891 and 172 s against 146 s (scratch copies, figures within 2.6 uV); the stops follow the exact step sequence (75, 78), not the cap; the rest of the cost difference, beyond the points, was not traced | cap 1 ns again at tt; at the slow and fast corners 1 ns stopped more runs, so 0.5 ns stays there (96; benches/windows.inc) |
 | 93 | S5/S6 doubled (two n and two p instances of the former halves a switch), M15/M16 at 12u and cancel from clk4's falling edge in mid reset: the goal's figure met at the slow corner (fb_on_ns 3.364 against tau_fast_ns 0.595, 5.65; stb's slower pole 0.47 ns against 0.73, 69.6 deg), but func_fast there made three wrong decisions (errors 3, err2 2, err1 2, tcq_ns 1.990; the same with time points every 50 ps in a scratch copy) and mc there gave no memory figure (a memory favouring the last decision: +1.0 mV with 1 mV searches at the deck's 0.5 ns step, +0.50 mV at 50 ps); p_uw 635 at tt (signoff sim) | the reset still leaves the outputs 11 to 17 mV apart with the sign of the last decision when S5/S6 close; sharing that onto CH starts the loop about 4.4 mV off, and the damped loop undershoots and is still -0.10 to -0.23 mV (after a 1) on the other side when S5/S6 open; the doubled switches add output capacitance, so the slow corner's latch has no time to spare | undone (the cancel window's attempt 3, doc/attempts/cancel_window.md; branch cancel-window-attempt-3) |
 | 94 | With the S5/S6 p gates' low level on a line clamped to VSS below its target (the S5/S6 charge's attempt 2), func_fast at the slow corner decided the 2 mV input after -100 mV late (errors 1, err2 1, err1 2; q 0.534 V at the end of latch against 0.556 V before, VDD/2 0.54 V) although the clamp held the p gates at VSS there (signoff sim; waveforms from scratch copies of the bench's deck) | the decision's margin was a few ps: the outputs split by 12.0 mV when latch started against 12.1 mV before, and q crossed VDD/2 about 5 ps later; at the slow corner's low output common mode (about 0.55 V) the SR latch's 1u sense inputs discharged their node only once the winning output had risen far (q crossed when the outputs had split by about 0.55 V) | SR latch sense inputs and clock feet 2u: q reaches VDD/2 about 0.23 ns sooner, func_fast at the slow corner errors 0, err2 0, err1 0, delay 1.687 ns (signoff sim). It costs delay at tt, 1.339 ns against 0.945 ns: at tt's 0.77 V output common mode both wider inputs discharge their nodes once lat_sr rises, and q waits for the losing output to fall (not mended) |
 | 95 | power_fast read 660 uW at tt against 650 (func_fast, signoff sim) with the vfp chain of attempt 1's size (50 uA: three diodes, a three-unit xf sink) | the chain added about 60 uW at tt | two diodes into a four-unit sink, a two-unit xf sink: 35 uA, the clamp's sense still 2.8 uA against its 5 uA bar at the slow corner (op): power_fast 642.3 uW at tt (597.8 uW without the chain) |
