@@ -12,8 +12,9 @@ reviewer's reading and scratch runs of the landed design after the corners
 work, whose figures were rerun here. W1 to W5 are what a reading and a run
 of the landed first cut found; W6 is what a run of the function bench at the
 slow corner found; W7 to W10 are what the traces of V_BP's lock and of the
-cancelled offset, and the CI runs after them, found. Unless a line says otherwise, a result is
-from the clean-clone CI run that the README's results table names
+cancelled offset, and the CI runs after them, found; W11 is what a scratch
+run of the replica loop at a crossing found. Unless a line says otherwise,
+a result is from the clean-clone CI run that the README's results table names
 (schematic netlists; no block is drawn yet).
 
 .. list-table::
@@ -224,6 +225,12 @@ from the clean-clone CI run that the README's results table names
      - foot resistor of the latch pull-downs 10 kOhm (15 before): about 30 uA in latch
      - func_fast at the slow corner (rows function_fast, recovery_2mv_fast; doc/failures.md 77)
      - errors 0, err2 0 at every corner (CI run)
+   * - W11
+     - slow mode, ss, 1.32 V, -40 C: replica loop out of range; V_BP rails at VDD, amplitude below A_ref
+     - low
+     - none: the offset rows are fast mode only
+     - scratch run of the replica loop alone
+     - not fixed (pending: crossings_long)
    * - H1
      - slow mode at the slow corner leaves about 2 uS of margin, and C/tau_RC was not scaled with the mode
      - high

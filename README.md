@@ -7,7 +7,8 @@ receiver. It decides the sign of a differential input at 100 MS/s, or at
 Every decision a negative-feedback phase stores the latch's offset on two
 hold capacitors; a replica Schmitt-trigger oscillator and a PI pump
 set the n-well voltage V_BP of the PMOS track switch, which holds the
-cancellation gain over process and temperature. The technique is the
+cancellation gain over process and temperature, except in slow mode at ss,
+1.32 V, -40 C, where V_BP rails at VDD. The technique is the
 offset-cancelled track-and-latch comparator (K. D. Sadeghipour, "An accurate
 track-and-latch comparator", 2012).
 

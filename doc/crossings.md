@@ -8,8 +8,11 @@ nominal devices. The g0 and stb figures below come from
 with its reference pair at 9/8 and the on-level lines' second pass); the
 noise figures from an earlier run on the design before those changes
 (commit 950f00d's core and bias). The bulk, function and mismatch benches
-were not run at the crossings: each takes 5 to 15 minutes a corner. The
-speed-toggle runs are in doc/toggle.md.
+were not run at the crossings: each takes 5 to 15 minutes a corner. At ss,
+1.32 V, -40 C in slow mode the replica loop runs out of range: V_BP rails at
+VDD and the replica's amplitude stays below A_ref (a scratch run of the
+replica loop alone, outside `make crossings`, at a crossing not in the table
+below). The speed-toggle runs are in doc/toggle.md.
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
