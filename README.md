@@ -331,8 +331,8 @@ documents, and add the kit-rule checker (tools/kitrules.py, its tests in
 `make unit` and `make kitrules`); no cell, bench setting or configuration
 key changed, and the clean-clone CI run of 5651788 read every figure as
 this one (SIGNOFF OPEN); the commits after 5651788 change documents
-only. The pending list was written from the run of 448e226 (every item that failed
-stands on it and every row on it failed, checked against the run's
+only. The pending list was written from the run of 448e226 (every item that
+failed stands on it and every row on it failed, checked against the run's
 report.json) and read the same in this one.
 
 ## Commands
